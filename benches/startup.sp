@@ -1,0 +1,99 @@
+Ruflex start-up: VDDH, then VDD, with reset held, then the reset setting against 0 dB
+
+.include ../spice/ruflex.spice
+.include board.spice
+.include ../build/trim.spice
+
+.param vdd=1.2 vddh=3.3
+
+* VDDH ramps first, then VDD; reset is released at 5 us
+vvddh vddh 0 pwl(0 0 1u {vddh})
+vvdd vdd 0 pwl(0 0 2u 0 3u {vdd})
+
+* logic inputs: 1.2 V sources through 1 kOhm, 100 ps edges
+vclk clk_src 0 pwl(
++ 0 0 250100n 0 250100.1n {vdd} 250120n {vdd} 250120.1n 0 250220n 0 250220.1n {vdd}
++ 250240n {vdd} 250240.1n 0)
+rclk clk_src clk 1k
+vrst_n rst_n_src 0 pwl(
++ 0 0 5000n 0 5000.1n {vdd})
+rrst_n rst_n_src rst_n 1k
+vstep_0 step_0_src 0 pwl(
++ 0 0)
+rstep_0 step_0_src step_0 1k
+vstep_1 step_1_src 0 pwl(
++ 0 0)
+rstep_1 step_1_src step_1 1k
+vstep_2 step_2_src 0 pwl(
++ 0 {vdd} 250070n {vdd} 250070.1n 0)
+rstep_2 step_2_src step_2 1k
+vtrim6_0 trim6_0_src 0 {vdd*(floor(trim6/1) - 2*floor(trim6/2))}
+rtrim6_0 trim6_0_src trim6_0 1k
+vtrim6_1 trim6_1_src 0 {vdd*(floor(trim6/2) - 2*floor(trim6/4))}
+rtrim6_1 trim6_1_src trim6_1 1k
+vtrim6_2 trim6_2_src 0 {vdd*(floor(trim6/4) - 2*floor(trim6/8))}
+rtrim6_2 trim6_2_src trim6_2 1k
+vtrim12_0 trim12_0_src 0 {vdd*(floor(trim12/1) - 2*floor(trim12/2))}
+rtrim12_0 trim12_0_src trim12_0 1k
+vtrim12_1 trim12_1_src 0 {vdd*(floor(trim12/2) - 2*floor(trim12/4))}
+rtrim12_1 trim12_1_src trim12_1 1k
+vtrim12_2 trim12_2_src 0 {vdd*(floor(trim12/4) - 2*floor(trim12/8))}
+rtrim12_2 trim12_2_src trim12_2 1k
+vtrim18_0 trim18_0_src 0 {vdd*(floor(trim18/1) - 2*floor(trim18/2))}
+rtrim18_0 trim18_0_src trim18_0 1k
+vtrim18_1 trim18_1_src 0 {vdd*(floor(trim18/2) - 2*floor(trim18/4))}
+rtrim18_1 trim18_1_src trim18_1 1k
+vtrim18_2 trim18_2_src 0 {vdd*(floor(trim18/4) - 2*floor(trim18/8))}
+rtrim18_2 trim18_2_src trim18_2 1k
+vtrim24_0 trim24_0_src 0 {vdd*(floor(trim24/1) - 2*floor(trim24/2))}
+rtrim24_0 trim24_0_src trim24_0 1k
+vtrim24_1 trim24_1_src 0 {vdd*(floor(trim24/2) - 2*floor(trim24/4))}
+rtrim24_1 trim24_1_src trim24_1 1k
+vtrim24_2 trim24_2_src 0 {vdd*(floor(trim24/4) - 2*floor(trim24/8))}
+rtrim24_2 trim24_2_src trim24_2 1k
+
+xdut rfin rfout vdd vddh 0 clk rst_n step_0 step_1 step_2
++ trim6_0 trim6_1 trim6_2 trim12_0 trim12_1 trim12_2 trim18_0 trim18_1 trim18_2
++ trim24_0 trim24_1 trim24_2 ruflex
+
+* 600 MHz at -10 dBm available, switched on at 250 us at a crest
+venvelope envelope 0 pwl(0 0 250000n 0 250000.01n 0.2)
+renvelope envelope 0 1meg
+btone src 0 v = v(envelope) * cos(3.769911184307752e9 * (time - 250000n))
+rsource src p1 50
+xb1 p1 rfin ruflex_board
+xb2 p2 rfout ruflex_board
+rload p2 0 50
+
+.options method=gear reltol=1e-4
+
+.control
+* the core settles through the bias feeds with adaptive steps, then RF runs at 50 ps
+tran 50p 250520n 0 100n
+meas tran rfin_settled find v(rfin) at=250000n
+meas tran rfout_settled find v(rfout) at=250000n
+meas tran mid_settled find v(xdut.xcore.mid) at=250000n
+meas tran sri_settled find v(xdut.xcore.sri) at=250000n
+meas tran sro_settled find v(xdut.xcore.sro) at=250000n
+meas tran vb_settled find v(xdut.xcore.vb) at=250000n
+let offset = vector(5)
+let offset[0] = abs(rfin_settled - vb_settled)
+let offset[1] = abs(rfout_settled - vb_settled)
+let offset[2] = abs(mid_settled - vb_settled)
+let offset[3] = abs(sri_settled - vb_settled)
+let offset[4] = abs(sro_settled - vb_settled)
+let offset_mv = 1000 * vecmax(offset)
+echo bias_offset_mv = $&offset_mv
+if offset_mv > 20
+  echo bias check failed: a core node is more than 20 mV from VB when the tone starts
+  quit
+end
+
+* reset setting (24 dB), then 0 dB after a clocked change
+meas tran out_reset rms v(p2) from=250040n to=250090n
+meas tran out0 rms v(p2) from=250460n to=250510n
+let reset_error_db = abs(20*log10(out0/out_reset) - 24)
+print reset_error_db
+.endc
+
+.end
