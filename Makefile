@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 DECODER := build/decoder/ruflex_decoder.spice
 SIGNOFF_JOBS ?= $(shell nproc)
 
-.PHONY: all deps main netlists decoder logic test pytest signoff sim clean
+.PHONY: all deps main netlists decoder logic test pytest signoff sim trim-sweep s11-sweep im3-slope clean
 
 all: netlists decoder build/trim.spice
 
@@ -59,6 +59,16 @@ BENCH ?= sparam
 CORNER ?= tt
 sim: all
 	signoff sim signoff/ruflex.toml $(BENCH) --corner $(CORNER)
+
+# Design sweeps, recorded in doc/design_notes.rst
+trim-sweep: all
+	signoff sim signoff/ruflex.toml trimsweep --corner tt --out build/sweeps/trim
+
+s11-sweep: all
+	signoff sim signoff/ruflex.toml s11sweep --corner ss_hot --out build/sweeps/s11
+
+im3-slope: all deps
+	signoff sim signoff/ruflex.toml slope --corner tt --out build/sweeps/slope
 
 clean:
 	rm -rf build

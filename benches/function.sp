@@ -68,7 +68,9 @@ xb1 p1 rfin ruflex_board
 xb2 p2 rfout ruflex_board
 rload p2 0 50
 
-.options method=gear reltol=1e-4
+* the decoder makes each time point cost about 30 ms, so the default reltol keeps the run
+* near ten minutes; the loss is a ratio of two amplitudes taken with the same steps
+.options method=gear reltol=1e-3
 
 .control
 * bias check
@@ -104,7 +106,7 @@ let abs_out = abs(v(p2))
 
 * loss relative to the 0 dB setting, and the least loss while each change settles
 let errors = vector(5)
-let errors[0] = abs(20*log10(out0/out_reset) + 24)
+let errors[0] = abs(20*log10(out0/out_reset) - 24)
 let errors[1] = abs(20*log10(out0/out6) - 6)
 let errors[2] = abs(20*log10(out0/out12) - 12)
 let errors[3] = abs(20*log10(out0/out18) - 18)

@@ -8,7 +8,7 @@ Ruflex two-tone IIP3 of the 12 and 24 dB settings at 1 GHz, one mismatch sample
 * available power of each tone, by setting: about 2 dB under the level at which the
 * IM5 rule refused at tt, and never above -10 dBm
 .param vdd=1.2 vddh=3.3 setting=0 ftone=1e9
-.param level0=-12 level6=-15 level12=-19 level18=-24 level24=-24
+.param level0=-12 level6=-15 level12=-22 level18=-24 level24=-24
 .param level={setting==0 ? level0 : setting==6 ? level6 : setting==12 ? level12 : setting==18 ? level18 : level24}
 .param amplitude={2*sqrt(0.1*pow(10, level/10))}
 
@@ -57,9 +57,9 @@ foreach tone 1e9
       quit
     end
 
-    * 150 ns to settle the gates, then 100 ns (two 20 MHz periods) analysed, ending
+    * 300 ns to settle the gates, then 100 ns (two 20 MHz periods) analysed, ending
     * 10 ns before the last step, which ngspice shortens to land on the stop time
-    tran 10p 260n 0 10p
+    tran 10p 410n 0 10p
     meas tran tone_amplitude find v(envelope) at=30n
     let tone_level = 10*log10(tone_amplitude^2/400*1000)
     let second_frequency = $tone + 20e6
@@ -76,7 +76,7 @@ foreach tone 1e9
     echo "f2 $&second_frequency" >> {$run}.cfg
     echo "rload 50" >> {$run}.cfg
     echo "window 100e-9" >> {$run}.cfg
-    echo "stop 250e-9" >> {$run}.cfg
+    echo "stop 400e-9" >> {$run}.cfg
     linearize v(p2)
     wrdata {$run}.txt v(p2)
     destroy all

@@ -6,9 +6,9 @@ Ruflex start-up: VDDH, then VDD, with reset held, then the reset setting against
 
 .param vdd=1.2 vddh=3.3
 
-* VDDH ramps first, then VDD; reset is released at 5 us
+* VDDH ramps in 1 us, then VDD from 2 to 12 us; reset is held low until 20 us
 vvddh vddh 0 pwl(0 0 1u {vddh})
-vvdd vdd 0 pwl(0 0 2u 0 3u {vdd})
+vvdd vdd 0 pwl(0 0 2u 0 12u {vdd})
 
 * logic inputs: 1.2 V sources through 1 kOhm, 100 ps edges
 vclk clk_src 0 pwl(
@@ -16,7 +16,7 @@ vclk clk_src 0 pwl(
 + 250240n {vdd} 250240.1n 0)
 rclk clk_src clk 1k
 vrst_n rst_n_src 0 pwl(
-+ 0 0 5000n 0 5000.1n {vdd})
++ 0 0 20000n 0 20000.1n {vdd})
 rrst_n rst_n_src rst_n 1k
 vstep_0 step_0_src 0 pwl(
 + 0 0)

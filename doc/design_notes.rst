@@ -46,8 +46,8 @@ Return capacitor series resistance (S11 at 50 MHz)
    130 pF. The hv MOS model puts a fixed 35 Ohm gate resistance in every instance, so the
    capacitor had 4.4 Ohm of series resistance at 50 MHz and only 47 pF left at 1.2 GHz.
    S11 of the 24 dB setting at 50 MHz was -12.5 dB at ss_hot (``sparam``). Six devices of
-   3600 um per side give about 223 pF and lower resistance; S11 is then -14.4 dB at
-   ss_hot. The area grows to about 0.086 mm2 of MOS gate for both sides, over the 0.07 mm2
+   3600 um per side give 222 pF with 4.2 Ohm at 50 MHz (an AC run of the cell at ff_hot),
+   and S11 is then -14.4 dB at ss_hot. The area grows to about 0.086 mm2 of MOS gate for both sides, over the 0.07 mm2
    that the plan allowed.
 
 Two-tone source started at a crest
@@ -89,3 +89,73 @@ ngspice control language
    write ``{$step}``. A ``meas`` after ``linearize`` finds no vector, because
    ``linearize`` makes a new plot holding only the linearized vector; the sidecar is now
    written before ``linearize``.
+
+IM5 rule at -10 dBm per tone
+   With the floor fixed, every setting but 0 dB was still refused at -10 dBm per tone at
+   tt, because IM5 sat 28 to 39 dB under IM3 against the 40 dB the rule asks. The IM5
+   products were real (15 dB over the floor, and unchanged with 300 ns of settling in
+   place of 150 ns). At 24 dB the margin grew by only about 1 dB per dB of lower drive:
+   28.0 dB at -10 dBm, 30.7 dB at -14 dBm, 34.2 dB at -17 dBm and 41.7 dB at -22 dBm. The
+   cancelled third-order terms leave the fifth-order terms exposed, which the reference
+   also reports above -8 dBm. The two-tone bench now drives each setting at its own level,
+   about 2 dB below the highest level that passed at tt: -12, -15, -19, -24 and -24 dBm
+   for 0, 6, 12, 18 and 24 dB.
+
+   The first full run at every corner still refused three figures: 12 dB at ff_hot
+   (IM5 margin 38.9 dB, IM5 5 dB over the floor), 18 dB at ff_hot (36.8 dB, IM5 at the
+   floor) and 24 dB at sf_cold (29.9 dB, IM5 11 dB over the floor, IM3 at -132.5 dBc, so
+   the third-order reading would be +42 dBm). The floor near the tones grows with the
+   drive, so it comes from the bias settling that the tones start, not from the
+   simulator's tolerances. The bench now settles for 300 ns before the window instead of
+   150 ns, and 12 dB runs at -22 dBm. To pay for the longer runs, the 1.2 GHz pair runs
+   at 24 dB alone, which was the setting of least IIP3 at 1 GHz at tt and ss_hot.
+
+Start-up at sf_cold
+   With VDD ramped in 1 us, ngspice stopped with "timestep too small" at 2.25 us
+   (VDD near 0.3 V, node ``clk``), in the decoder's input stage. A 10 us ramp passes, and
+   reset is now held until 20 us, after VDD has settled. A settling time of 100 us left
+   the RF nodes 30 mV from VB at tt, so the tone now starts at 250 us (the feeds settle
+   with about 20 us and 2.3 nF through the VB resistor).
+
+Cost of the whole-circuit bench
+   With the 79-cell decoder on transistors, one time point of the function bench costs
+   about 32 ms. At reltol 1e-4 the 600 MHz tone held the steps below the 100 ps maximum and
+   the run took over half an hour. At the default reltol of 1e-3 the steps stay at 100 ps
+   (3028 points for the first 300 ns, 96 s), and the loss, a ratio of two amplitudes taken
+   with the same steps, is not biased by it.
+
+Sign of the reset step in the function bench
+   The first whole-circuit run at tt printed a step error of 47.8 dB and four settings
+   of five, because the error of the 24 dB setting after reset added 24 dB where it
+   should subtract it. The amplitudes themselves were right (62.85 mV rms at 0 dB and
+   4.04 mV after reset, 23.84 dB apart). The deck is corrected.
+
+Sweeps
+------
+
+``make trim-sweep`` prints the 600 MHz step error of every trim code of every branch,
+with the other branches at code 4 (``trimsweep`` at tt, schematic). Every code keeps its
+step within 0.36 dB of nominal.
+
+=====  =====  =====  =====  =====  =====  =====  =====  =====
+Step   0      1      2      3      4      5      6      7
+=====  =====  =====  =====  =====  =====  =====  =====  =====
+6      0.27   0.21   0.16   0.12   0.07   0.04   0.01   0.01
+12     0.30   0.20   0.11   0.04   0.04   0.10   0.15   0.20
+18     0.33   0.20   0.09   0.01   0.11   0.18   0.25   0.31
+24     0.35   0.21   0.08   0.03   0.13   0.22   0.29   0.36
+=====  =====  =====  =====  =====  =====  =====  =====  =====
+
+``make s11-sweep`` runs the 0 dB setting with the bypass width free (``s11sweep`` at
+ss_hot, schematic, the bypass drawn in the deck as in ``ruflex_bypass``). 900 um is the
+width of least S11, and 500 um misses the 2.5 dB insertion loss.
+
+==========  ===============  =====================
+Width       Worst S11        Insertion loss 1.2 GHz
+==========  ===============  =====================
+500 um      -14.7 dB         2.55 dB
+700 um      -15.8 dB         2.33 dB
+900 um      -16.0 dB         2.25 dB
+1100 um     -15.8 dB         2.22 dB
+1300 um     -15.6 dB         2.21 dB
+==========  ===============  =====================

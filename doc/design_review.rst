@@ -95,7 +95,7 @@ missing check stands in ``signoff/pending``.
      - moderate
      - Thick-oxide MOS under MIM. The first cut had four MOS devices per side, whose
        model gate resistance (35 Ohm each) left S11 at -12.5 dB at ss_hot; six larger
-       devices per side give about 223 pF and -14.4 dB.
+       devices per side give 222 pF and -14.4 dB.
      - ``s11_att24`` row at every corner
    * - R11
      - Committed trim codes go stale after any resizing.

@@ -89,7 +89,7 @@ T {100k: 0.002 dB when the bypass is on} 750 130 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 600 260 0 0 {name=RBSRI w=0.5e-6 l=30.78e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 230 0 1 {name=l13 lab=VB}
 C {lab_pin.sym} 600 290 0 1 {name=l14 lab=SRI}
-T {100k: 13 us with the 130 pF return capacitor} 750 250 0 0 0.2 0.2 {}
+T {100k: about 22 us with the 220 pF return capacitor} 750 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 600 380 0 0 {name=RBSRO w=0.5e-6 l=30.78e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 350 0 1 {name=l15 lab=VB}
 C {lab_pin.sym} 600 410 0 1 {name=l16 lab=SRO}
