@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 DECODER := build/decoder/ruflex_decoder.spice
 SIGNOFF_JOBS ?= $(shell nproc)
 
-.PHONY: all deps main netlists decoder logic test pytest signoff sim trim-sweep s11-sweep im3-slope clean
+.PHONY: all deps main netlists decoder logic test pytest signoff sim trim-sweep s11-sweep im3-slope flow clean
 
 all: netlists decoder build/trim.spice
 
@@ -59,6 +59,10 @@ BENCH ?= sparam
 CORNER ?= tt
 sim: all
 	signoff sim signoff/ruflex.toml $(BENCH) --corner $(CORNER)
+
+# Decoder through the stock OpenROAD flow, timed at the slow and fast corners
+flow:
+	bash flow/run.sh
 
 # Design sweeps, recorded in doc/design_notes.rst
 trim-sweep: all

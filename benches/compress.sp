@@ -56,7 +56,7 @@ foreach step 0 6 12 18 24
     quit
   end
 
-  tran 10p 230n 0 10p
+  tran 20p 230n 0 20p
   linearize v(p2)
   wrdata compress_att{$step}.txt v(p2)
   echo "name p1db_dbm_att$step" > compress_att{$step}.cfg

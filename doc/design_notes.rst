@@ -110,6 +110,23 @@ IM5 rule at -10 dBm per tone
    150 ns, and 12 dB runs at -22 dBm. To pay for the longer runs, the 1.2 GHz pair runs
    at 24 dB alone, which was the setting of least IIP3 at 1 GHz at tt and ss_hot.
 
+   The second full run (third attempt) brought the floor near the tones to -177 to
+   -181 dBc and passed 12 dB at every corner, but two figures are still refused, each with
+   its IM5 product 9 to 17 dB over the floor: 18 dB at ff_hot (IM5 margin 35.4 dB, IM3
+   -135.8 dBc at -24 dBm) and 24 dB at sf_cold (29.7 dB, IM3 -132.5 dBc at -24 dBm). At tt
+   the same levels pass with 45.7 and 45.6 dB. The three attempts are:
+
+   ====  ==============================================  ===================================
+   No.   Measurement                                     Refused
+   ====  ==============================================  ===================================
+   1     -10 dBm per tone, 150 ns settling               6, 12, 18, 24 dB at tt
+   2     per-setting levels, 150 ns settling             12, 18 dB at ff_hot, 24 dB at sf_cold
+   3     300 ns settling, 12 dB at -22 dBm               18 dB at ff_hot, 24 dB at sf_cold
+   ====  ==============================================  ===================================
+
+   Both rows stay in ``signoff/pending`` with these readings. Read as third order they
+   give +43.9 and +42.3 dBm, but the rule is kept as it is.
+
 Start-up at sf_cold
    With VDD ramped in 1 us, ngspice stopped with "timestep too small" at 2.25 us
    (VDD near 0.3 V, node ``clk``), in the decoder's input stage. A 10 us ramp passes, and
@@ -129,6 +146,11 @@ Sign of the reset step in the function bench
    of five, because the error of the 24 dB setting after reset added 24 dB where it
    should subtract it. The amplitudes themselves were right (62.85 mV rms at 0 dB and
    4.04 mV after reset, 23.84 dB apart). The deck is corrected.
+
+Cost of the compression bench
+   The compression bench ran at a 10 ps step, about 130 s a setting. It now runs at 20 ps
+   (50 points a period at 1 GHz); at tt the small-signal gains moved by 0.02 dB at most
+   and every setting still reads +16 dBm (``compress`` at tt, both steps).
 
 Sweeps
 ------

@@ -10,12 +10,12 @@ export VERILOG_FILES = $(PROJECT_DIR)/rtl/ruflex_decoder.sv
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(FLOW_DIR)/ruflex_decoder.sdc
 
-# The platform would read the period from the SDC with a shell call every
-# time the variable is expanded, which costs about a minute per make.
+# We set the period here because the platform otherwise reads it from the SDC
+# with a shell call at every expansion, which adds about a minute to each make.
 export ABC_CLOCK_PERIOD_IN_PS = 20000
 
 # Tools and work folders
-# The installed tools are on the path, not under $(FLOW_HOME)/../tools.
+# The tools are installed on the path, not under $(FLOW_HOME)/../tools.
 YOSYS_ON_PATH := $(shell command -v yosys)
 OPENROAD_ON_PATH := $(shell command -v openroad)
 OPENSTA_ON_PATH := $(shell command -v sta)
@@ -23,25 +23,26 @@ export YOSYS_EXE ?= $(YOSYS_ON_PATH)
 export OPENROAD_EXE ?= $(OPENROAD_ON_PATH)
 export OPENSTA_EXE ?= $(OPENSTA_ON_PATH)
 export WORK_HOME ?= $(PROJECT_DIR)/build/flow
-export NUM_CORES ?= 4
+export NUM_CORES = 4
 
 # abc hangs when TMPDIR is a long path
 export TMPDIR := /tmp
 
-# Corners
+# Repair at both corners
 export CORNERS = slow fast
 export HOLD_SLACK_MARGIN = 0.1
 
 # Floorplan
-# The power ring needs a core of at least 100 um with 20 um around it.
-export DIE_AREA = 0 0 140 140
-export CORE_AREA = 20 20 120 120
+# The power ring needs a core of at least 100 um and 20 um around it. The core
+# snaps inwards to the site grid, to 20.16 22.68 124.8 124.74.
+export DIE_AREA = 0 0 145 145
+export CORE_AREA = 20 20 125 125
 export PLACE_DENSITY = 0.5
 
 # Clock tree
-# Liberty limits fanout to 8, the tree included.
+# The Liberty fanout limit of 8 holds on the clock too.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
-# Decap cells in the fill break detailed routing
+# Fill, no decap cells
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

@@ -7,8 +7,8 @@ set_clock_uncertainty -setup 0.2 [get_clocks CLK]
 set_clock_uncertainty -hold 0.05 [get_clocks CLK]
 
 # Inputs
-# RST_N asserts at any time. Its release is budgeted like STEP and TRIM so that
-# recovery and removal at the registers are timed.
+# RST_N is asynchronous, but its release gets the same budget as STEP and TRIM
+# so that recovery and removal at the registers are timed.
 set inputs [get_ports {RST_N STEP[*] TRIM6[*] TRIM12[*] TRIM18[*] TRIM24[*]}]
 set_driving_cell -lib_cell sg13g2_buf_4 $inputs
 set_input_delay -clock CLK -max 4.0 $inputs

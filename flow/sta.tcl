@@ -1,10 +1,12 @@
-# Final timing of the routed decoder at one corner
+# Routed decoder at one corner, with the flow's SPEF and a 5 % derate
 
 read_liberty $::env(STA_LIBERTY)
 read_db $::env(STA_ODB)
 read_sdc $::env(STA_SDC)
 set_propagated_clock [all_clocks]
 read_spef $::env(STA_SPEF)
+report_parasitic_annotation
+
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 

@@ -29,15 +29,20 @@ def parse_number(text, where):
     return value
 
 
-def read_cfg(path, keys):
-    """Read a sidecar of `key value...` lines and check that every key in keys is there."""
-    path = Path(path)
+def read_text(path, encoding="ascii"):
+    """The file's text, or a MeasureError that names it."""
     try:
-        text = path.read_text(encoding="ascii")
+        return Path(path).read_text(encoding=encoding)
     except FileNotFoundError:
         raise MeasureError(f"{path}: missing") from None
     except (OSError, UnicodeDecodeError) as exc:
         raise MeasureError(f"{path}: cannot be read ({exc})") from None
+
+
+def read_cfg(path, keys):
+    """Read a sidecar of `key value...` lines and check that every key in keys is there."""
+    path = Path(path)
+    text = read_text(path)
 
     entries = {}
     for number, line in enumerate(text.splitlines(), start=1):

@@ -1,6 +1,7 @@
 """IIP3 from a coherent FFT of the twotone bench's output record.
 
-We transform the last `window` seconds of each record with a rectangular window. The window holds
+We transform `window` seconds of each record, ending at `stop` or else at the record's end, with a
+rectangular window after removing a slow drift. The window holds
 whole periods of f1, f2 and their spacing, so every product near the tones falls on a bin a multiple
 of M = window * (f2 - f1) away from f1, and the bins in between hold only the run's floor. A figure is
 printed only when both IM5 products sit 40 dB under the lower IM3 product and both IM3 products stand

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ruflex.common import NOT_FINITE, NUMBER, MeasureError
+from ruflex.common import NOT_FINITE, NUMBER, MeasureError, read_text
 
 # Steps of a linearized record agree to far better than this. A raw record varies by orders of magnitude.
 STEP_TOLERANCE = 1e-6
@@ -48,12 +48,7 @@ def _group_columns(header):
 
 def read(path):
     path = Path(path)
-    try:
-        text = path.read_text(encoding="ascii")
-    except FileNotFoundError:
-        raise MeasureError(f"{path}: missing") from None
-    except (OSError, UnicodeDecodeError) as exc:
-        raise MeasureError(f"{path}: cannot be read ({exc})") from None
+    text = read_text(path)
 
     lines = text.splitlines()
     if not lines or not lines[0].split():

@@ -73,7 +73,10 @@ Set up and run the tests (pytest on the measurements, then `signoff run` on ever
     make test
 
 One bench at one corner while designing: `make sim BENCH=twotone CORNER=ss_hot`.
-`make logic` runs the decoder's self-checking testbench in Icarus.
+`make logic` runs the decoder's self-checking testbench in Icarus, and `make flow` takes
+the decoder through the stock OpenROAD flow and times it at the slow and fast corners.
+`make trim-sweep`, `make s11-sweep` and `make im3-slope` run the design sweeps recorded in
+`doc/design_notes.rst`.
 
 SIGNOFF_TIME
 
