@@ -23,7 +23,48 @@ to the 3.3 V domain.
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic (xschem netlists with the kit's junction areas and
+drawn wire-load estimates, no layout yet), taken from one `signoff run signoff/ruflex.toml`
+on 2026-12-23 at the four locked corners. The decoder figures come from Icarus and the
+OpenROAD flow. A dash marks a figure that the run did not produce.
+
+| Figure | Limit | tt | sf_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| S11, 0 dB, 50 MHz to 1.2 GHz | at most -12 dB | -15.1 | -14.6 | -15.6 | -15.0 |
+| S11, 6 dB | at most -12 dB | -18.9 | -19.0 | -18.7 | -17.8 |
+| S11, 12 dB | at most -12 dB | -19.5 | -19.4 | -17.0 | -18.2 |
+| S11, 18 dB | at most -12 dB | -18.0 | -17.8 | -15.3 | -17.5 |
+| S11, 24 dB | at most -12 dB | -16.7 | -16.5 | -14.4 | -16.4 |
+| Step error at 600 MHz, 6 dB | at most 1 dB | 0.07 | 0.15 | 0.33 | 0.06 |
+| Step error, 12 dB | at most 1 dB | 0.04 | 0.12 | 0.54 | 0.09 |
+| Step error, 18 dB | at most 1 dB | 0.11 | 0.15 | 0.55 | 0.18 |
+| Step error, 24 dB | at most 1 dB | 0.13 | 0.17 | 0.55 | 0.21 |
+| Insertion loss at 1.2 GHz, 0 dB | at most 2.5 dB | 1.60 | 1.43 | 2.26 | 1.67 |
+| IIP3 at 1 GHz, 0 dB | at least +20 dBm | +38.4 | +39.0 | +34.3 | +37.9 |
+| IIP3, 6 dB | at least +20 dBm | +41.0 | +41.4 | +32.6 | +40.9 |
+| IIP3, 12 dB | at least +20 dBm | +41.6 | +42.4 | +29.3 | +42.6 |
+| IIP3, 18 dB | at least +20 dBm | +40.8 | +43.9 | +27.9 | - (1) |
+| IIP3, 24 dB | at least +20 dBm | +37.2 | - (1) | +26.0 | +38.4 |
+| IIP3, 12 and 24 dB, 8 mismatch samples | at least +20 dBm | +36.8 worst | | | |
+| Input P1dB, every setting | at least +6 dBm | +16 (2) | +16 (2) | +16 (2) | +16 (2) |
+| Quiescent current, CLK stopped | at most 10 uA | 0.78 | | | |
+| Settings set by the clocked decoder | 5 of 5 | 5 | | | |
+| Step error of the clocked whole circuit | at most 1 dB | 0.16 | 0.13 | 0.61 | 0.22 |
+| Step error of the reset setting after power-up | at most 1 dB | 0.13 | 0.16 | 0.56 | 0.21 |
+| Decoder testbench mismatches, unknown outputs | 0, 0 | 0, 0 | | | |
+| Flatness of S21 (stretch) | at most 1 dB | 1.41 | 1.35 | 1.56 | 1.56 |
+| IIP3 at 1.2 GHz, 24 dB (stretch) | at least +26 dBm | +37.5 | - (1) | +25.9 | - (1) |
+
+(1) The IM5 rule refused the figure: fifth-order products lay less than 40 dB under the
+IM3 products, so the IM3 reading is not taken as third order. Read as third order it gives
++43.9 dBm (18 dB at ff_hot) and +42.3 dBm (24 dB at sf_cold). These rows stand in
+`signoff/pending`, and `doc/design_notes.rst` records the attempts.
+
+(2) No setting compresses by 1 dB up to +16 dBm, the top of the sweep.
+
+The routed decoder figures (setup and hold slack at the slow and fast corners with a 5 %
+derate, routing violations) come from `make flow`. The model and trim rows are not built
+yet and stand in `signoff/pending`.
 
 ## Ports
 
@@ -78,7 +119,11 @@ the decoder through the stock OpenROAD flow and times it at the slow and fast co
 `make trim-sweep`, `make s11-sweep` and `make im3-slope` run the design sweeps recorded in
 `doc/design_notes.rst`.
 
-SIGNOFF_TIME
+The whole `signoff run` took 32 minutes of wall time and 198 minutes of CPU on an 8-core
+machine on 2026-12-23, against an aim of 30 minutes. The two-tone runs (about 20 minutes of
+CPU a corner) and the whole-circuit and start-up benches with the decoder on transistors
+(about 10 minutes each a corner) take most of it. A 2-core machine needs well over an
+hour and a half.
 
 ## Files
 
