@@ -92,17 +92,17 @@ end
 * from 150 ns after its second edge
 tran 100p 1900n 0 100p
 let abs_out = abs(v(p2))
-  meas tran out_reset rms v(p2) from=230n to=270n
-  meas tran out0 rms v(p2) from=570n to=610n
-  meas tran peak0 max abs_out from=300n to=570n
-  meas tran out6 rms v(p2) from=890n to=930n
-  meas tran peak6 max abs_out from=620n to=890n
-  meas tran out12 rms v(p2) from=1210n to=1250n
-  meas tran peak12 max abs_out from=940n to=1210n
-  meas tran out18 rms v(p2) from=1530n to=1570n
-  meas tran peak18 max abs_out from=1260n to=1530n
-  meas tran out24 rms v(p2) from=1850n to=1890n
-  meas tran peak24 max abs_out from=1580n to=1850n
+meas tran out_reset rms v(p2) from=230n to=270n
+meas tran out0 rms v(p2) from=570n to=610n
+meas tran peak0 max abs_out from=300n to=570n
+meas tran out6 rms v(p2) from=890n to=930n
+meas tran peak6 max abs_out from=620n to=890n
+meas tran out12 rms v(p2) from=1210n to=1250n
+meas tran peak12 max abs_out from=940n to=1210n
+meas tran out18 rms v(p2) from=1530n to=1570n
+meas tran peak18 max abs_out from=1260n to=1530n
+meas tran out24 rms v(p2) from=1850n to=1890n
+meas tran peak24 max abs_out from=1580n to=1850n
 
 * loss relative to the 0 dB setting, and the least loss while each change settles
 let errors = vector(5)
@@ -112,9 +112,11 @@ let errors[2] = abs(20*log10(out0/out12) - 12)
 let errors[3] = abs(20*log10(out0/out18) - 18)
 let errors[4] = abs(20*log10(out0/out24) - 24)
 let step_error_db = vecmax(errors)
-let il_db_att0 = -20*log10(2*out0*sqrt(2)/0.2)
-let steps_ok = (il_db_att0 <= 2.5) + (errors[1] <= 1) + (errors[2] <= 1) + (errors[3] <= 1) + (errors[4] <= 1) * (errors[0] <= 1)
-print step_error_db steps_ok il_db_att0
+let loss_db_att0 = -20*log10(2*out0*sqrt(2)/0.2)
+* a lossy setting counts when it lies within 1 dB of its step, the 0 dB setting when its
+* own loss is within the 2.5 dB insertion-loss limit, and 24 dB only if it held after reset too
+let steps_ok = (loss_db_att0 <= 2.5) + (errors[1] <= 1) + (errors[2] <= 1) + (errors[3] <= 1) + (errors[4] <= 1) * (errors[0] <= 1)
+print step_error_db steps_ok loss_db_att0
 let least_loss_db_to_att0 = 20*log10(out0*sqrt(2)/peak0)
 let least_loss_db_to_att6 = 20*log10(out0*sqrt(2)/peak6)
 let least_loss_db_to_att12 = 20*log10(out0*sqrt(2)/peak12)

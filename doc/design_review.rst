@@ -47,11 +47,13 @@ missing check stands in ``signoff/pending``.
      - At -6 dBm per tone the two-tone reading sits in the fifth-order region, and at
        18 and 24 dB the output IM3 is below what a loose tolerance resolves.
      - serious
-     - -10 dBm per tone at most. A figure is printed only when both IM5 products lie
-       40 dB below the IM3 products and both IM3 products 10 dB above the floor of the
-       empty bins. Fixed 10 ps steps, gear, reltol 1e-6.
+     - -10 dBm per tone at most, and lower where the IM5 rule asks (-12 to -24 dBm by
+       setting). A figure is printed only when both IM5 products lie 40 dB below the IM3
+       products and both IM3 products 10 dB above the floor of the empty bins. Fixed
+       10 ps steps, gear, reltol 1e-6, 300 ns of settling before a 100 ns window.
      - ``tests/test_twotone.py`` (fifth-order and floor cases that must refuse); the
-       ``iip3_att*`` rows; ``make im3-slope``
+       ``iip3_att*`` rows, of which 18 dB at ff_hot and 24 dB at sf_cold are refused and
+       pending; ``make im3-slope``
    * - R5
      - DC arm sweeps with the gate and one terminal held show a false cubic term and
        miss the body effect, so the model would miss the 3 dB agreement.
