@@ -39,7 +39,7 @@ build/logic/ruflex_decoder_tb: rtl/ruflex_decoder.sv tb/ruflex_decoder_tb.sv
 	iverilog -g2012 -o $@ $^
 
 deps:
-	$(PYTHON) -m pip install -q -r requirements.txt
+	$(PYTHON) -m pip install -q --root-user-action=ignore -r requirements.txt
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests

@@ -181,3 +181,8 @@ Width       Worst S11        Insertion loss 1.2 GHz
 1100 um     -15.8 dB         2.22 dB
 1300 um     -15.6 dB         2.21 dB
 ==========  ===============  =====================
+
+``make im3-slope`` runs every setting at -16 and -10 dBm per tone (``slope`` at tt,
+schematic). The IM3 products rise by 3.05, 3.08, 3.13, 3.15 and 3.00 dB per dB of drive
+for 0, 6, 12, 18 and 24 dB, and the fundamentals by 1.00, so the products measured at
+these levels are third order.

@@ -106,7 +106,8 @@ line SIGNOFF PASS means signed off. It also needs ngspice, xschem, Yosys (with r
 Icarus Verilog and the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3.11 with the packages
 in `requirements.txt`.
 
-Set up and run the whole circuit at the typical corner with its results table:
+Set up and run the whole circuit at the typical corner with its results table (about 20
+minutes on 8 cores; the table lands in `build/main/spec/table.md`):
 
     make main
 
