@@ -82,7 +82,7 @@ if offset_mv > 20
   quit
 end
 
-* leakage settles 250 ns after the second edge; each window is 200 ns
+* each window starts 430 ns after the second edge of its change and lasts 200 ns
 tran 1n 3450n 0 1n
 meas tran vdd_reset avg i(vvdd) from=150n to=300n
 meas tran vddh_reset avg i(vvddh) from=150n to=300n

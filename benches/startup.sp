@@ -68,7 +68,8 @@ rload p2 0 50
 .options method=gear reltol=1e-4
 
 .control
-* the core settles through the bias feeds with adaptive steps, then RF runs at 50 ps
+* the core settles through the bias feeds in steps of at most 100 ns; once the tone
+* starts, its truncation error sets the steps
 tran 50p 250520n 0 100n
 meas tran rfin_settled find v(rfin) at=250000n
 meas tran rfout_settled find v(rfout) at=250000n

@@ -121,8 +121,8 @@ the decoder through the stock OpenROAD flow and times it at the slow and fast co
 `make trim-sweep`, `make s11-sweep` and `make im3-slope` run the design sweeps recorded in
 `doc/design_notes.rst`.
 
-The whole `signoff run` took 32 minutes of wall time and 198 minutes of CPU on an 8-core
-machine on 2026-12-23, against an aim of 30 minutes. The two-tone runs (about 20 minutes of
+The whole `.ci/run` (pytest, build and `signoff run`) took 33 minutes of wall time and
+254 minutes of CPU on an 8-core machine on 2026-12-23, against an aim of 30 minutes. The two-tone runs (about 20 minutes of
 CPU a corner) and the whole-circuit and start-up benches with the decoder on transistors
 (about 10 minutes each a corner) take most of it. A 2-core machine needs well over an
 hour and a half.
