@@ -9,26 +9,40 @@ vvdd vdd 0 {vdd}
 vvddh vddh 0 {vddh}
 
 * logic inputs: 1.2 V sources through 1 kOhm, 100 ps edges
-* a change of step takes two clock edges 120 ns apart; the clock stops between changes
+* Five changes from reset (24 dB): 18, 6, 0, 12 and 24 dB, three of them falling. A change
+* takes two edges `spacing` apart, and the clock stops between changes. The new setting
+* settles for another `spacing` and is measured over the 40 ns before the next change.
+* The control section sets first and spacing.
+.param spacing=210n first=300n
+.param period={2*spacing + 60n}
+.param c0={first} c1={first + period} c2={first + 2*period} c3={first + 3*period} c4={first + 4*period}
+.param finish={first + 5*period}
 vclk clk_src 0 pwl(
-+ 0 0 300n 0 300.1n {vdd} 320n {vdd} 320.1n 0 420n 0 420.1n {vdd} 440n {vdd} 440.1n 0
-+ 620n 0 620.1n {vdd} 640n {vdd} 640.1n 0 740n 0 740.1n {vdd} 760n {vdd} 760.1n 0 940n 0
-+ 940.1n {vdd} 960n {vdd} 960.1n 0 1060n 0 1060.1n {vdd} 1080n {vdd} 1080.1n 0 1260n 0
-+ 1260.1n {vdd} 1280n {vdd} 1280.1n 0 1380n 0 1380.1n {vdd} 1400n {vdd} 1400.1n 0 1580n
-+ 0 1580.1n {vdd} 1600n {vdd} 1600.1n 0 1700n 0 1700.1n {vdd} 1720n {vdd} 1720.1n 0)
++ 0 0 {c0} 0 {c0+0.1n} {vdd} {c0+20n} {vdd} {c0+20.1n} 0
++ {c0+spacing} 0 {c0+spacing+0.1n} {vdd} {c0+spacing+20n} {vdd} {c0+spacing+20.1n} 0
++ {c1} 0 {c1+0.1n} {vdd} {c1+20n} {vdd} {c1+20.1n} 0
++ {c1+spacing} 0 {c1+spacing+0.1n} {vdd} {c1+spacing+20n} {vdd} {c1+spacing+20.1n} 0
++ {c2} 0 {c2+0.1n} {vdd} {c2+20n} {vdd} {c2+20.1n} 0
++ {c2+spacing} 0 {c2+spacing+0.1n} {vdd} {c2+spacing+20n} {vdd} {c2+spacing+20.1n} 0
++ {c3} 0 {c3+0.1n} {vdd} {c3+20n} {vdd} {c3+20.1n} 0
++ {c3+spacing} 0 {c3+spacing+0.1n} {vdd} {c3+spacing+20n} {vdd} {c3+spacing+20.1n} 0
++ {c4} 0 {c4+0.1n} {vdd} {c4+20n} {vdd} {c4+20.1n} 0
++ {c4+spacing} 0 {c4+spacing+0.1n} {vdd} {c4+spacing+20n} {vdd} {c4+spacing+20.1n} 0)
 rclk clk_src clk 1k
 vrst_n rst_n_src 0 pwl(
 + 0 0 50n 0 50.1n {vdd})
 rrst_n rst_n_src rst_n 1k
+
+* STEP codes 4, 3, 1, 0, 2, 4, each set up 30 ns before the first edge of its change
 vstep_0 step_0_src 0 pwl(
-+ 0 0 590n 0 590.1n {vdd} 910n {vdd} 910.1n 0 1230n 0 1230.1n {vdd} 1550n {vdd} 1550.1n
-+ 0)
++ 0 0 {c0-30n} 0 {c0-29.9n} {vdd} {c2-30n} {vdd} {c2-29.9n} 0)
 rstep_0 step_0_src step_0 1k
 vstep_1 step_1_src 0 pwl(
-+ 0 0 910n 0 910.1n {vdd} 1550n {vdd} 1550.1n 0)
++ 0 0 {c0-30n} 0 {c0-29.9n} {vdd} {c1-30n} {vdd} {c1-29.9n} 0
++ {c3-30n} 0 {c3-29.9n} {vdd} {c4-30n} {vdd} {c4-29.9n} 0)
 rstep_1 step_1_src step_1 1k
 vstep_2 step_2_src 0 pwl(
-+ 0 {vdd} 270n {vdd} 270.1n 0 1550n 0 1550.1n {vdd})
++ 0 {vdd} {c0-30n} {vdd} {c0-29.9n} 0 {c4-30n} 0 {c4-29.9n} {vdd})
 rstep_2 step_2_src step_2 1k
 vtrim6_0 trim6_0_src 0 {vdd*(floor(trim6/1) - 2*floor(trim6/2))}
 rtrim6_0 trim6_0_src trim6_0 1k
@@ -68,11 +82,23 @@ xb1 p1 rfin ruflex_board
 xb2 p2 rfout ruflex_board
 rload p2 0 50
 
-* the decoder makes each time point cost about 30 ms, so the default reltol keeps the run
-* near ten minutes; the loss is a ratio of two amplitudes taken with the same steps
+* the decoder makes each time point cost about 30 ms, so we keep the default reltol; the
+* loss is a ratio of two amplitudes taken with the same steps
 .options method=gear reltol=1e-3
 
 .control
+* step timing, written into the clock and STEP sources: 210 ns is four gate time
+* constants of the slowest gate network at sf_cold
+set first = 300e-9
+set spacing = 210e-9
+alterparam first = $first
+alterparam spacing = $spacing
+reset
+let period = 2 * $spacing + 60e-9
+let finish = $first + 5 * period
+set period = "$&period"
+set finish = "$&finish"
+
 * bias check
 op
 let offset = vector(5)
@@ -88,41 +114,78 @@ if offset_mv > 20
   quit
 end
 
-* reset gives 24 dB; then 0, 6, 12, 18 and 24 dB in turn, each measured over 24 periods
-* from 150 ns after its second edge
-tran 100p 1900n 0 100p
-let abs_out = abs(v(p2))
-meas tran out_reset rms v(p2) from=230n to=270n
-meas tran out0 rms v(p2) from=570n to=610n
-meas tran peak0 max abs_out from=300n to=570n
-meas tran out6 rms v(p2) from=890n to=930n
-meas tran peak6 max abs_out from=620n to=890n
-meas tran out12 rms v(p2) from=1210n to=1250n
-meas tran peak12 max abs_out from=940n to=1210n
-meas tran out18 rms v(p2) from=1530n to=1570n
-meas tran peak18 max abs_out from=1260n to=1530n
-meas tran out24 rms v(p2) from=1850n to=1890n
-meas tran peak24 max abs_out from=1580n to=1850n
+* 16 points a period, so four periods are 64 points of the linearized record
+tran 104.16666666666667p $finish 0 104.16666666666667p
+linearize v(p2)
 
-* loss relative to the 0 dB setting, and the least loss while each change settles
-let errors = vector(5)
-let errors[0] = abs(20*log10(out0/out_reset) - 24)
-let errors[1] = abs(20*log10(out0/out6) - 6)
-let errors[2] = abs(20*log10(out0/out12) - 12)
-let errors[3] = abs(20*log10(out0/out18) - 18)
-let errors[4] = abs(20*log10(out0/out24) - 24)
+* amplitude of the 600 MHz tone over each run of four periods, by I/Q demodulation,
+* which ignores the slow glitches that the gate edges couple in
+let wt = 3.769911184307752e9 * time
+let in_phase = v(p2) * cos(wt)
+let quadrature = v(p2) * sin(wt)
+let windows = floor(length(time) / 64)
+let amplitude = vector(windows)
+let index = 0
+while index < windows
+  let low = 64 * index
+  let high = low + 63
+  let amplitude[index] = 2 * sqrt(mean(in_phase[low,high])^2 + mean(quadrature[low,high])^2)
+  let index = index + 1
+end
+let window_time = 64 * 104.16666666666667e-12
+
+* settled amplitude of each setting from the six windows that end 10 ns before the next
+* change (reset, 18, 6, 0, 12 and 24 dB); least loss of each change from its loudest window
+let settled = vector(6)
+let loudest = vector(5)
+let setting = 0
+while setting < 6
+  let stop = floor(($first + setting * $period - 10e-9) / window_time) - 1
+  let start = stop - 5
+  let settled[setting] = mean(amplitude[start,stop])
+  if setting > 0
+    let change_start = floor(($first + (setting - 1) * $period) / window_time)
+    let loudest[setting - 1] = vecmax(amplitude[change_start,stop])
+  end
+  let setting = setting + 1
+end
+
+* loss relative to the 0 dB setting
+let relative_loss = 20*log10(settled[3] / settled)
+let nominal = vector(6)
+let nominal[0] = 24
+let nominal[1] = 18
+let nominal[2] = 6
+let nominal[3] = 0
+let nominal[4] = 12
+let nominal[5] = 24
+let errors = abs(relative_loss - nominal)
+let errors[3] = 0
 let step_error_db = vecmax(errors)
-let loss_db_att0 = -20*log10(2*out0*sqrt(2)/0.2)
+let loss_db_att0 = -20*log10(2*settled[3]/0.2)
+
 * a lossy setting counts when it lies within 1 dB of its step, the 0 dB setting when its
 * own loss is within the 2.5 dB insertion-loss limit, and 24 dB only if it held after reset too
-let steps_ok = (loss_db_att0 <= 2.5) + (errors[1] <= 1) + (errors[2] <= 1) + (errors[3] <= 1) + (errors[4] <= 1) * (errors[0] <= 1)
+let steps_ok = (loss_db_att0 <= 2.5) + (errors[1] <= 1) + (errors[2] <= 1) + (errors[4] <= 1) + (errors[5] <= 1) * (errors[0] <= 1)
 print step_error_db steps_ok loss_db_att0
-let least_loss_db_to_att0 = 20*log10(out0*sqrt(2)/peak0)
-let least_loss_db_to_att6 = 20*log10(out0*sqrt(2)/peak6)
-let least_loss_db_to_att12 = 20*log10(out0*sqrt(2)/peak12)
-let least_loss_db_to_att18 = 20*log10(out0*sqrt(2)/peak18)
-let least_loss_db_to_att24 = 20*log10(out0*sqrt(2)/peak24)
-print least_loss_db_to_att0 least_loss_db_to_att6 least_loss_db_to_att12 least_loss_db_to_att18 least_loss_db_to_att24
+
+* during each change the loss stays within 1 dB of the lower end setting's loss or above
+let margins = vector(5)
+let change = 0
+while change < 5
+  let least_loss = 20*log10(settled[3] / loudest[change])
+  let lower_end = vecmin(relative_loss[change,change + 1])
+  let margins[change] = least_loss - lower_end
+  let change = change + 1
+end
+let margin_db_24_to_18 = margins[0]
+let margin_db_18_to_6 = margins[1]
+let margin_db_6_to_0 = margins[2]
+let margin_db_0_to_12 = margins[3]
+let margin_db_12_to_24 = margins[4]
+let sequence_margin_db = vecmin(margins)
+print margin_db_24_to_18 margin_db_18_to_6 margin_db_6_to_0 margin_db_0_to_12 margin_db_12_to_24
+print sequence_margin_db
 .endc
 
 .end
