@@ -1,13 +1,13 @@
-"""IIP3 from a coherent FFT of the twotone bench's output record.
+"""IIP3 from a coherent FFT of the two-tone records, bounded for a fifth-order share.
 
-We transform `window` seconds of each record, ending at `stop` or else at the record's end, with a
-rectangular window after removing a slow drift. The window holds
-whole periods of f1, f2 and their spacing, so every product near the tones falls on a bin a multiple
-of M = window * (f2 - f1) away from f1, and the bins in between hold only the run's floor. A figure is
-printed only when both IM5 products sit 40 dB under the lower IM3 product and both IM3 products stand
-10 dB over the floor.
+The window holds whole periods of f1, f2 and their spacing, so every product near the tones falls on
+a bin a multiple of window * (f2 - f1) away from f1, and the bins in between hold only the floor.
+A fifth-order term puts five times its IM5 amplitude at the IM3 frequency, with either sign, so we
+read IIP3 from |IM3| + 5 |IM5|. A seventh-order term can null IM5, so where IM5 is less than 40 dB
+under IM3 the setting must also have a record 6 dB lower with a third-order IM3 slope.
 """
 
+import math
 import sys
 from dataclasses import dataclass
 
@@ -18,11 +18,24 @@ from ruflex.common import MeasureError, figure, paired_files, peak_to_dbm, read_
 
 KEYS = ("pin_dbm", "f1", "f2", "rload", "window", "name")
 COHERENCE_TOLERANCE = 1e-6
-IM5_MARGIN_DB = 40.0
+FIFTH_ORDER_SHARE = 5.0
+IM5_MARGIN_DB = 26.0
+SECOND_LEVEL_MARGIN_DB = 40.0
 FLOOR_MARGIN_DB = 10.0
 FLOOR_SPAN = 5
 SLOPE_STEP_DB = 6.0
 SLOPE_STEP_TOLERANCE_DB = 0.01
+IM3_SLOPE = 3.0
+IM3_SLOPE_TOLERANCE = 0.3
+
+
+def amplitude_of(dbm):
+    """Amplitude on the common dBm scale, so that products of one record add as amplitudes."""
+    return 10.0 ** (dbm / 20.0)
+
+
+def dbm_of(amplitude):
+    return 20.0 * math.log10(amplitude)
 
 
 @dataclass
@@ -41,16 +54,38 @@ class Spectrum:
         return min(self.fundamentals)
 
     @property
+    def im5_level(self):
+        """The larger IM5 product, or the floor where both lie under it."""
+        return max(max(self.im5), self.floor)
+
+    @property
+    def bounded_im3(self):
+        return dbm_of(amplitude_of(max(self.im3)) + FIFTH_ORDER_SHARE * amplitude_of(self.im5_level))
+
+    @property
     def iip3(self):
-        return self.pin_dbm + (min(self.fundamentals) - max(self.im3)) / 2.0
+        return self.pin_dbm + (self.weaker_fundamental - self.bounded_im3) / 2.0
 
     @property
     def im5_margin(self):
-        return min(self.im3) - max(self.im5)
+        return min(self.im3) - self.im5_level
 
     @property
     def floor_margin(self):
         return min(self.im3) - self.floor
+
+    def faults(self):
+        """Reasons why this record cannot carry a figure, if any."""
+        at = f" at {self.pin_dbm:.1f} dBm"
+        reasons = []
+        if self.im5_margin < IM5_MARGIN_DB:
+            reasons.append(f"IM5 margin {self.im5_margin:.1f} dB under the lower IM3 product{at} "
+                           f"({IM5_MARGIN_DB:g} dB needed)")
+        for label, level in zip(("low", "high"), self.im3):
+            if level - self.floor < FLOOR_MARGIN_DB:
+                reasons.append(f"IM3 {label} margin {level - self.floor:.1f} dB over the floor{at} "
+                               f"({FLOOR_MARGIN_DB:g} dB needed)")
+        return reasons
 
 
 def whole_count(value, what, path, tolerance):
@@ -142,38 +177,94 @@ def analyse(record_path, cfg_path):
 
 
 def analyse_directory(directory):
-    spectra = [analyse(record, sidecar) for record, sidecar in paired_files(directory, "twotone")]
-    unique_names([spectrum.name for spectrum in spectra], "twotone record")
-    return spectra
+    return [analyse(record, sidecar) for record, sidecar in paired_files(directory, "twotone")]
 
 
-def report(spectrum):
-    name = spectrum.name
+@dataclass
+class Setting:
+    """One setting's records under one figure name: its level, and optionally 6 dB lower."""
+    main: Spectrum
+    lower: Spectrum = None
+
+    @property
+    def name(self):
+        return self.main.name
+
+
+def settings_of(spectra):
+    """Pair the records that share a figure name, the louder one first."""
+    by_name = {}
+    for spectrum in spectra:
+        by_name.setdefault(spectrum.name, []).append(spectrum)
+
+    settings = []
+    for name, records in by_name.items():
+        if len(records) > 2:
+            raise MeasureError(f"figure name {name} is used by more than two twotone records")
+        records.sort(key=lambda spectrum: spectrum.pin_dbm, reverse=True)
+        if len(records) == 2:
+            loud, quiet = records
+            if (loud.f1, loud.f2) != (quiet.f1, quiet.f2):
+                raise MeasureError(f"{name}: tones differ between its two records")
+            if abs(loud.pin_dbm - quiet.pin_dbm - SLOPE_STEP_DB) > SLOPE_STEP_TOLERANCE_DB:
+                raise MeasureError(f"{name}: records at {loud.pin_dbm:g} and {quiet.pin_dbm:g} dBm "
+                                   f"are not {SLOPE_STEP_DB:g} dB apart")
+        settings.append(Setting(*records))
+    return settings
+
+
+def im3_slopes(quiet, loud):
+    step = loud.pin_dbm - quiet.pin_dbm
+    return [(high - low) / step for low, high in zip(quiet.im3, loud.im3)]
+
+
+def reading(setting):
+    """The setting's IIP3, the reasons it is refused, and the figures of its lower level if used."""
+    main, lower = setting.main, setting.lower
+    reasons = main.faults()
+    if reasons or main.im5_margin >= SECOND_LEVEL_MARGIN_DB:
+        return main.iip3, reasons, []
+    if lower is None:
+        return None, [f"IM5 margin {main.im5_margin:.1f} dB is under {SECOND_LEVEL_MARGIN_DB:g} dB "
+                      f"and there is no reading {SLOPE_STEP_DB:g} dB lower"], []
+
+    lines = [figure(f"{setting.name}_lower_im5_margin_db", lower.im5_margin)]
+    reasons = lower.faults()
+    if reasons:
+        return None, reasons, lines
+
+    slope = max(im3_slopes(lower, main), key=lambda value: abs(value - IM3_SLOPE))
+    lines += [figure(f"{setting.name}_im3_slope", slope), figure(f"{setting.name}_lower_dbm", lower.iip3)]
+    if abs(slope - IM3_SLOPE) > IM3_SLOPE_TOLERANCE:
+        reasons.append(f"IM3 slope {slope:.2f} dB/dB between {lower.pin_dbm:.1f} and {main.pin_dbm:.1f} dBm "
+                       f"({IM3_SLOPE:g} +- {IM3_SLOPE_TOLERANCE:g} needed)")
+    return min(main.iip3, lower.iip3), reasons, lines
+
+
+def judge(setting):
+    """Figure lines of one setting, ending in its IIP3 or in the reason it is refused."""
+    main = setting.main
+    name = setting.name
+    value, reasons, extra = reading(setting)
     lines = [
-        figure(f"{name}_im3_dbc", max(spectrum.im3) - spectrum.weaker_fundamental),
-        figure(f"{name}_floor_dbc", spectrum.floor - spectrum.weaker_fundamental),
-        figure(f"{name}_im5_margin_db", spectrum.im5_margin),
-    ]
-
-    reasons = []
-    if spectrum.im5_margin < IM5_MARGIN_DB:
-        reasons.append(f"IM5 margin {spectrum.im5_margin:.1f} dB under the lower IM3 product "
-                       f"({IM5_MARGIN_DB:g} dB needed)")
-    for label, level in zip(("low", "high"), spectrum.im3):
-        if level - spectrum.floor < FLOOR_MARGIN_DB:
-            reasons.append(f"IM3 {label} margin {level - spectrum.floor:.1f} dB over the floor "
-                           f"({FLOOR_MARGIN_DB:g} dB needed)")
-
+        figure(f"{name}_im3_dbc", max(main.im3) - main.weaker_fundamental),
+        figure(f"{name}_floor_dbc", main.floor - main.weaker_fundamental),
+        figure(f"{name}_im5_margin_db", main.im5_margin),
+    ] + extra
     if reasons:
         lines.append(f"refused: {name} " + ", ".join(reasons))
     else:
-        lines.append(figure(name, spectrum.iip3))
+        lines.append(figure(name, value))
     return lines
 
 
 def slopes(low_directory, high_directory):
-    low = {spectrum.name: spectrum for spectrum in analyse_directory(low_directory)}
-    high = {spectrum.name: spectrum for spectrum in analyse_directory(high_directory)}
+    low_spectra = analyse_directory(low_directory)
+    high_spectra = analyse_directory(high_directory)
+    for spectra in (low_spectra, high_spectra):
+        unique_names([spectrum.name for spectrum in spectra], "twotone record")
+    low = {spectrum.name: spectrum for spectrum in low_spectra}
+    high = {spectrum.name: spectrum for spectrum in high_spectra}
     if set(low) != set(high):
         raise MeasureError(f"{low_directory} and {high_directory} hold different settings: "
                            f"{', '.join(sorted(set(low) ^ set(high)))}")
@@ -196,23 +287,23 @@ def slopes(low_directory, high_directory):
             lines.append(f"refused: {name}_im3_slope IM3 margin {buried[0].floor_margin:.1f} dB "
                          f"over the floor at {buried[0].pin_dbm:g} dBm ({FLOOR_MARGIN_DB:g} dB needed)")
         else:
-            im3_change = np.mean(np.subtract(loud.im3, quiet.im3))
-            lines.append(figure(f"{name}_im3_slope", float(im3_change / step)))
+            lines.append(figure(f"{name}_im3_slope", float(np.mean(im3_slopes(quiet, loud)))))
     return lines
 
 
-def worst(spectra, request):
-    """NAME=PREFIX: the lowest IIP3 of the records whose names start with PREFIX, if none was refused."""
+def worst(settings, request):
+    """NAME=PREFIX: the lowest IIP3 of the settings whose names start with PREFIX, if none was refused."""
     name, _, prefix = request.partition("=")
     if not name or not prefix:
         raise MeasureError(f"--worst takes NAME=PREFIX, not {request!r}")
-    chosen = [spectrum for spectrum in spectra if spectrum.name.startswith(prefix)]
+    chosen = [setting for setting in settings if setting.name.startswith(prefix)]
     if not chosen:
         raise MeasureError(f"--worst {request}: no record is named {prefix}...")
-    refused = [spectrum.name for spectrum in chosen if report(spectrum)[-1].startswith("refused:")]
-    if refused:
-        return [f"refused: {name} rests on refused records {', '.join(refused)}"]
-    return [figure(name, min(spectrum.iip3 for spectrum in chosen))]
+    readings = {setting.name: reading(setting) for setting in chosen}
+    rejected = [setting_name for setting_name, (_, reasons, _) in readings.items() if reasons]
+    if rejected:
+        return [f"refused: {name} rests on refused records {', '.join(rejected)}"]
+    return [figure(name, min(value for value, _, _ in readings.values()))]
 
 
 def measure(argv):
@@ -222,12 +313,12 @@ def measure(argv):
     if not argv or argv[0].startswith("-") or len(argv) % 2 == 0 or any(flag != "--worst" for flag in argv[1::2]):
         raise MeasureError(usage)
 
-    spectra = analyse_directory(argv[0])
+    settings = settings_of(analyse_directory(argv[0]))
     lines = []
-    for spectrum in spectra:
-        lines += report(spectrum)
+    for setting in settings:
+        lines += judge(setting)
     for request in argv[2::2]:
-        lines += worst(spectra, request)
+        lines += worst(settings, request)
     return lines
 
 

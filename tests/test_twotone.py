@@ -116,7 +116,7 @@ def test_fifth_order_content_is_refused(tmp_path, measure):
     assert "iip3_dbm_att24" not in outcome.figures
     assert len(outcome.refused) == 1
     assert outcome.refused[0].startswith("refused: iip3_dbm_att24 IM5 margin")
-    assert "40 dB needed" in outcome.refused[0]
+    assert "26 dB needed" in outcome.refused[0]
 
     # The fifth-order term adds 25/8 a5 A^5 to IM3 and makes IM5 of 10/16 a5 A^5
     amplitude = port_amplitude(PIN_DBM)
@@ -160,8 +160,9 @@ def test_weaker_fundamental_and_stronger_im3(tmp_path, measure, fundamentals, im
     time = time_axis()
     write_case(tmp_path, "att18", time, synthetic(time, fundamentals, im3), pin_dbm=-8)
     outcome = measure(twotone.main, tmp_path)
-    expected = -8 + 20 * math.log10(0.08 / 2e-4) / 2
-    assert outcome.figures["iip3_dbm_att18"] == pytest.approx(expected, abs=1e-3)
+    # IM5 sits 86 dB under IM3 and still adds its fivefold share to the bound
+    expected = -8 + 20 * math.log10(0.08 / (2e-4 + 5e-8)) / 2
+    assert outcome.figures["iip3_dbm_att18"] == pytest.approx(expected, abs=1e-4)
     assert outcome.figures["iip3_dbm_att18_im3_dbc"] == pytest.approx(20 * math.log10(2e-4 / 0.08), abs=1e-3)
 
 
@@ -261,7 +262,7 @@ def test_command_line():
     result = subprocess.run([sys.executable, "-m", "ruflex.twotone", str(CASES / "twotone")],
                             capture_output=True, text=True, cwd=CASES.parents[1], timeout=60)
     assert result.returncode == 0
-    assert "iip3_dbm_cubic = 20.0131" in result.stdout.splitlines()
+    assert "iip3_dbm_cubic = 20.0127" in result.stdout.splitlines()
 
 
 # Slope mode
@@ -397,9 +398,18 @@ def test_coarse_sampling(good_case, measure):
 
 
 def test_duplicate_names(good_case, measure):
+    # Two records under one name are read as one setting at two levels, which must lie 6 dB apart
     time = time_axis()
     write_case(good_case, "att6", time, polynomial_output(time, PIN_DBM, a3=a3_for(25)), name="iip3_dbm_att12")
-    measure(twotone.main, good_case).assert_error("iip3_dbm_att12 is used by more than one")
+    measure(twotone.main, good_case).assert_error("iip3_dbm_att12: records at -10 and -10 dBm are not 6 dB apart")
+
+
+def test_three_records_under_one_name(good_case, measure):
+    time = time_axis()
+    for stem, level in (("att6", -16), ("att18", -22)):
+        write_case(good_case, stem, time, polynomial_output(time, level, a3=a3_for(25)),
+                   name="iip3_dbm_att12", pin_dbm=level)
+    measure(twotone.main, good_case).assert_error("iip3_dbm_att12 is used by more than two")
 
 
 def test_usage(measure):
@@ -466,3 +476,235 @@ def test_stop_outside_or_off_grid_fails(tmp_path, measure, stop):
     write_case(tmp_path, "att0", time, polynomial_output(time, PIN_DBM, a3=a3_for(30)), stop=stop)
     outcome = measure(twotone.main, tmp_path)
     assert outcome.code != 0 and outcome.errors
+
+
+# Bound for a fifth-order share, and the second level
+
+def product_amplitude(order, p, q, amplitude):
+    """Exact amplitude that x^order gives at p f1 + q f2 for two equal tones of this amplitude."""
+    total = 0
+    for up1 in range(order + 1):
+        down1 = up1 - p
+        for up2 in range(order + 1):
+            down2 = up2 - q
+            if down1 < 0 or down2 < 0 or up1 + down1 + up2 + down2 != order:
+                continue
+            total += math.factorial(order) // (math.factorial(up1) * math.factorial(down1)
+                                               * math.factorial(up2) * math.factorial(down2))
+    return 2 * total * (amplitude / 2) ** order
+
+
+def series_output(time, pin_dbm, coefficients):
+    amplitude = port_amplitude(pin_dbm)
+    x = amplitude * (np.cos(2 * np.pi * F1 * time) + np.cos(2 * np.pi * F2 * time + 0.4))
+    return sum(coefficient * x ** order for order, coefficient in coefficients.items())
+
+
+def series_products(pin_dbm, coefficients):
+    """Fundamental, IM3 and IM5 amplitudes of the series; the signs of the orders add up."""
+    amplitude = port_amplitude(pin_dbm)
+    return [abs(sum(coefficient * product_amplitude(order, p, q, amplitude)
+                    for order, coefficient in coefficients.items()))
+            for p, q in ((1, 0), (2, -1), (3, -2))]
+
+
+def bound_iip3(pin_dbm, fundamental, im3, im5):
+    return pin_dbm + 20 * math.log10(fundamental / (im3 + 5 * im5)) / 2
+
+
+QUIET = 10 ** (-6 / 20)
+
+
+def write_pair(directory, stem, main, lower, name=None, level=PIN_DBM):
+    """One setting's record at level and 6 dB lower, under one figure name."""
+    time = time_axis()
+    name = name or f"iip3_dbm_{stem}"
+    write_case(directory, stem, time, main(time), name=name, pin_dbm=level)
+    if lower is not None:
+        write_case(directory, f"{stem}_lower", time, lower(time), name=name, pin_dbm=level - 6)
+
+
+def test_product_amplitudes():
+    assert product_amplitude(3, 2, -1, 1.0) == pytest.approx(3 / 4)
+    assert product_amplitude(3, 1, 0, 1.0) == pytest.approx(9 / 4)
+    assert product_amplitude(5, 2, -1, 1.0) == pytest.approx(25 / 8)
+    assert product_amplitude(5, 3, -2, 1.0) == pytest.approx(5 / 8)
+    assert product_amplitude(7, 2, -1, 1.0) / product_amplitude(7, 3, -2, 1.0) == pytest.approx(3.0)
+
+
+@pytest.mark.parametrize("sign", [-1.0, 1.0])
+def test_known_fifth_order_share_reads_the_bound(tmp_path, measure, sign):
+    # IM5 32 dB under IM3 at -10 dBm, so the record 6 dB lower is read as well
+    a3 = a3_for(25)
+    coefficients = {1: 1.0, 3: a3, 5: sign * 3.0 * a3}
+    write_pair(tmp_path, "att12",
+               lambda time: series_output(time, PIN_DBM, coefficients),
+               lambda time: series_output(time, PIN_DBM - 6, coefficients))
+    outcome = measure(twotone.main, tmp_path)
+    assert outcome.code == 0 and not outcome.refused, outcome.lines
+
+    expected = min(bound_iip3(level, *series_products(level, coefficients)) for level in (PIN_DBM, PIN_DBM - 6))
+    assert outcome.figures["iip3_dbm_att12"] == pytest.approx(expected, abs=0.05)
+    assert outcome.figures["iip3_dbm_att12_im5_margin_db"] == pytest.approx(32, abs=1.5)
+    fundamental, im3, _ = series_products(PIN_DBM, coefficients)
+    third_order_only = PIN_DBM + 20 * math.log10(fundamental / im3) / 2
+    assert abs(third_order_only - expected) > 0.2
+
+    # A fifth-order term against the cubic hides exactly the share that the bound adds back
+    if sign < 0:
+        assert outcome.figures["iip3_dbm_att12"] == pytest.approx(small_signal_iip3(1.0, a3), abs=0.05)
+
+
+@pytest.mark.parametrize("im5", [(3e-6, 1e-6), (1e-6, 3e-6)])
+def test_bound_takes_the_larger_im5(tmp_path, measure, im5):
+    quiet = tuple(value * QUIET ** 5 for value in im5)
+    write_pair(tmp_path, "att24",
+               lambda time: synthetic(time, (0.1, 0.1), (1e-4, 1e-4), im5),
+               lambda time: synthetic(time, (0.1 * QUIET,) * 2, (1e-4 * QUIET ** 3,) * 2, quiet))
+    outcome = measure(twotone.main, tmp_path)
+    assert outcome.figures["iip3_dbm_att24"] == pytest.approx(bound_iip3(PIN_DBM, 0.1, 1e-4, 3e-6), abs=1e-3)
+    assert outcome.figures["iip3_dbm_att24_im3_slope"] == pytest.approx(3.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("im5, refused", [(1e-5, True), (5.6e-6, True), (4.5e-6, False)])
+def test_im5_margin_of_26_db(tmp_path, measure, im5, refused):
+    # 20, 25 and 27 dB under IM3, with a clean record 6 dB lower
+    write_pair(tmp_path, "att18",
+               lambda time: synthetic(time, (0.1, 0.1), (1e-4, 1e-4), (im5, im5)),
+               lambda time: synthetic(time, (0.1 * QUIET,) * 2, (1e-4 * QUIET ** 3,) * 2, (im5 * QUIET ** 5,) * 2))
+    outcome = measure(twotone.main, tmp_path)
+    assert outcome.code == 0
+    assert outcome.figures["iip3_dbm_att18_im5_margin_db"] == pytest.approx(20 * math.log10(1e-4 / im5), abs=1e-3)
+    if refused:
+        assert "iip3_dbm_att18" not in outcome.figures
+        assert outcome.refused[0].startswith("refused: iip3_dbm_att18 IM5 margin")
+        assert "26 dB needed" in outcome.refused[0]
+    else:
+        assert outcome.figures["iip3_dbm_att18"] == pytest.approx(bound_iip3(PIN_DBM, 0.1, 1e-4, im5), abs=1e-3)
+
+
+@pytest.mark.parametrize("slope, refused", [(2.6, True), (2.8, False), (3.2, False), (3.4, True)])
+def test_im3_slope_between_the_levels(tmp_path, measure, slope, refused):
+    quiet_im3 = 1e-4 * 10 ** (-6 * slope / 20)
+    write_pair(tmp_path, "att6",
+               lambda time: synthetic(time, (0.1, 0.1), (1e-4, 1e-4), (3e-6, 3e-6)),
+               lambda time: synthetic(time, (0.1 * QUIET,) * 2, (quiet_im3, quiet_im3), (1e-8, 1e-8)))
+    outcome = measure(twotone.main, tmp_path)
+    assert outcome.code == 0
+    assert outcome.figures["iip3_dbm_att6_im3_slope"] == pytest.approx(slope, abs=1e-3)
+    if refused:
+        assert "iip3_dbm_att6" not in outcome.figures
+        assert "IM3 slope" in outcome.refused[0] and "3 +- 0.3 needed" in outcome.refused[0]
+        return
+
+    # A shallow slope makes the lower level the lower reading, a steep one the upper level
+    loud = bound_iip3(PIN_DBM, 0.1, 1e-4, 3e-6)
+    quiet = bound_iip3(PIN_DBM - 6, 0.1 * QUIET, quiet_im3, 1e-8)
+    assert (quiet < loud) == (slope < 3)
+    assert outcome.figures["iip3_dbm_att6"] == pytest.approx(min(loud, quiet), abs=1e-3)
+    assert outcome.figures["iip3_dbm_att6_lower_dbm"] == pytest.approx(quiet, abs=1e-3)
+
+
+def test_second_level_missing_is_refused(tmp_path, measure):
+    write_pair(tmp_path, "att12", lambda time: synthetic(time, (0.1, 0.1), (1e-4, 1e-4), (3e-6, 3e-6)), None)
+    outcome = measure(twotone.main, tmp_path)
+    assert "iip3_dbm_att12" not in outcome.figures
+    assert "no reading 6 dB lower" in outcome.refused[0]
+
+
+@pytest.mark.parametrize("im5, used", [(1.12e-6, True), (0.89e-6, False)])
+def test_second_level_only_under_40_db(tmp_path, measure, im5, used):
+    # 39 and 41 dB of IM5 margin; the lower record has a slope of 2 and refuses whenever it is read
+    write_pair(tmp_path, "att0",
+               lambda time: synthetic(time, (0.1, 0.1), (1e-4, 1e-4), (im5, im5)),
+               lambda time: synthetic(time, (0.05, 0.05), (2.5e-5, 2.5e-5), (1e-8, 1e-8)))
+    outcome = measure(twotone.main, tmp_path)
+    assert ("iip3_dbm_att0" in outcome.figures) != used
+    if not used:
+        assert outcome.figures["iip3_dbm_att0"] == pytest.approx(bound_iip3(PIN_DBM, 0.1, 1e-4, im5), abs=1e-3)
+        assert "iip3_dbm_att0_im3_slope" not in outcome.figures
+
+
+def test_second_level_under_the_floor_is_refused(tmp_path, measure):
+    time = time_axis()
+    write_pair(tmp_path, "att24",
+               lambda time: synthetic(time, (0.1, 0.1), (1e-4, 1e-4), (3e-6, 3e-6)),
+               lambda time: synthetic(time, (0.05, 0.05), (1.25e-5, 1.25e-5)) + noisy(time, 1.5e-4))
+    outcome = measure(twotone.main, tmp_path)
+    assert "iip3_dbm_att24" not in outcome.figures
+    assert "IM3 low margin" in outcome.refused[0] and "over the floor at -16.0 dBm" in outcome.refused[0]
+
+
+@pytest.mark.parametrize("settings, fragment", [
+    ({"pin_dbm": -15}, "records at -10 and -15 dBm are not 6 dB apart"),
+    ({"pin_dbm": -16.02}, "not 6 dB apart"),
+    ({"f2": 1.03e9}, "tones differ"),
+])
+def test_bad_second_level(tmp_path, measure, settings, fragment):
+    time = time_axis()
+    write_case(tmp_path, "att12", time, polynomial_output(time, PIN_DBM, a3=a3_for(25)))
+    write_case(tmp_path, "att12_lower", time, polynomial_output(time, -16, a3=a3_for(25)),
+               name="iip3_dbm_att12", **{"pin_dbm": -16, **settings})
+    measure(twotone.main, tmp_path).assert_error(fragment)
+
+
+def null_im5_series(a3, share):
+    """Fifth and seventh order that null IM5 at PIN_DBM and take share of the cubic's IM3 away there."""
+    amplitude = port_amplitude(PIN_DBM)
+    cubic = product_amplitude(3, 2, -1, amplitude) * a3
+    # IM3 from a5 and a7 is 5 - 3 = 2 times the IM5 that a5 alone makes
+    a5 = -share * cubic / (2 * product_amplitude(5, 3, -2, amplitude))
+    a7 = -a5 * product_amplitude(5, 3, -2, amplitude) / product_amplitude(7, 3, -2, amplitude)
+    return {1: 1.0, 3: a3, 5: a5, 7: a7}
+
+
+@pytest.mark.parametrize("share", [0.1, 0.3])
+@pytest.mark.parametrize("floor_scale", [1.0, QUIET ** 3])
+def test_im5_null_does_not_read_high(tmp_path, measure, share, floor_scale):
+    # IM5 is nulled and read at a floor about 34 dB under IM3, so the record 6 dB lower decides. Its
+    # floor either stays put or drops with the products, as a floor from bias settling does.
+    a3 = a3_for(25)
+    coefficients = null_im5_series(a3, share)
+    assert series_products(PIN_DBM, coefficients)[2] < 1e-12
+    write_pair(tmp_path, "att24",
+               lambda time: series_output(time, PIN_DBM, coefficients) + noisy(time, 1.5e-5),
+               lambda time: series_output(time, PIN_DBM - 6, coefficients) + noisy(time, 1.5e-5 * floor_scale, seed=8))
+    outcome = measure(twotone.main, tmp_path)
+    assert outcome.code == 0
+    assert 26 < outcome.figures["iip3_dbm_att24_im5_margin_db"] < 40
+    if "iip3_dbm_att24" in outcome.figures:
+        assert outcome.figures["iip3_dbm_att24"] <= small_signal_iip3(1.0, a3) + 0.1
+
+
+@pytest.mark.xfail(reason="with the floor more than 40 dB under IM3 the rule reads one level, "
+                          "and an IM5 null from fifth and seventh order then reads high", strict=True)
+def test_im5_null_over_a_deep_floor(tmp_path, measure):
+    a3 = a3_for(25)
+    coefficients = null_im5_series(a3, 0.3)
+    write_pair(tmp_path, "att24",
+               lambda time: series_output(time, PIN_DBM, coefficients) + noisy(time, 1e-7), None)
+    outcome = measure(twotone.main, tmp_path)
+    assert outcome.figures["iip3_dbm_att24_im5_margin_db"] > 40
+    assert outcome.figures["iip3_dbm_att24"] <= small_signal_iip3(1.0, a3) + 0.1
+
+
+def test_worst_refused_when_a_setting_lacks_its_second_level(tmp_path, measure):
+    time = time_axis()
+    write_case(tmp_path, "att12", time, polynomial_output(time, PIN_DBM, a3=a3_for(25)))
+    write_case(tmp_path, "att24", time, synthetic(time, (0.1, 0.1), (1e-4, 1e-4), (3e-6, 3e-6)))
+    outcome = measure(twotone.main, tmp_path, "--worst", "iip3_min_dbm=iip3_dbm_att")
+    assert "iip3_dbm_att12" in outcome.figures
+    assert outcome.refused[-1] == "refused: iip3_min_dbm rests on refused records iip3_dbm_att24"
+
+
+@pytest.mark.parametrize("order", [(0.5, 1.5), (1.5, 0.5)])
+def test_worst_over_bounded_readings(tmp_path, measure, order):
+    # Equal IM3, unequal IM5 within 40 dB, so the worst setting is the one with more fifth order
+    for stem, scale in zip(("att12", "att24"), order):
+        im5 = scale * 3e-6
+        write_pair(tmp_path, stem,
+                   lambda time, im5=im5: synthetic(time, (0.1, 0.1), (1e-4, 1e-4), (im5, im5)),
+                   lambda time, im5=im5: synthetic(time, (0.1 * QUIET,) * 2, (1e-4 * QUIET ** 3,) * 2,
+                                                   (im5 * QUIET ** 5,) * 2))
+    outcome = measure(twotone.main, tmp_path, "--worst", "iip3_min_dbm=iip3_dbm_att")
+    assert outcome.figures["iip3_min_dbm"] == pytest.approx(bound_iip3(PIN_DBM, 0.1, 1e-4, 4.5e-6), abs=1e-3)
