@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 DECODER := build/decoder/ruflex_decoder.spice
 SIGNOFF_JOBS ?= $(shell nproc)
 
-.PHONY: all deps main netlists decoder logic test pytest signoff sim trim-sweep s11-sweep im3-slope flow clean
+.PHONY: all deps main netlists decoder logic test pytest signoff sim trim-sweep s11-sweep im3-slope iip3-band flow clean
 
 all: netlists decoder build/trim.spice
 
@@ -73,6 +73,13 @@ s11-sweep: all
 
 im3-slope: all deps
 	signoff sim signoff/ruflex.toml slope --corner tt --out build/sweeps/slope
+
+# One corner per call, so `make -j2 iip3-band` runs both at once
+IIP3_BAND_CORNERS := tt ss_hot
+iip3-band: $(IIP3_BAND_CORNERS:%=iip3-band-%)
+
+iip3-band-%: all deps
+	signoff sim signoff/ruflex.toml iip3band --corner $* --out build/sweeps/iip3band_$*
 
 clean:
 	rm -rf build

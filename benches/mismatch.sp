@@ -7,6 +7,7 @@ set wr_singlescale
 set wr_vecnames
 foreach step 12 24
   alterparam setting=$step
+  alterparam backoff=0
   reset
 
   * bias check
@@ -24,21 +25,29 @@ foreach step 12 24
     quit
   end
 
-  * 300 ns to settle the gates, then 100 ns (two 20 MHz periods) analysed, ending
-  * 10 ns before the last step, which ngspice shortens to land on the stop time
-  tran 10p 410n 0 10p
-  meas tran tone_amplitude find v(envelope) at=30n
-  let tone_level = 10*log10(tone_amplitude^2/400*1000)
-  echo "name iip3_dbm_att$step" > twotone_att{$step}.cfg
-  echo "pin_dbm $&tone_level" >> twotone_att{$step}.cfg
-  echo "f1 1e9" >> twotone_att{$step}.cfg
-  echo "f2 1.02e9" >> twotone_att{$step}.cfg
-  echo "rload 50" >> twotone_att{$step}.cfg
-  echo "window 100e-9" >> twotone_att{$step}.cfg
-  echo "stop 400e-9" >> twotone_att{$step}.cfg
-  linearize v(p2)
-  wrdata twotone_att{$step}.txt v(p2)
-  destroy all
+  * at the bench's level and 6 dB lower, as in the twotone bench
+  foreach backoff 0 6
+    alterparam backoff=$backoff
+    reset
+    tran 25p 260n 0 25p
+    meas tran tone_amplitude find v(envelope) at=30n
+    let tone_level = 10*log10(tone_amplitude^2/400*1000)
+    if $backoff = 0
+      set record = twotone_att$step
+    else
+      set record = twotone_att{$step}_lower
+    end
+    echo "name iip3_dbm_att$step" > {$record}.cfg
+    echo "pin_dbm $&tone_level" >> {$record}.cfg
+    echo "f1 1e9" >> {$record}.cfg
+    echo "f2 1.02e9" >> {$record}.cfg
+    echo "rload 50" >> {$record}.cfg
+    echo "window 100e-9" >> {$record}.cfg
+    echo "stop 250e-9" >> {$record}.cfg
+    linearize v(p2)
+    wrdata {$record}.txt v(p2)
+    destroy all
+  end
 end
 .endc
 

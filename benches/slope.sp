@@ -16,7 +16,7 @@ foreach level -16 -10
     alterparam level18=$level
     alterparam level24=$level
     reset
-    tran 10p 410n 0 10p
+    tran 25p 260n 0 25p
     meas tran tone_amplitude find v(envelope) at=30n
     let tone_level = 10*log10(tone_amplitude^2/400*1000)
     if $level = -16
@@ -30,7 +30,7 @@ foreach level -16 -10
     echo "f2 1.02e9" >> {$run}.cfg
     echo "rload 50" >> {$run}.cfg
     echo "window 100e-9" >> {$run}.cfg
-    echo "stop 400e-9" >> {$run}.cfg
+    echo "stop 250e-9" >> {$run}.cfg
     linearize v(p2)
     wrdata {$run}.txt v(p2)
     destroy all

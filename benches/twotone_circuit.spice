@@ -6,10 +6,11 @@
 .include ../build/trim.spice
 
 * available power of each tone, by setting: low enough for the IM5 rule, as found in the
-* runs recorded in doc/design_notes.rst, and never above -10 dBm
-.param vdd=1.2 vddh=3.3 setting=0 ftone=1e9
+* runs recorded in doc/design_notes.rst, and never above -10 dBm; backoff lowers it for the
+* second reading
+.param vdd=1.2 vddh=3.3 setting=0 ftone=1e9 fspacing=20e6 backoff=0
 .param level0=-12 level6=-15 level12=-22 level18=-24 level24=-24
-.param level={setting==0 ? level0 : setting==6 ? level6 : setting==12 ? level12 : setting==18 ? level18 : level24}
+.param level={(setting==0 ? level0 : setting==6 ? level6 : setting==12 ? level12 : setting==18 ? level18 : level24) - backoff}
 .param amplitude={2*sqrt(0.1*pow(10, level/10))}
 
 vvdd vdd 0 {vdd}
@@ -21,7 +22,7 @@ xdrive byp sh_6 ser_6 seg_6_0 seg_6_1 seg_6_2 sh_12 ser_12 seg_12_0 seg_12_1 seg
 * and the coupling capacitors take no DC step
 venvelope envelope 0 pwl(0 0 20n {amplitude})
 renvelope envelope 0 1meg
-btone src 0 v = v(envelope) * (cos(6.283185307179586 * ftone * time) + cos(6.283185307179586 * (ftone + 20e6) * time))
+btone src 0 v = v(envelope) * (cos(6.283185307179586 * ftone * time) + cos(6.283185307179586 * (ftone + fspacing) * time))
 rsource src p1 50
 xb1 p1 rfin ruflex_board
 xdut rfin rfout vdd vddh 0 byp sh_6 ser_6 seg_6_0 seg_6_1 seg_6_2 sh_12 ser_12 seg_12_0
