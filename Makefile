@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 DECODER := build/decoder/ruflex_decoder.spice
 SIGNOFF_JOBS ?= $(shell nproc)
 
-.PHONY: all deps main netlists decoder logic test pytest signoff sim trim-sweep s11-sweep im3-slope flow clean
+.PHONY: all deps main netlists decoder logic test pytest signoff sim trim-sweep s11-sweep im3-slope gate-follow flow clean
 
 all: netlists decoder build/trim.spice
 
@@ -73,6 +73,9 @@ s11-sweep: all
 
 im3-slope: all deps
 	signoff sim signoff/ruflex.toml slope --corner tt --out build/sweeps/slope
+
+gate-follow: all
+	signoff sim signoff/ruflex.toml gates --corner tt,sf_cold,ff_hot -j 2 --out build/sweeps/gates
 
 clean:
 	rm -rf build
