@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 DECODER := build/decoder/ruflex_decoder.spice
 SIGNOFF_JOBS ?= $(shell nproc)
 
-.PHONY: all deps main netlists decoder logic test pytest signoff sim trim-sweep s11-sweep im3-slope iip3-band flow clean
+.PHONY: all deps main netlists decoder logic test pytest signoff sim trim-sweep s11-sweep im3-slope iip3-band gate-follow flow clean
 
 all: netlists decoder build/trim.spice
 
@@ -80,6 +80,9 @@ iip3-band: $(IIP3_BAND_CORNERS:%=iip3-band-%)
 
 iip3-band-%: all deps
 	signoff sim signoff/ruflex.toml iip3band --corner $* --out build/sweeps/iip3band_$*
+
+gate-follow: all
+	signoff sim signoff/ruflex.toml gates --corner tt,sf_cold,ff_hot -j 2 --out build/sweeps/gates
 
 clean:
 	rm -rf build
