@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 DECODER := build/decoder/ruflex_decoder.spice
 SIGNOFF_JOBS ?= $(shell nproc)
 
-.PHONY: all deps main netlists decoder logic test pytest signoff sim trim-sweep s11-sweep im3-slope iip3-band gate-follow flow clean
+.PHONY: all deps main netlists decoder logic test pytest signoff sim trim-sweep trim-iip3 s11-sweep im3-slope iip3-band gate-follow flow clean
 
 all: netlists decoder build/trim.spice
 
@@ -67,6 +67,10 @@ flow:
 # Design sweeps, recorded in doc/design_notes.rst
 trim-sweep: all
 	signoff sim signoff/ruflex.toml trimsweep --corner tt --out build/sweeps/trim
+
+# IIP3 of the 12 dB setting for every trim code, tones 20 and 3.2 MHz apart, at tt
+trim-iip3: all deps
+	signoff sim signoff/ruflex.toml trimiip3 --corner tt --at code=0,1,2,3,4,5,6,7 -j 4 --out build/sweeps/trimiip3
 
 s11-sweep: all
 	signoff sim signoff/ruflex.toml s11sweep --corner ss_hot --out build/sweeps/s11
