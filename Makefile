@@ -44,8 +44,9 @@ deps:
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
+# The CPU of the whole run is printed, because CI must fit a 2-core machine.
 signoff: all
-	signoff run signoff/ruflex.toml -j $(SIGNOFF_JOBS)
+	/usr/bin/time -f 'signoff run: %e s wall, %U s user, %S s system' signoff run signoff/ruflex.toml -j $(SIGNOFF_JOBS)
 
 test: pytest signoff
 
