@@ -16,7 +16,7 @@ set code = "$&code_value"
 
 * the 3.2 MHz pair needs a 625 ns window for two periods of its spacing
 set spacings = ( 20e6 3.2e6 )
-set labels = ( 20 3m2 )
+set labels = ( s20mhz s3p2mhz )
 set windows = ( 100e-9 625e-9 )
 foreach index 1 2
   set spacing = $spacings[$index]
@@ -35,11 +35,11 @@ foreach index 1 2
     meas tran tone_amplitude find v(envelope) at=30n
     let tone_level = 10*log10(tone_amplitude^2/400*1000)
     if $backoff = 0
-      set record = twotone_code{$code}_s$label
+      set record = twotone_code{$code}_$label
     else
-      set record = twotone_code{$code}_s{$label}_lower
+      set record = twotone_code{$code}_{$label}_lower
     end
-    echo "name iip3_dbm_code{$code}_s$label" > {$record}.cfg
+    echo "name iip3_dbm_code{$code}_$label" > {$record}.cfg
     echo "pin_dbm $&tone_level" >> {$record}.cfg
     echo "f1 1e9" >> {$record}.cfg
     echo "f2 $&second_frequency" >> {$record}.cfg
