@@ -14,6 +14,9 @@ op
 let code_value = v(code)
 set code = "$&code_value"
 
+* back to the constant plot, so the values set below outlive each run's destroy
+destroy all
+
 * the 3.2 MHz pair needs a 625 ns window for two periods of its spacing
 set spacings = ( 20e6 3.2e6 )
 set labels = ( s20mhz s3p2mhz )
