@@ -33,232 +33,391 @@ C {ipin.sym} -700 50 0 0 {name=p26 lab=GSEG24_2}
 C {ipin.sym} -700 80 0 0 {name=p27 lab=GSHI24}
 C {ipin.sym} -700 110 0 0 {name=p28 lab=GSHO24}
 C {iopin.sym} -700 140 0 0 {name=p29 lab=VSS}
-T {One Pi branch per lossy step. Series arm: half of R1, the switch, half of R1. Shunt arms return to SRI and SRO.} -700 -800 0 0 0.3 0.3 {}
-T {6 dB branch: R1 40.2 ohm, Rsh 122.6 ohm at tt} 0 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R1A6 w=20e-6 l=0.97e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {One Pi branch per lossy step, in unit form so that the layout matches device for device. Series arm: half of R1, the switch, half of R1. Shunt arms return to SRI and SRO.} -700 -800 0 0 0.3 0.3 {}
+T {Every resistor of a branch is one rppd unit (b=0), repeated in series or parallel, and every switch is fingers of one width, so arm ratios are unit and finger counts. The layout adds a shorted dummy unit at each end of a row.} -700 -760 0 0 0.3 0.3 {}
+T {6 dB branch: R1 40.2 ohm, Rsh 122.6 ohm at tt. Unit 2.5/1.74 um, 208.5 ohm: half of R1 is 13 units in parallel, each shunt resistor 2 in parallel. Fingers 9.0 um.} 0 -200 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R1A6_0 w=2.5e-6 l=1.74e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -30 0 1 {name=l1 lab=RFIN}
 C {lab_pin.sym} 0 30 0 1 {name=l2 lab=S6A}
-T {half of R1 less the switch share (80 %)} 90 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 400 0 0 {name=R1B6 w=20e-6 l=0.97e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 370 0 1 {name=l3 lab=S6B}
-C {lab_pin.sym} 0 430 0 1 {name=l4 lab=RFOUT}
-T {same as R1A: keeps the arm symmetric} 90 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 100 0 0 {name=M16 l=0.45u w=215u ng=24 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 70 0 1 {name=l5 lab=S6A}
-C {lab_pin.sym} -20 100 0 0 {name=l6 lab=GSER6}
-C {lab_pin.sym} 20 130 0 1 {name=l7 lab=S6B}
-C {lab_pin.sym} 20 100 0 1 {name=l8 lab=VSS}
-T {base: 3/4 of W1, W1 sized for 20 % of R1 at tt} 90 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 450 100 0 0 {name=M16T0 l=0.45u w=17.9u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 470 70 0 1 {name=l9 lab=S6A}
-C {lab_pin.sym} 430 100 0 0 {name=l10 lab=GSEG6_0}
-C {lab_pin.sym} 470 130 0 1 {name=l11 lab=S6B}
-C {lab_pin.sym} 470 100 0 1 {name=l12 lab=VSS}
-T {trim segment 1/16 of W1} 540 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 450 200 0 0 {name=M16T1 l=0.45u w=35.8u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 470 170 0 1 {name=l13 lab=S6A}
-C {lab_pin.sym} 430 200 0 0 {name=l14 lab=GSEG6_1}
-C {lab_pin.sym} 470 230 0 1 {name=l15 lab=S6B}
-C {lab_pin.sym} 470 200 0 1 {name=l16 lab=VSS}
-T {trim segment 2/16 of W1} 540 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 450 300 0 0 {name=M16T2 l=0.45u w=71.6u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 470 270 0 1 {name=l17 lab=S6A}
-C {lab_pin.sym} 430 300 0 0 {name=l18 lab=GSEG6_2}
-C {lab_pin.sym} 470 330 0 1 {name=l19 lab=S6B}
-C {lab_pin.sym} 470 300 0 1 {name=l20 lab=VSS}
-T {trim segment 4/16 of W1} 540 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=R26 w=6e-6 l=2.12e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 570 0 1 {name=l21 lab=RFIN}
-C {lab_pin.sym} 0 630 0 1 {name=l22 lab=H6I}
-T {shunt resistor, Rsh less the switch} 90 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 700 0 0 {name=M26 l=0.45u w=119u ng=13 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 670 0 1 {name=l23 lab=H6I}
-C {lab_pin.sym} -20 700 0 0 {name=l24 lab=GSHI6}
-C {lab_pin.sym} 20 730 0 1 {name=l25 lab=SRI}
-C {lab_pin.sym} 20 700 0 1 {name=l26 lab=VSS}
-T {Wsh/W1 from the IM3 cancellation condition} 90 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 450 600 0 0 {name=R36 w=6e-6 l=2.12e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 450 570 0 1 {name=l27 lab=RFOUT}
-C {lab_pin.sym} 450 630 0 1 {name=l28 lab=H6O}
-T {same as R2} 540 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 450 700 0 0 {name=M36 l=0.45u w=119u ng=13 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 470 670 0 1 {name=l29 lab=H6O}
-C {lab_pin.sym} 430 700 0 0 {name=l30 lab=GSHO6}
-C {lab_pin.sym} 470 730 0 1 {name=l31 lab=SRO}
-C {lab_pin.sym} 470 700 0 1 {name=l32 lab=VSS}
-T {same as M2} 540 690 0 0 0.2 0.2 {}
-T {12 dB branch: R1 95.7 ohm, Rsh 73.1 ohm at tt} 1100 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 1100 0 0 0 {name=R1A12 w=8e-6 l=0.91e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1100 -30 0 1 {name=l33 lab=RFIN}
-C {lab_pin.sym} 1100 30 0 1 {name=l34 lab=S12A}
-T {half of R1 less the switch share (80 %)} 1190 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1100 400 0 0 {name=R1B12 w=8e-6 l=0.91e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1100 370 0 1 {name=l35 lab=S12B}
-C {lab_pin.sym} 1100 430 0 1 {name=l36 lab=RFOUT}
-T {same as R1A: keeps the arm symmetric} 1190 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1100 100 0 0 {name=M112 l=0.45u w=90u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 70 0 1 {name=l37 lab=S12A}
-C {lab_pin.sym} 1080 100 0 0 {name=l38 lab=GSER12}
-C {lab_pin.sym} 1120 130 0 1 {name=l39 lab=S12B}
-C {lab_pin.sym} 1120 100 0 1 {name=l40 lab=VSS}
-T {base: 3/4 of W1, W1 sized for 20 % of R1 at tt} 1190 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1550 100 0 0 {name=M112T0 l=0.45u w=7.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1570 70 0 1 {name=l41 lab=S12A}
-C {lab_pin.sym} 1530 100 0 0 {name=l42 lab=GSEG12_0}
-C {lab_pin.sym} 1570 130 0 1 {name=l43 lab=S12B}
-C {lab_pin.sym} 1570 100 0 1 {name=l44 lab=VSS}
-T {trim segment 1/16 of W1} 1640 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1550 200 0 0 {name=M112T1 l=0.45u w=15u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1570 170 0 1 {name=l45 lab=S12A}
-C {lab_pin.sym} 1530 200 0 0 {name=l46 lab=GSEG12_1}
-C {lab_pin.sym} 1570 230 0 1 {name=l47 lab=S12B}
-C {lab_pin.sym} 1570 200 0 1 {name=l48 lab=VSS}
-T {trim segment 2/16 of W1} 1640 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1550 300 0 0 {name=M112T2 l=0.45u w=30u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1570 270 0 1 {name=l49 lab=S12A}
-C {lab_pin.sym} 1530 300 0 0 {name=l50 lab=GSEG12_2}
-C {lab_pin.sym} 1570 330 0 1 {name=l51 lab=S12B}
-C {lab_pin.sym} 1570 300 0 1 {name=l52 lab=VSS}
-T {trim segment 4/16 of W1} 1640 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1100 600 0 0 {name=R212 w=10e-6 l=1.96e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1100 570 0 1 {name=l53 lab=RFIN}
-C {lab_pin.sym} 1100 630 0 1 {name=l54 lab=H12I}
-T {shunt resistor, Rsh less the switch} 1190 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1100 700 0 0 {name=M212 l=0.45u w=151u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 670 0 1 {name=l55 lab=H12I}
-C {lab_pin.sym} 1080 700 0 0 {name=l56 lab=GSHI12}
-C {lab_pin.sym} 1120 730 0 1 {name=l57 lab=SRI}
-C {lab_pin.sym} 1120 700 0 1 {name=l58 lab=VSS}
-T {Wsh/W1 from the IM3 cancellation condition} 1190 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1550 600 0 0 {name=R312 w=10e-6 l=1.96e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1550 570 0 1 {name=l59 lab=RFOUT}
-C {lab_pin.sym} 1550 630 0 1 {name=l60 lab=H12O}
-T {same as R2} 1640 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1550 700 0 0 {name=M312 l=0.45u w=151u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1570 670 0 1 {name=l61 lab=H12O}
-C {lab_pin.sym} 1530 700 0 0 {name=l62 lab=GSHO12}
-C {lab_pin.sym} 1570 730 0 1 {name=l63 lab=SRO}
-C {lab_pin.sym} 1570 700 0 1 {name=l64 lab=VSS}
-T {same as M2} 1640 690 0 0 0.2 0.2 {}
-T {18 dB branch: R1 198.9 ohm, Rsh 57.9 ohm at tt} 2200 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 2200 0 0 0 {name=R1A18 w=8e-6 l=2.18e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2200 -30 0 1 {name=l65 lab=RFIN}
-C {lab_pin.sym} 2200 30 0 1 {name=l66 lab=S18A}
-T {half of R1 less the switch share (80 %)} 2290 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2200 400 0 0 {name=R1B18 w=8e-6 l=2.18e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2200 370 0 1 {name=l67 lab=S18B}
-C {lab_pin.sym} 2200 430 0 1 {name=l68 lab=RFOUT}
-T {same as R1A: keeps the arm symmetric} 2290 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2200 100 0 0 {name=M118 l=0.45u w=43.4u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2220 70 0 1 {name=l69 lab=S18A}
-C {lab_pin.sym} 2180 100 0 0 {name=l70 lab=GSER18}
-C {lab_pin.sym} 2220 130 0 1 {name=l71 lab=S18B}
-C {lab_pin.sym} 2220 100 0 1 {name=l72 lab=VSS}
-T {base: 3/4 of W1, W1 sized for 20 % of R1 at tt} 2290 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2650 100 0 0 {name=M118T0 l=0.45u w=3.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2670 70 0 1 {name=l73 lab=S18A}
-C {lab_pin.sym} 2630 100 0 0 {name=l74 lab=GSEG18_0}
-C {lab_pin.sym} 2670 130 0 1 {name=l75 lab=S18B}
-C {lab_pin.sym} 2670 100 0 1 {name=l76 lab=VSS}
-T {trim segment 1/16 of W1} 2740 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2650 200 0 0 {name=M118T1 l=0.45u w=7.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2670 170 0 1 {name=l77 lab=S18A}
-C {lab_pin.sym} 2630 200 0 0 {name=l78 lab=GSEG18_1}
-C {lab_pin.sym} 2670 230 0 1 {name=l79 lab=S18B}
-C {lab_pin.sym} 2670 200 0 1 {name=l80 lab=VSS}
-T {trim segment 2/16 of W1} 2740 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2650 300 0 0 {name=M118T2 l=0.45u w=14.5u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2670 270 0 1 {name=l81 lab=S18A}
-C {lab_pin.sym} 2630 300 0 0 {name=l82 lab=GSEG18_2}
-C {lab_pin.sym} 2670 330 0 1 {name=l83 lab=S18B}
-C {lab_pin.sym} 2670 300 0 1 {name=l84 lab=VSS}
-T {trim segment 4/16 of W1} 2740 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2200 600 0 0 {name=R218 w=10e-6 l=1.44e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2200 570 0 1 {name=l85 lab=RFIN}
-C {lab_pin.sym} 2200 630 0 1 {name=l86 lab=H18I}
-T {shunt resistor, Rsh less the switch} 2290 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2200 700 0 0 {name=M218 l=0.45u w=172u ng=18 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2220 670 0 1 {name=l87 lab=H18I}
-C {lab_pin.sym} 2180 700 0 0 {name=l88 lab=GSHI18}
-C {lab_pin.sym} 2220 730 0 1 {name=l89 lab=SRI}
-C {lab_pin.sym} 2220 700 0 1 {name=l90 lab=VSS}
-T {Wsh/W1 from the IM3 cancellation condition} 2290 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2650 600 0 0 {name=R318 w=10e-6 l=1.44e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2650 570 0 1 {name=l91 lab=RFOUT}
-C {lab_pin.sym} 2650 630 0 1 {name=l92 lab=H18O}
-T {same as R2} 2740 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2650 700 0 0 {name=M318 l=0.45u w=172u ng=18 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2670 670 0 1 {name=l93 lab=H18O}
-C {lab_pin.sym} 2630 700 0 0 {name=l94 lab=GSHO18}
-C {lab_pin.sym} 2670 730 0 1 {name=l95 lab=SRO}
-C {lab_pin.sym} 2670 700 0 1 {name=l96 lab=VSS}
-T {same as M2} 2740 690 0 0 0.2 0.2 {}
-T {24 dB branch: R1 400.7 ohm, Rsh 51.6 ohm at tt} 3300 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 3300 0 0 0 {name=R1A24 w=4e-6 l=2.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3300 -30 0 1 {name=l97 lab=RFIN}
-C {lab_pin.sym} 3300 30 0 1 {name=l98 lab=S24A}
-T {half of R1 less the switch share (80 %)} 3390 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3300 400 0 0 {name=R1B24 w=4e-6 l=2.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3300 370 0 1 {name=l99 lab=S24B}
-C {lab_pin.sym} 3300 430 0 1 {name=l100 lab=RFOUT}
-T {same as R1A: keeps the arm symmetric} 3390 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3300 100 0 0 {name=M124 l=0.45u w=21.5u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3320 70 0 1 {name=l101 lab=S24A}
-C {lab_pin.sym} 3280 100 0 0 {name=l102 lab=GSER24}
-C {lab_pin.sym} 3320 130 0 1 {name=l103 lab=S24B}
-C {lab_pin.sym} 3320 100 0 1 {name=l104 lab=VSS}
-T {base: 3/4 of W1, W1 sized for 20 % of R1 at tt} 3390 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3750 100 0 0 {name=M124T0 l=0.45u w=1.8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3770 70 0 1 {name=l105 lab=S24A}
-C {lab_pin.sym} 3730 100 0 0 {name=l106 lab=GSEG24_0}
-C {lab_pin.sym} 3770 130 0 1 {name=l107 lab=S24B}
-C {lab_pin.sym} 3770 100 0 1 {name=l108 lab=VSS}
-T {trim segment 1/16 of W1} 3840 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3750 200 0 0 {name=M124T1 l=0.45u w=3.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3770 170 0 1 {name=l109 lab=S24A}
-C {lab_pin.sym} 3730 200 0 0 {name=l110 lab=GSEG24_1}
-C {lab_pin.sym} 3770 230 0 1 {name=l111 lab=S24B}
-C {lab_pin.sym} 3770 200 0 1 {name=l112 lab=VSS}
-T {trim segment 2/16 of W1} 3840 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3750 300 0 0 {name=M124T2 l=0.45u w=7.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3770 270 0 1 {name=l113 lab=S24A}
-C {lab_pin.sym} 3730 300 0 0 {name=l114 lab=GSEG24_2}
-C {lab_pin.sym} 3770 330 0 1 {name=l115 lab=S24B}
-C {lab_pin.sym} 3770 300 0 1 {name=l116 lab=VSS}
-T {trim segment 4/16 of W1} 3840 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3300 600 0 0 {name=R224 w=10e-6 l=1.24e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3300 570 0 1 {name=l117 lab=RFIN}
-C {lab_pin.sym} 3300 630 0 1 {name=l118 lab=H24I}
-T {shunt resistor, Rsh less the switch} 3390 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3300 700 0 0 {name=M224 l=0.45u w=184u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3320 670 0 1 {name=l119 lab=H24I}
-C {lab_pin.sym} 3280 700 0 0 {name=l120 lab=GSHI24}
-C {lab_pin.sym} 3320 730 0 1 {name=l121 lab=SRI}
-C {lab_pin.sym} 3320 700 0 1 {name=l122 lab=VSS}
-T {Wsh/W1 from the IM3 cancellation condition} 3390 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3750 600 0 0 {name=R324 w=10e-6 l=1.24e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3750 570 0 1 {name=l123 lab=RFOUT}
-C {lab_pin.sym} 3750 630 0 1 {name=l124 lab=H24O}
-T {same as R2} 3840 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3750 700 0 0 {name=M324 l=0.45u w=184u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3770 670 0 1 {name=l125 lab=H24O}
-C {lab_pin.sym} 3730 700 0 0 {name=l126 lab=GSHO24}
-C {lab_pin.sym} 3770 730 0 1 {name=l127 lab=SRO}
-C {lab_pin.sym} 3770 700 0 1 {name=l128 lab=VSS}
-T {same as M2} 3840 690 0 0 0.2 0.2 {}
-C {capa.sym} -400 0 0 0 {name=CW1 m=1 value=30f}
-C {lab_pin.sym} -400 -30 0 1 {name=l129 lab=RFIN}
-C {lab_pin.sym} -400 30 0 1 {name=l130 lab=VSS}
-T {wire-load estimate} -360 -10 0 0 0.2 0.2 {}
-C {capa.sym} -400 200 0 0 {name=CW2 m=1 value=30f}
-C {lab_pin.sym} -400 170 0 1 {name=l131 lab=RFOUT}
-C {lab_pin.sym} -400 230 0 1 {name=l132 lab=VSS}
-T {wire-load estimate} -360 190 0 0 0.2 0.2 {}
-C {capa.sym} -400 400 0 0 {name=CW3 m=1 value=20f}
-C {lab_pin.sym} -400 370 0 1 {name=l133 lab=SRI}
-C {lab_pin.sym} -400 430 0 1 {name=l134 lab=VSS}
-T {wire-load estimate} -360 390 0 0 0.2 0.2 {}
-C {capa.sym} -400 600 0 0 {name=CW4 m=1 value=20f}
-C {lab_pin.sym} -400 570 0 1 {name=l135 lab=SRO}
-C {lab_pin.sym} -400 630 0 1 {name=l136 lab=VSS}
-T {wire-load estimate} -360 590 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 120 0 0 0 {name=R1A6_1 w=2.5e-6 l=1.74e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 120 -30 0 1 {name=l3 lab=RFIN}
+C {lab_pin.sym} 120 30 0 1 {name=l4 lab=S6A}
+C {sg13g2_pr/rppd.sym} 240 0 0 0 {name=R1A6_2 w=2.5e-6 l=1.74e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 240 -30 0 1 {name=l5 lab=RFIN}
+C {lab_pin.sym} 240 30 0 1 {name=l6 lab=S6A}
+C {sg13g2_pr/rppd.sym} 360 0 0 0 {name=R1A6_3 w=2.5e-6 l=1.74e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 360 -30 0 1 {name=l7 lab=RFIN}
+C {lab_pin.sym} 360 30 0 1 {name=l8 lab=S6A}
+C {sg13g2_pr/rppd.sym} 480 0 0 0 {name=R1A6_4 w=2.5e-6 l=1.74e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 480 -30 0 1 {name=l9 lab=RFIN}
+C {lab_pin.sym} 480 30 0 1 {name=l10 lab=S6A}
+C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=R1A6_5 w=2.5e-6 l=1.74e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 -30 0 1 {name=l11 lab=RFIN}
+C {lab_pin.sym} 600 30 0 1 {name=l12 lab=S6A}
+C {sg13g2_pr/rppd.sym} 720 0 0 0 {name=R1A6_6 w=2.5e-6 l=1.74e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 720 -30 0 1 {name=l13 lab=RFIN}
+C {lab_pin.sym} 720 30 0 1 {name=l14 lab=S6A}
+C {sg13g2_pr/rppd.sym} 840 0 0 0 {name=R1A6_7 w=2.5e-6 l=1.74e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 840 -30 0 1 {name=l15 lab=RFIN}
+C {lab_pin.sym} 840 30 0 1 {name=l16 lab=S6A}
+C {sg13g2_pr/rppd.sym} 960 0 0 0 {name=R1A6_8 w=2.5e-6 l=1.74e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 960 -30 0 1 {name=l17 lab=RFIN}
+C {lab_pin.sym} 960 30 0 1 {name=l18 lab=S6A}
+C {sg13g2_pr/rppd.sym} 1080 0 0 0 {name=R1A6_9 w=2.5e-6 l=1.74e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1080 -30 0 1 {name=l19 lab=RFIN}
+C {lab_pin.sym} 1080 30 0 1 {name=l20 lab=S6A}
+C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=R1A6_10 w=2.5e-6 l=1.74e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 -30 0 1 {name=l21 lab=RFIN}
+C {lab_pin.sym} 1200 30 0 1 {name=l22 lab=S6A}
+C {sg13g2_pr/rppd.sym} 1320 0 0 0 {name=R1A6_11 w=2.5e-6 l=1.74e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1320 -30 0 1 {name=l23 lab=RFIN}
+C {lab_pin.sym} 1320 30 0 1 {name=l24 lab=S6A}
+C {sg13g2_pr/rppd.sym} 1440 0 0 0 {name=R1A6_12 w=2.5e-6 l=1.74e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1440 -30 0 1 {name=l25 lab=RFIN}
+C {lab_pin.sym} 1440 30 0 1 {name=l26 lab=S6A}
+T {half of R1 less the switch share (80 %)} 0 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 500 0 0 {name=R1B6_0 w=2.5e-6 l=1.74e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 470 0 1 {name=l27 lab=S6B}
+C {lab_pin.sym} 0 530 0 1 {name=l28 lab=RFOUT}
+C {sg13g2_pr/rppd.sym} 120 500 0 0 {name=R1B6_1 w=2.5e-6 l=1.74e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 120 470 0 1 {name=l29 lab=S6B}
+C {lab_pin.sym} 120 530 0 1 {name=l30 lab=RFOUT}
+C {sg13g2_pr/rppd.sym} 240 500 0 0 {name=R1B6_2 w=2.5e-6 l=1.74e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 240 470 0 1 {name=l31 lab=S6B}
+C {lab_pin.sym} 240 530 0 1 {name=l32 lab=RFOUT}
+C {sg13g2_pr/rppd.sym} 360 500 0 0 {name=R1B6_3 w=2.5e-6 l=1.74e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 360 470 0 1 {name=l33 lab=S6B}
+C {lab_pin.sym} 360 530 0 1 {name=l34 lab=RFOUT}
+C {sg13g2_pr/rppd.sym} 480 500 0 0 {name=R1B6_4 w=2.5e-6 l=1.74e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 480 470 0 1 {name=l35 lab=S6B}
+C {lab_pin.sym} 480 530 0 1 {name=l36 lab=RFOUT}
+C {sg13g2_pr/rppd.sym} 600 500 0 0 {name=R1B6_5 w=2.5e-6 l=1.74e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 470 0 1 {name=l37 lab=S6B}
+C {lab_pin.sym} 600 530 0 1 {name=l38 lab=RFOUT}
+C {sg13g2_pr/rppd.sym} 720 500 0 0 {name=R1B6_6 w=2.5e-6 l=1.74e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 720 470 0 1 {name=l39 lab=S6B}
+C {lab_pin.sym} 720 530 0 1 {name=l40 lab=RFOUT}
+C {sg13g2_pr/rppd.sym} 840 500 0 0 {name=R1B6_7 w=2.5e-6 l=1.74e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 840 470 0 1 {name=l41 lab=S6B}
+C {lab_pin.sym} 840 530 0 1 {name=l42 lab=RFOUT}
+C {sg13g2_pr/rppd.sym} 960 500 0 0 {name=R1B6_8 w=2.5e-6 l=1.74e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 960 470 0 1 {name=l43 lab=S6B}
+C {lab_pin.sym} 960 530 0 1 {name=l44 lab=RFOUT}
+C {sg13g2_pr/rppd.sym} 1080 500 0 0 {name=R1B6_9 w=2.5e-6 l=1.74e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1080 470 0 1 {name=l45 lab=S6B}
+C {lab_pin.sym} 1080 530 0 1 {name=l46 lab=RFOUT}
+C {sg13g2_pr/rppd.sym} 1200 500 0 0 {name=R1B6_10 w=2.5e-6 l=1.74e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 470 0 1 {name=l47 lab=S6B}
+C {lab_pin.sym} 1200 530 0 1 {name=l48 lab=RFOUT}
+C {sg13g2_pr/rppd.sym} 1320 500 0 0 {name=R1B6_11 w=2.5e-6 l=1.74e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1320 470 0 1 {name=l49 lab=S6B}
+C {lab_pin.sym} 1320 530 0 1 {name=l50 lab=RFOUT}
+C {sg13g2_pr/rppd.sym} 1440 500 0 0 {name=R1B6_12 w=2.5e-6 l=1.74e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1440 470 0 1 {name=l51 lab=S6B}
+C {lab_pin.sym} 1440 530 0 1 {name=l52 lab=RFOUT}
+T {same as R1A: keeps the arm symmetric} 0 420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=M16A l=0.45u w=108u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 170 0 1 {name=l53 lab=S6A}
+C {lab_pin.sym} -20 200 0 0 {name=l54 lab=GSER6}
+C {lab_pin.sym} 20 230 0 1 {name=l55 lab=S6B}
+C {lab_pin.sym} 20 200 0 1 {name=l56 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 250 200 0 0 {name=M16B l=0.45u w=108u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 270 170 0 1 {name=l57 lab=S6A}
+C {lab_pin.sym} 230 200 0 0 {name=l58 lab=GSER6}
+C {lab_pin.sym} 270 230 0 1 {name=l59 lab=S6B}
+C {lab_pin.sym} 270 200 0 1 {name=l60 lab=VSS}
+T {base: two halves of 12 fingers, 3/4 of W1, W1 sized for 20 % of R1 at tt} 0 120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 200 0 0 {name=M16T0 l=0.45u w=18u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 170 0 1 {name=l61 lab=S6A}
+C {lab_pin.sym} 580 200 0 0 {name=l62 lab=GSEG6_0}
+C {lab_pin.sym} 620 230 0 1 {name=l63 lab=S6B}
+C {lab_pin.sym} 620 200 0 1 {name=l64 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 850 200 0 0 {name=M16T1 l=0.45u w=36u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 870 170 0 1 {name=l65 lab=S6A}
+C {lab_pin.sym} 830 200 0 0 {name=l66 lab=GSEG6_1}
+C {lab_pin.sym} 870 230 0 1 {name=l67 lab=S6B}
+C {lab_pin.sym} 870 200 0 1 {name=l68 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 200 0 0 {name=M16T2 l=0.45u w=72u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 170 0 1 {name=l69 lab=S6A}
+C {lab_pin.sym} 1080 200 0 0 {name=l70 lab=GSEG6_2}
+C {lab_pin.sym} 1120 230 0 1 {name=l71 lab=S6B}
+C {lab_pin.sym} 1120 200 0 1 {name=l72 lab=VSS}
+T {trim segments of 1/16, 2/16 and 4/16 of W1 (2, 4 and 8 fingers), placed between the base halves} 600 120 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 800 0 0 {name=R26_0 w=2.5e-6 l=1.74e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 770 0 1 {name=l73 lab=RFIN}
+C {lab_pin.sym} 0 830 0 1 {name=l74 lab=H6I}
+C {sg13g2_pr/rppd.sym} 120 800 0 0 {name=R26_1 w=2.5e-6 l=1.74e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 120 770 0 1 {name=l75 lab=RFIN}
+C {lab_pin.sym} 120 830 0 1 {name=l76 lab=H6I}
+T {shunt resistor, Rsh less the switch} 0 720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1000 0 0 {name=M26 l=0.45u w=117u ng=13 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 970 0 1 {name=l77 lab=H6I}
+C {lab_pin.sym} -20 1000 0 0 {name=l78 lab=GSHI6}
+C {lab_pin.sym} 20 1030 0 1 {name=l79 lab=SRI}
+C {lab_pin.sym} 20 1000 0 1 {name=l80 lab=VSS}
+T {13 fingers: Wsh/W1 from the IM3 cancellation condition} 90 990 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1000 800 0 0 {name=R36_0 w=2.5e-6 l=1.74e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1000 770 0 1 {name=l81 lab=RFOUT}
+C {lab_pin.sym} 1000 830 0 1 {name=l82 lab=H6O}
+C {sg13g2_pr/rppd.sym} 1120 800 0 0 {name=R36_1 w=2.5e-6 l=1.74e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1120 770 0 1 {name=l83 lab=RFOUT}
+C {lab_pin.sym} 1120 830 0 1 {name=l84 lab=H6O}
+T {same as R2} 1000 720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 1000 0 0 {name=M36 l=0.45u w=117u ng=13 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 970 0 1 {name=l85 lab=H6O}
+C {lab_pin.sym} 980 1000 0 0 {name=l86 lab=GSHO6}
+C {lab_pin.sym} 1020 1030 0 1 {name=l87 lab=SRO}
+C {lab_pin.sym} 1020 1000 0 1 {name=l88 lab=VSS}
+T {same as M2} 1090 990 0 0 0.2 0.2 {}
+T {12 dB branch: R1 95.7 ohm, Rsh 73.1 ohm at tt. Unit 4.0/1.51 um, 115.5 ohm: half of R1 is 3 units in parallel, each shunt resistor 2 in parallel. Fingers 7.5 um.} 2400 -200 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 2400 0 0 0 {name=R1A12_0 w=4e-6 l=1.51e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2400 -30 0 1 {name=l89 lab=RFIN}
+C {lab_pin.sym} 2400 30 0 1 {name=l90 lab=S12A}
+C {sg13g2_pr/rppd.sym} 2520 0 0 0 {name=R1A12_1 w=4e-6 l=1.51e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2520 -30 0 1 {name=l91 lab=RFIN}
+C {lab_pin.sym} 2520 30 0 1 {name=l92 lab=S12A}
+C {sg13g2_pr/rppd.sym} 2640 0 0 0 {name=R1A12_2 w=4e-6 l=1.51e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2640 -30 0 1 {name=l93 lab=RFIN}
+C {lab_pin.sym} 2640 30 0 1 {name=l94 lab=S12A}
+T {half of R1 less the switch share (80 %)} 2400 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2400 500 0 0 {name=R1B12_0 w=4e-6 l=1.51e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2400 470 0 1 {name=l95 lab=S12B}
+C {lab_pin.sym} 2400 530 0 1 {name=l96 lab=RFOUT}
+C {sg13g2_pr/rppd.sym} 2520 500 0 0 {name=R1B12_1 w=4e-6 l=1.51e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2520 470 0 1 {name=l97 lab=S12B}
+C {lab_pin.sym} 2520 530 0 1 {name=l98 lab=RFOUT}
+C {sg13g2_pr/rppd.sym} 2640 500 0 0 {name=R1B12_2 w=4e-6 l=1.51e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2640 470 0 1 {name=l99 lab=S12B}
+C {lab_pin.sym} 2640 530 0 1 {name=l100 lab=RFOUT}
+T {same as R1A: keeps the arm symmetric} 2400 420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 200 0 0 {name=M112A l=0.45u w=45u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 170 0 1 {name=l101 lab=S12A}
+C {lab_pin.sym} 2380 200 0 0 {name=l102 lab=GSER12}
+C {lab_pin.sym} 2420 230 0 1 {name=l103 lab=S12B}
+C {lab_pin.sym} 2420 200 0 1 {name=l104 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2650 200 0 0 {name=M112B l=0.45u w=45u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2670 170 0 1 {name=l105 lab=S12A}
+C {lab_pin.sym} 2630 200 0 0 {name=l106 lab=GSER12}
+C {lab_pin.sym} 2670 230 0 1 {name=l107 lab=S12B}
+C {lab_pin.sym} 2670 200 0 1 {name=l108 lab=VSS}
+T {base: two halves of 6 fingers, 3/4 of W1, W1 sized for 20 % of R1 at tt} 2400 120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3000 200 0 0 {name=M112T0 l=0.45u w=7.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 170 0 1 {name=l109 lab=S12A}
+C {lab_pin.sym} 2980 200 0 0 {name=l110 lab=GSEG12_0}
+C {lab_pin.sym} 3020 230 0 1 {name=l111 lab=S12B}
+C {lab_pin.sym} 3020 200 0 1 {name=l112 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3250 200 0 0 {name=M112T1 l=0.45u w=15u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3270 170 0 1 {name=l113 lab=S12A}
+C {lab_pin.sym} 3230 200 0 0 {name=l114 lab=GSEG12_1}
+C {lab_pin.sym} 3270 230 0 1 {name=l115 lab=S12B}
+C {lab_pin.sym} 3270 200 0 1 {name=l116 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3500 200 0 0 {name=M112T2 l=0.45u w=30u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3520 170 0 1 {name=l117 lab=S12A}
+C {lab_pin.sym} 3480 200 0 0 {name=l118 lab=GSEG12_2}
+C {lab_pin.sym} 3520 230 0 1 {name=l119 lab=S12B}
+C {lab_pin.sym} 3520 200 0 1 {name=l120 lab=VSS}
+T {trim segments of 1/16, 2/16 and 4/16 of W1 (1, 2 and 4 fingers), placed between the base halves} 3000 120 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2400 800 0 0 {name=R212_0 w=4e-6 l=1.51e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2400 770 0 1 {name=l121 lab=RFIN}
+C {lab_pin.sym} 2400 830 0 1 {name=l122 lab=H12I}
+C {sg13g2_pr/rppd.sym} 2520 800 0 0 {name=R212_1 w=4e-6 l=1.51e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2520 770 0 1 {name=l123 lab=RFIN}
+C {lab_pin.sym} 2520 830 0 1 {name=l124 lab=H12I}
+T {shunt resistor, Rsh less the switch} 2400 720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 1000 0 0 {name=M212 l=0.45u w=150u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 970 0 1 {name=l125 lab=H12I}
+C {lab_pin.sym} 2380 1000 0 0 {name=l126 lab=GSHI12}
+C {lab_pin.sym} 2420 1030 0 1 {name=l127 lab=SRI}
+C {lab_pin.sym} 2420 1000 0 1 {name=l128 lab=VSS}
+T {20 fingers: Wsh/W1 from the IM3 cancellation condition} 2490 990 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3400 800 0 0 {name=R312_0 w=4e-6 l=1.51e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3400 770 0 1 {name=l129 lab=RFOUT}
+C {lab_pin.sym} 3400 830 0 1 {name=l130 lab=H12O}
+C {sg13g2_pr/rppd.sym} 3520 800 0 0 {name=R312_1 w=4e-6 l=1.51e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3520 770 0 1 {name=l131 lab=RFOUT}
+C {lab_pin.sym} 3520 830 0 1 {name=l132 lab=H12O}
+T {same as R2} 3400 720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3400 1000 0 0 {name=M312 l=0.45u w=150u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3420 970 0 1 {name=l133 lab=H12O}
+C {lab_pin.sym} 3380 1000 0 0 {name=l134 lab=GSHO12}
+C {lab_pin.sym} 3420 1030 0 1 {name=l135 lab=SRO}
+C {lab_pin.sym} 3420 1000 0 1 {name=l136 lab=VSS}
+T {same as M2} 3490 990 0 0 0.2 0.2 {}
+T {18 dB branch: R1 198.9 ohm, Rsh 57.9 ohm at tt. Unit 2.0/2.17 um, 316.3 ohm: half of R1 is 4 units in parallel, each shunt resistor 7 in parallel. Fingers 3.6 um.} 4800 -200 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 4800 0 0 0 {name=R1A18_0 w=2e-6 l=2.17e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4800 -30 0 1 {name=l137 lab=RFIN}
+C {lab_pin.sym} 4800 30 0 1 {name=l138 lab=S18A}
+C {sg13g2_pr/rppd.sym} 4920 0 0 0 {name=R1A18_1 w=2e-6 l=2.17e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4920 -30 0 1 {name=l139 lab=RFIN}
+C {lab_pin.sym} 4920 30 0 1 {name=l140 lab=S18A}
+C {sg13g2_pr/rppd.sym} 5040 0 0 0 {name=R1A18_2 w=2e-6 l=2.17e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 5040 -30 0 1 {name=l141 lab=RFIN}
+C {lab_pin.sym} 5040 30 0 1 {name=l142 lab=S18A}
+C {sg13g2_pr/rppd.sym} 5160 0 0 0 {name=R1A18_3 w=2e-6 l=2.17e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 5160 -30 0 1 {name=l143 lab=RFIN}
+C {lab_pin.sym} 5160 30 0 1 {name=l144 lab=S18A}
+T {half of R1 less the switch share (80 %)} 4800 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 4800 500 0 0 {name=R1B18_0 w=2e-6 l=2.17e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4800 470 0 1 {name=l145 lab=S18B}
+C {lab_pin.sym} 4800 530 0 1 {name=l146 lab=RFOUT}
+C {sg13g2_pr/rppd.sym} 4920 500 0 0 {name=R1B18_1 w=2e-6 l=2.17e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4920 470 0 1 {name=l147 lab=S18B}
+C {lab_pin.sym} 4920 530 0 1 {name=l148 lab=RFOUT}
+C {sg13g2_pr/rppd.sym} 5040 500 0 0 {name=R1B18_2 w=2e-6 l=2.17e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 5040 470 0 1 {name=l149 lab=S18B}
+C {lab_pin.sym} 5040 530 0 1 {name=l150 lab=RFOUT}
+C {sg13g2_pr/rppd.sym} 5160 500 0 0 {name=R1B18_3 w=2e-6 l=2.17e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 5160 470 0 1 {name=l151 lab=S18B}
+C {lab_pin.sym} 5160 530 0 1 {name=l152 lab=RFOUT}
+T {same as R1A: keeps the arm symmetric} 4800 420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4800 200 0 0 {name=M118A l=0.45u w=21.6u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 4820 170 0 1 {name=l153 lab=S18A}
+C {lab_pin.sym} 4780 200 0 0 {name=l154 lab=GSER18}
+C {lab_pin.sym} 4820 230 0 1 {name=l155 lab=S18B}
+C {lab_pin.sym} 4820 200 0 1 {name=l156 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5050 200 0 0 {name=M118B l=0.45u w=21.6u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 5070 170 0 1 {name=l157 lab=S18A}
+C {lab_pin.sym} 5030 200 0 0 {name=l158 lab=GSER18}
+C {lab_pin.sym} 5070 230 0 1 {name=l159 lab=S18B}
+C {lab_pin.sym} 5070 200 0 1 {name=l160 lab=VSS}
+T {base: two halves of 6 fingers, 3/4 of W1, W1 sized for 20 % of R1 at tt} 4800 120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5400 200 0 0 {name=M118T0 l=0.45u w=3.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 5420 170 0 1 {name=l161 lab=S18A}
+C {lab_pin.sym} 5380 200 0 0 {name=l162 lab=GSEG18_0}
+C {lab_pin.sym} 5420 230 0 1 {name=l163 lab=S18B}
+C {lab_pin.sym} 5420 200 0 1 {name=l164 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5650 200 0 0 {name=M118T1 l=0.45u w=7.2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 5670 170 0 1 {name=l165 lab=S18A}
+C {lab_pin.sym} 5630 200 0 0 {name=l166 lab=GSEG18_1}
+C {lab_pin.sym} 5670 230 0 1 {name=l167 lab=S18B}
+C {lab_pin.sym} 5670 200 0 1 {name=l168 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5900 200 0 0 {name=M118T2 l=0.45u w=14.4u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 5920 170 0 1 {name=l169 lab=S18A}
+C {lab_pin.sym} 5880 200 0 0 {name=l170 lab=GSEG18_2}
+C {lab_pin.sym} 5920 230 0 1 {name=l171 lab=S18B}
+C {lab_pin.sym} 5920 200 0 1 {name=l172 lab=VSS}
+T {trim segments of 1/16, 2/16 and 4/16 of W1 (1, 2 and 4 fingers), placed between the base halves} 5400 120 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 4800 800 0 0 {name=R218_0 w=2e-6 l=2.17e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4800 770 0 1 {name=l173 lab=RFIN}
+C {lab_pin.sym} 4800 830 0 1 {name=l174 lab=H18I}
+C {sg13g2_pr/rppd.sym} 4920 800 0 0 {name=R218_1 w=2e-6 l=2.17e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4920 770 0 1 {name=l175 lab=RFIN}
+C {lab_pin.sym} 4920 830 0 1 {name=l176 lab=H18I}
+C {sg13g2_pr/rppd.sym} 5040 800 0 0 {name=R218_2 w=2e-6 l=2.17e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 5040 770 0 1 {name=l177 lab=RFIN}
+C {lab_pin.sym} 5040 830 0 1 {name=l178 lab=H18I}
+C {sg13g2_pr/rppd.sym} 5160 800 0 0 {name=R218_3 w=2e-6 l=2.17e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 5160 770 0 1 {name=l179 lab=RFIN}
+C {lab_pin.sym} 5160 830 0 1 {name=l180 lab=H18I}
+C {sg13g2_pr/rppd.sym} 5280 800 0 0 {name=R218_4 w=2e-6 l=2.17e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 5280 770 0 1 {name=l181 lab=RFIN}
+C {lab_pin.sym} 5280 830 0 1 {name=l182 lab=H18I}
+C {sg13g2_pr/rppd.sym} 5400 800 0 0 {name=R218_5 w=2e-6 l=2.17e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 5400 770 0 1 {name=l183 lab=RFIN}
+C {lab_pin.sym} 5400 830 0 1 {name=l184 lab=H18I}
+C {sg13g2_pr/rppd.sym} 5520 800 0 0 {name=R218_6 w=2e-6 l=2.17e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 5520 770 0 1 {name=l185 lab=RFIN}
+C {lab_pin.sym} 5520 830 0 1 {name=l186 lab=H18I}
+T {shunt resistor, Rsh less the switch} 4800 720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4800 1000 0 0 {name=M218 l=0.45u w=172.8u ng=48 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 4820 970 0 1 {name=l187 lab=H18I}
+C {lab_pin.sym} 4780 1000 0 0 {name=l188 lab=GSHI18}
+C {lab_pin.sym} 4820 1030 0 1 {name=l189 lab=SRI}
+C {lab_pin.sym} 4820 1000 0 1 {name=l190 lab=VSS}
+T {48 fingers: Wsh/W1 from the IM3 cancellation condition} 4890 990 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 5800 800 0 0 {name=R318_0 w=2e-6 l=2.17e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 5800 770 0 1 {name=l191 lab=RFOUT}
+C {lab_pin.sym} 5800 830 0 1 {name=l192 lab=H18O}
+C {sg13g2_pr/rppd.sym} 5920 800 0 0 {name=R318_1 w=2e-6 l=2.17e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 5920 770 0 1 {name=l193 lab=RFOUT}
+C {lab_pin.sym} 5920 830 0 1 {name=l194 lab=H18O}
+C {sg13g2_pr/rppd.sym} 6040 800 0 0 {name=R318_2 w=2e-6 l=2.17e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 6040 770 0 1 {name=l195 lab=RFOUT}
+C {lab_pin.sym} 6040 830 0 1 {name=l196 lab=H18O}
+C {sg13g2_pr/rppd.sym} 6160 800 0 0 {name=R318_3 w=2e-6 l=2.17e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 6160 770 0 1 {name=l197 lab=RFOUT}
+C {lab_pin.sym} 6160 830 0 1 {name=l198 lab=H18O}
+C {sg13g2_pr/rppd.sym} 6280 800 0 0 {name=R318_4 w=2e-6 l=2.17e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 6280 770 0 1 {name=l199 lab=RFOUT}
+C {lab_pin.sym} 6280 830 0 1 {name=l200 lab=H18O}
+C {sg13g2_pr/rppd.sym} 6400 800 0 0 {name=R318_5 w=2e-6 l=2.17e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 6400 770 0 1 {name=l201 lab=RFOUT}
+C {lab_pin.sym} 6400 830 0 1 {name=l202 lab=H18O}
+C {sg13g2_pr/rppd.sym} 6520 800 0 0 {name=R318_6 w=2e-6 l=2.17e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 6520 770 0 1 {name=l203 lab=RFOUT}
+C {lab_pin.sym} 6520 830 0 1 {name=l204 lab=H18O}
+T {same as R2} 5800 720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5800 1000 0 0 {name=M318 l=0.45u w=172.8u ng=48 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 5820 970 0 1 {name=l205 lab=H18O}
+C {lab_pin.sym} 5780 1000 0 0 {name=l206 lab=GSHO18}
+C {lab_pin.sym} 5820 1030 0 1 {name=l207 lab=SRO}
+C {lab_pin.sym} 5820 1000 0 1 {name=l208 lab=VSS}
+T {same as M2} 5890 990 0 0 0.2 0.2 {}
+T {24 dB branch: R1 400.7 ohm, Rsh 51.6 ohm at tt. Unit 4.0/0.96 um, 79.8 ohm: half of R1 is 2 units in series, each shunt resistor 2 in parallel. Fingers 1.8 um.} 7200 -200 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 7200 0 0 0 {name=R1A24_0 w=4e-6 l=0.96e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 7200 -30 0 1 {name=l209 lab=RFIN}
+C {lab_pin.sym} 7200 30 0 1 {name=l210 lab=P1A24_1}
+C {sg13g2_pr/rppd.sym} 7320 0 0 0 {name=R1A24_1 w=4e-6 l=0.96e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 7320 -30 0 1 {name=l211 lab=P1A24_1}
+C {lab_pin.sym} 7320 30 0 1 {name=l212 lab=S24A}
+T {half of R1 less the switch share (80 %)} 7200 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 7200 500 0 0 {name=R1B24_0 w=4e-6 l=0.96e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 7200 470 0 1 {name=l213 lab=S24B}
+C {lab_pin.sym} 7200 530 0 1 {name=l214 lab=P1B24_1}
+C {sg13g2_pr/rppd.sym} 7320 500 0 0 {name=R1B24_1 w=4e-6 l=0.96e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 7320 470 0 1 {name=l215 lab=P1B24_1}
+C {lab_pin.sym} 7320 530 0 1 {name=l216 lab=RFOUT}
+T {same as R1A: keeps the arm symmetric} 7200 420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 7200 200 0 0 {name=M124A l=0.45u w=10.8u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 7220 170 0 1 {name=l217 lab=S24A}
+C {lab_pin.sym} 7180 200 0 0 {name=l218 lab=GSER24}
+C {lab_pin.sym} 7220 230 0 1 {name=l219 lab=S24B}
+C {lab_pin.sym} 7220 200 0 1 {name=l220 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 7450 200 0 0 {name=M124B l=0.45u w=10.8u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 7470 170 0 1 {name=l221 lab=S24A}
+C {lab_pin.sym} 7430 200 0 0 {name=l222 lab=GSER24}
+C {lab_pin.sym} 7470 230 0 1 {name=l223 lab=S24B}
+C {lab_pin.sym} 7470 200 0 1 {name=l224 lab=VSS}
+T {base: two halves of 6 fingers, 3/4 of W1, W1 sized for 20 % of R1 at tt} 7200 120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 7800 200 0 0 {name=M124T0 l=0.45u w=1.8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 7820 170 0 1 {name=l225 lab=S24A}
+C {lab_pin.sym} 7780 200 0 0 {name=l226 lab=GSEG24_0}
+C {lab_pin.sym} 7820 230 0 1 {name=l227 lab=S24B}
+C {lab_pin.sym} 7820 200 0 1 {name=l228 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 8050 200 0 0 {name=M124T1 l=0.45u w=3.6u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 8070 170 0 1 {name=l229 lab=S24A}
+C {lab_pin.sym} 8030 200 0 0 {name=l230 lab=GSEG24_1}
+C {lab_pin.sym} 8070 230 0 1 {name=l231 lab=S24B}
+C {lab_pin.sym} 8070 200 0 1 {name=l232 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 8300 200 0 0 {name=M124T2 l=0.45u w=7.2u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 8320 170 0 1 {name=l233 lab=S24A}
+C {lab_pin.sym} 8280 200 0 0 {name=l234 lab=GSEG24_2}
+C {lab_pin.sym} 8320 230 0 1 {name=l235 lab=S24B}
+C {lab_pin.sym} 8320 200 0 1 {name=l236 lab=VSS}
+T {trim segments of 1/16, 2/16 and 4/16 of W1 (1, 2 and 4 fingers), placed between the base halves} 7800 120 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 7200 800 0 0 {name=R224_0 w=4e-6 l=0.96e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 7200 770 0 1 {name=l237 lab=RFIN}
+C {lab_pin.sym} 7200 830 0 1 {name=l238 lab=H24I}
+C {sg13g2_pr/rppd.sym} 7320 800 0 0 {name=R224_1 w=4e-6 l=0.96e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 7320 770 0 1 {name=l239 lab=RFIN}
+C {lab_pin.sym} 7320 830 0 1 {name=l240 lab=H24I}
+T {shunt resistor, Rsh less the switch} 7200 720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 7200 1000 0 0 {name=M224 l=0.45u w=183.6u ng=102 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 7220 970 0 1 {name=l241 lab=H24I}
+C {lab_pin.sym} 7180 1000 0 0 {name=l242 lab=GSHI24}
+C {lab_pin.sym} 7220 1030 0 1 {name=l243 lab=SRI}
+C {lab_pin.sym} 7220 1000 0 1 {name=l244 lab=VSS}
+T {102 fingers: Wsh/W1 from the IM3 cancellation condition} 7290 990 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 8200 800 0 0 {name=R324_0 w=4e-6 l=0.96e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 8200 770 0 1 {name=l245 lab=RFOUT}
+C {lab_pin.sym} 8200 830 0 1 {name=l246 lab=H24O}
+C {sg13g2_pr/rppd.sym} 8320 800 0 0 {name=R324_1 w=4e-6 l=0.96e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 8320 770 0 1 {name=l247 lab=RFOUT}
+C {lab_pin.sym} 8320 830 0 1 {name=l248 lab=H24O}
+T {same as R2} 8200 720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 8200 1000 0 0 {name=M324 l=0.45u w=183.6u ng=102 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 8220 970 0 1 {name=l249 lab=H24O}
+C {lab_pin.sym} 8180 1000 0 0 {name=l250 lab=GSHO24}
+C {lab_pin.sym} 8220 1030 0 1 {name=l251 lab=SRO}
+C {lab_pin.sym} 8220 1000 0 1 {name=l252 lab=VSS}
+T {same as M2} 8290 990 0 0 0.2 0.2 {}
