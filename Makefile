@@ -7,9 +7,9 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 DECODER := build/decoder/ruflex_decoder.spice
 SIGNOFF_JOBS ?= $(shell nproc)
 
-.PHONY: all deps main netlists decoder logic test pytest signoff sim trim-sweep s11-sweep im3-slope flow clean
+.PHONY: all deps main netlists decoder logic test pytest signoff sim trim-sweep s11-sweep im3-slope flow clean layout layout-png
 
-all: netlists decoder build/trim.spice
+all: netlists decoder build/trim.spice layout
 
 netlists: $(NETLISTS)
 
@@ -20,6 +20,14 @@ build/xschem/%.spice: xschem/%.sch
 	cd xschem && PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set undo_type memory' -o $(CURDIR)/build/xschem -N $*.spice $*.sch
 	@test -s $@
+
+# Branch array, drawn from the kit's PCells
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+layout:
+	$(KLAYOUT) -r layout/ruflex_branches.py
+
+layout-png: layout
+	$(KLAYOUT) -rd gds=build/layout/ruflex_branches.gds -rd png=doc/ruflex_branches_layout.png -r layout/snapshot.py
 
 decoder: $(DECODER)
 
