@@ -52,9 +52,13 @@ deps:
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-# The CPU of the whole run is printed, because CI must fit a 2-core machine.
+# Every configuration in signoff/, each with its CPU, because CI must fit a 2-core machine
+CONFIGS := ruflex_branches ruflex
 signoff: all
-	/usr/bin/time -f 'signoff run: %e s wall, %U s user, %S s system' signoff run signoff/ruflex.toml -j $(SIGNOFF_JOBS)
+	status=0; for config in $(CONFIGS); do \
+	  /usr/bin/time -f "signoff run $$config: %e s wall, %U s user, %S s system" \
+	    signoff run signoff/$$config.toml -j $(SIGNOFF_JOBS) || status=1; \
+	done; exit $$status
 
 test: pytest signoff
 
