@@ -9,22 +9,22 @@ vvdd vdd 0 {vdd}
 vvddh vddh 0 {vddh}
 
 * logic inputs: 1.2 V sources through 1 kOhm, 100 ps edges
-* reset gives 24 dB, then 0, 6, 12 and 18 dB in turn; each change takes two edges
+* reset gives 24 dB, then 0, 6, 12 and 18 dB in turn
+* each change takes two edges 210 ns apart, four of the slowest gate time constants at sf_cold
 vclk clk_src 0 pwl(
-+ 0 0 300n 0 300.1n {vdd} 320n {vdd} 320.1n 0 420n 0 420.1n {vdd} 440n {vdd} 440.1n 0
-+ 1100n 0 1100.1n {vdd} 1120n {vdd} 1120.1n 0 1220n 0 1220.1n {vdd} 1240n {vdd} 1240.1n
-+ 0 1900n 0 1900.1n {vdd} 1920n {vdd} 1920.1n 0 2020n 0 2020.1n {vdd} 2040n {vdd}
-+ 2040.1n 0 2700n 0 2700.1n {vdd} 2720n {vdd} 2720.1n 0 2820n 0 2820.1n {vdd} 2840n
-+ {vdd} 2840.1n 0)
++ 0 0 300n 0 300.1n {vdd} 320n {vdd} 320.1n 0 510n 0 510.1n {vdd} 530n {vdd} 530.1n 0 1190n
++ 0 1190.1n {vdd} 1210n {vdd} 1210.1n 0 1400n 0 1400.1n {vdd} 1420n {vdd} 1420.1n 0 2080n 0
++ 2080.1n {vdd} 2100n {vdd} 2100.1n 0 2290n 0 2290.1n {vdd} 2310n {vdd} 2310.1n 0 2970n 0
++ 2970.1n {vdd} 2990n {vdd} 2990.1n 0 3180n 0 3180.1n {vdd} 3200n {vdd} 3200.1n 0)
 rclk clk_src clk 1k
 vrst_n rst_n_src 0 pwl(
 + 0 0 50n 0 50.1n {vdd})
 rrst_n rst_n_src rst_n 1k
 vstep_0 step_0_src 0 pwl(
-+ 0 0 1070n 0 1070.1n {vdd} 1870n {vdd} 1870.1n 0 2670n 0 2670.1n {vdd})
++ 0 0 1160n 0 1160.1n {vdd} 2050n {vdd} 2050.1n 0 2940n 0 2940.1n {vdd})
 rstep_0 step_0_src step_0 1k
 vstep_1 step_1_src 0 pwl(
-+ 0 0 1870n 0 1870.1n {vdd})
++ 0 0 2050n 0 2050.1n {vdd})
 rstep_1 step_1_src step_1 1k
 vstep_2 step_2_src 0 pwl(
 + 0 {vdd} 270n {vdd} 270.1n 0)
@@ -83,17 +83,17 @@ if offset_mv > 20
 end
 
 * each window starts 430 ns after the second edge of its change and lasts 200 ns
-tran 1n 3450n 0 1n
+tran 1n 3810n 0 1n
 meas tran vdd_reset avg i(vvdd) from=150n to=300n
 meas tran vddh_reset avg i(vvddh) from=150n to=300n
-meas tran vdd_att0 avg i(vvdd) from=850n to=1050n
-meas tran vddh_att0 avg i(vvddh) from=850n to=1050n
-meas tran vdd_att6 avg i(vvdd) from=1650n to=1850n
-meas tran vddh_att6 avg i(vvddh) from=1650n to=1850n
-meas tran vdd_att12 avg i(vvdd) from=2450n to=2650n
-meas tran vddh_att12 avg i(vvddh) from=2450n to=2650n
-meas tran vdd_att18 avg i(vvdd) from=3250n to=3450n
-meas tran vddh_att18 avg i(vvddh) from=3250n to=3450n
+meas tran vdd_att0 avg i(vvdd) from=940n to=1140n
+meas tran vddh_att0 avg i(vvddh) from=940n to=1140n
+meas tran vdd_att6 avg i(vvdd) from=1830n to=2030n
+meas tran vddh_att6 avg i(vvddh) from=1830n to=2030n
+meas tran vdd_att12 avg i(vvdd) from=2720n to=2920n
+meas tran vddh_att12 avg i(vvddh) from=2720n to=2920n
+meas tran vdd_att18 avg i(vvdd) from=3610n to=3810n
+meas tran vddh_att18 avg i(vvddh) from=3610n to=3810n
 let supply = vector(5)
 let supply[0] = -(vdd_reset + vddh_reset)
 let supply[1] = -(vdd_att0 + vddh_att0)

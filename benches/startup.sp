@@ -11,9 +11,11 @@ vvddh vddh 0 pwl(0 0 1u {vddh})
 vvdd vdd 0 pwl(0 0 2u 0 12u {vdd})
 
 * logic inputs: 1.2 V sources through 1 kOhm, 100 ps edges
+* The two edges of the change are 210 ns apart, four of the slowest gate time constants
+* at sf_cold (51 ns), and the 0 dB window opens 250 ns after the second.
 vclk clk_src 0 pwl(
-+ 0 0 250100n 0 250100.1n {vdd} 250120n {vdd} 250120.1n 0 250220n 0 250220.1n {vdd}
-+ 250240n {vdd} 250240.1n 0)
++ 0 0 250100n 0 250100.1n {vdd} 250120n {vdd} 250120.1n 0 250310n 0 250310.1n {vdd}
++ 250330n {vdd} 250330.1n 0)
 rclk clk_src clk 1k
 vrst_n rst_n_src 0 pwl(
 + 0 0 20000n 0 20000.1n {vdd})
@@ -70,7 +72,7 @@ rload p2 0 50
 .control
 * the core settles through the bias feeds in steps of at most 100 ns; once the tone
 * starts, its truncation error sets the steps
-tran 50p 250520n 0 100n
+tran 50p 250620n 0 100n
 meas tran rfin_settled find v(rfin) at=250000n
 meas tran rfout_settled find v(rfout) at=250000n
 meas tran mid_settled find v(xdut.xcore.mid) at=250000n
@@ -92,7 +94,7 @@ end
 
 * reset setting (24 dB), then 0 dB after a clocked change
 meas tran out_reset rms v(p2) from=250040n to=250090n
-meas tran out0 rms v(p2) from=250460n to=250510n
+meas tran out0 rms v(p2) from=250560n to=250610n
 let reset_error_db = abs(20*log10(out0/out_reset) - 24)
 print reset_error_db
 .endc
