@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 DECODER := build/decoder/ruflex_decoder.spice
 SIGNOFF_JOBS ?= $(shell nproc)
 
-.PHONY: all deps main netlists decoder logic test pytest signoff sim trim-sweep s11-sweep im3-slope gate-follow flow clean
+.PHONY: all deps main netlists decoder logic test pytest signoff sim trim-sweep s11-sweep im3-slope gate-follow crossings flow clean
 
 all: netlists decoder build/trim.spice
 
@@ -76,6 +76,11 @@ im3-slope: all deps
 
 gate-follow: all
 	signoff sim signoff/ruflex.toml gates --corner tt,sf_cold,ff_hot -j 2 --out build/sweeps/gates
+
+# Corner crossings outside CI: the RF core and the level shifter, each with its shortest bench
+crossings: all deps
+	signoff sim sweeps/crossings.toml sparam --corner ss_cold,ff_hot_low,ff_reshigh,ss_reslow -j 2 --out build/sweeps/crossings/sparam
+	signoff sim sweeps/crossings.toml shifter --corner ss_cold,ff_hot_low,sf_cold,sf_hot,fs_cold,fs_hot -j 2 --out build/sweeps/crossings/shifter
 
 clean:
 	rm -rf build
