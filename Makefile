@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 DECODER := build/decoder/ruflex_decoder.spice
 SIGNOFF_JOBS ?= $(shell nproc)
 
-.PHONY: all deps main netlists decoder logic test pytest signoff sim trim-sweep trim-iip3 s11-sweep im3-slope iip3-band gate-follow flow clean layout layout-png
+.PHONY: all deps main netlists decoder logic test pytest signoff sim trim-sweep trim-iip3 s11-sweep im3-slope iip3-band gate-follow crossings flow clean layout layout-png
 
 all: netlists decoder build/trim.spice layout
 
@@ -100,6 +100,11 @@ iip3-band-%: all deps
 
 gate-follow: all
 	signoff sim signoff/ruflex.toml gates --corner tt,sf_cold,ff_hot -j 2 --out build/sweeps/gates
+
+# Corner crossings outside CI: the RF core and the level shifter, each with its shortest bench
+crossings: all deps
+	signoff sim sweeps/crossings.toml sparam --corner ss_cold,ff_hot_low,ff_reshigh,ss_reslow -j 2 --out build/sweeps/crossings/sparam
+	signoff sim sweeps/crossings.toml shifter --corner ss_cold,ff_hot_low,sf_cold,sf_hot,fs_cold,fs_hot -j 2 --out build/sweeps/crossings/shifter
 
 clean:
 	rm -rf build
