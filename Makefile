@@ -98,8 +98,9 @@ iip3-band: $(IIP3_BAND_CORNERS:%=iip3-band-%)
 iip3-band-%: all deps
 	signoff sim signoff/ruflex.toml iip3band --corner $* --out build/sweeps/iip3band_$*
 
+# The gate bench probes inner nets of the branch array, which only the schematic names
 gate-follow: all
-	signoff sim signoff/ruflex.toml gates --corner tt,sf_cold,ff_hot -j 2 --out build/sweeps/gates
+	signoff sim signoff/ruflex.toml gates --schematic --corner tt,sf_cold,ff_hot -j 2 --out build/sweeps/gates
 
 # Corner crossings outside CI: the RF core and the level shifter, each with its shortest bench
 crossings: all deps

@@ -2,7 +2,9 @@ Design review
 =============
 
 The plan was reviewed before any circuit was drawn, by reviewers who saw only the
-requirements and the plan. A second reading of the plan added cases C1 and C2. Each row
+requirements and the plan. A second reading of the plan added cases C1 and C2. The first
+whole circuit was reviewed again (L1 to L12), and the layout of the branch array added
+cases D1 to D3. Each row
 below is a failing case that was found, how serious it is, what the design does about
 it, and where it is checked. Rows whose check is not built yet say so, and the
 missing check stands in ``signoff/pending``.
@@ -50,10 +52,10 @@ missing check stands in ``signoff/pending``.
      - -10 dBm per tone at most, and lower where the IM5 rule asks (-12 to -24 dBm by
        setting). A figure is printed only when both IM5 products lie 40 dB below the IM3
        products and both IM3 products 10 dB above the floor of the empty bins. Fixed
-       10 ps steps, gear, reltol 1e-6, 300 ns of settling before a 100 ns window.
+       The 40 dB rule was later replaced by the bound of L1. Fixed 25 ps steps, gear,
+       reltol 1e-6, 150 ns of settling before a 100 ns window.
      - ``tests/test_twotone.py`` (fifth-order and floor cases that must refuse); the
-       ``iip3_att*`` rows, of which 18 dB at ff_hot and 24 dB at sf_cold are refused and
-       pending; ``make im3-slope``
+       ``iip3_att*`` rows; ``make im3-slope``
    * - R5
      - DC arm sweeps with the gate and one terminal held show a false cubic term and
        miss the body effect, so the model would miss the 3 dB agreement.
@@ -125,9 +127,9 @@ missing check stands in ``signoff/pending``.
        leaves the tuner muted for a user who sends two edges and stops the clock.
      - serious
      - A step completes on two consecutive rising edges, and the CLK period must be at
-       least 120 ns while a step changes. 20 ns is only the timing constraint of the
-       flow.
-     - ``logic_bench`` row; ``function`` bench (edges 120 ns apart, clock stopped
+       least 210 ns while a step changes (120 ns before the gate networks were resized,
+       see L9). 20 ns is only the timing constraint of the flow.
+     - ``logic_bench`` row; ``function`` bench (edges 210 ns apart, clock stopped
        between changes)
    * - C2
      - If the trim gain is read from the model, the model can show 6 dB while the
@@ -136,3 +138,116 @@ missing check stands in ``signoff/pending``.
      - ``trim_gain_db`` is defined as the transistor IIP3 at the committed 12 dB code
        minus the transistor IIP3 at the code that the model ranks worst, both at tt.
      - ``trim_gain`` row, not built yet (pending, with this definition)
+   * - L1
+     - The 40 dB IM5 rule refused IIP3 readings that were third order (24 dB at sf_cold,
+       18 dB at ff_hot), although a fifth-order term moves the figure by 0.25 dB at most
+       at that margin.
+     - serious
+     - The reading takes the worst case of the fifth-order share, IIP3 = Pin +
+       (Pfund - P(|IM3| + 5 |IM5|))/2, with IM5 read at the floor where it lies under it,
+       and refuses only below 26 dB of IM5 margin or 10 dB of IM3 over the floor.
+     - ``tests/test_twotone.py`` (known fifth-order share read within 0.05 dB, 20 and
+       25 dB margins refused, floor case); ``iip3_att*`` rows. 24 dB at sf_cold is still
+       refused (see ``signoff/pending``)
+   * - L2
+     - With 20 kOhm on every gate, the gates of the smaller switches stop following their
+       channels toward 50 MHz, and series-shunt cancellation breaks there. IIP3 was
+       measured only at 1 GHz.
+     - serious
+     - Gate resistors sized for at least 20 ns at ff_hot (see L8). The band sweep before
+       the resize read +17.9 dBm at 50 MHz in the 24 dB setting at ss_hot, and +23.7 dBm
+       after it.
+     - ``make iip3-band`` and ``make gate-follow``, recorded in the design notes
+   * - L3
+     - The compression bench holds each level for 20 ns, so rectified current never moves
+       the port bias, and +16 dBm is reported without the bias having settled.
+     - moderate
+     - A settled-bias compression run at sf_cold is planned with the model and datasheet
+       work. Not built yet.
+     - not built yet (pending)
+   * - L4
+     - The least loss during a change of step was printed but gated by nothing, so a
+       decoder that drops the two-edge sequence passed.
+     - moderate
+     - Row ``step_sequence`` of the project's configuration, at every corner: during
+       every change the loss stays at least that of the lower end setting less 1 dB.
+     - ``step_sequence`` row (``function`` bench). The logic fault that must fail it is
+       not planted yet (pending)
+   * - L5
+     - The signoff run cost 151 CPU-minutes on the first circuit, and a later machine may
+       have 2 cores within the same 120 minutes of CI.
+     - moderate
+     - The signoff run must stay within 180 CPU-minutes. ``make signoff`` prints the
+       CPU of every configuration with ``/usr/bin/time``, and the README keeps a
+       per-bench table.
+     - the README's CPU table from the recorded run
+   * - L6
+     - The kit's RF variant of the MOS model moves S11 by 0.2 dB but stops the transient
+       at its first step.
+     - minor
+     - rfmode stays 0.
+     - none needed
+   * - L7
+     - The twotone bench printed ``bias_offset_mv_att24`` twice (1 GHz and 1.2 GHz).
+     - minor
+     - The 1.2 GHz run prints ``bias_offset_mv_1g2_att24``.
+     - the twotone bench's output
+   * - L8
+     - A gate resistor sized for a long time constant on a small switch is mostly its own
+       substrate capacitance, and then the gate cannot follow at all.
+     - serious
+     - Each resistor is sized with its own capacitance. Switches of 15 um and more get at
+       least 20 ns at ff_hot, and no resistor grows past a third of its gate's
+       capacitance, so the smallest trim segments keep a partial bootstrap.
+     - ``make gate-follow`` (following ratio at 50 MHz and 1 GHz, tt and sf_cold); the
+       band sweep
+   * - L9
+     - rhigh spreads 2.25 times over the corners, so four gate time constants at
+       sf_cold exceed the 120 ns step spacing.
+     - moderate
+     - The two edges of a change are 210 ns apart, four of the slowest time constants
+       at sf_cold (51 ns), in the README and in the function, startup and quiescent
+       benches. The two-tone settling is back to 150 ns.
+     - ``function_corners``, ``step_sequence`` and ``startup`` rows at sf_cold
+   * - L10
+     - A seventh-order term can null IM5 while it adds at IM3, and the L1 bound then
+       reads high.
+     - moderate
+     - Where IM5 lies less than 40 dB under IM3, the setting is read again 6 dB lower,
+       the lower reading is printed, and the figure is refused if the IM3 slope lies
+       outside 3 +- 0.3 dB/dB.
+     - ``tests/test_twotone.py`` (fifth and seventh order nulling IM5, slope cases). A
+       null read where the floor lies more than 40 dB under IM3 is a listed miss
+       (xfail), because only one level is read there
+   * - L11
+     - The trim-gain row had at most 1.7 dB of margin, and every later change erodes it.
+     - serious
+     - The 12 dB code sweep was run again on the transistors at tt with the new gates and
+       reading, at 20 and 3.2 MHz spacing, before the span was fixed (design notes).
+     - ``make trim-iip3``; the ``trim_gain`` row later (pending)
+   * - L12
+     - The function bench's changes held no falling change between two lossy steps, so
+       the L4 row could never fail.
+     - minor
+     - The bench runs 24 (reset), 18, 6, 0, 12 and 24 dB: five changes, three of them
+       falling.
+     - ``step_sequence`` row at every corner
+   * - D1
+     - The extracted RF rails and spurs put 57 fF on RFIN and 106 fF on RFOUT, against
+       30 fF estimated, and S11 of the 0 dB setting has about 0.3 dB of margin at sf_cold.
+     - serious
+     - Kept as drawn for now. A more compact floorplan (folded 24 dB shunt switches,
+       shorter RFOUT spurs) is the fix.
+     - ``s11_att0`` row on the extracted array at every corner
+   * - D2
+     - A finger count off by one moves the 24 dB loss by 0.2 dB at most, inside the
+       corner spread, so the array's own row cannot see it.
+     - minor
+     - LVS compares every device size within 1 %.
+     - ``lvs`` of ``signoff/ruflex_branches.toml``
+   * - D3
+     - A unit resistor missing from one arm of the 24 dB branch.
+     - moderate
+     - Arm ratios are unit counts, and the array's row holds the 24 dB branch loss to
+       24.3 to 25.4 dB.
+     - ``branch_loss24`` row and the ``missing_shunt_unit`` fault
