@@ -25,6 +25,8 @@ build/xschem/%.spice: xschem/%.sch
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 layout:
 	$(KLAYOUT) -r layout/ruflex_branches.py
+	signoff extract signoff/ruflex_branches.toml ruflex_branches
+	$(PYTHON) layout/merge_fingers.py build/extracted/ruflex_branches.spice build/layout/ruflex_branches_merged.spice
 
 layout-png: layout
 	$(KLAYOUT) -rd gds=build/layout/ruflex_branches.gds -rd png=doc/ruflex_branches_layout.png -r layout/snapshot.py
