@@ -85,8 +85,9 @@ violation. The model and trim rows are not built yet and stand in `signoff/pendi
 A change of step takes two consecutive rising edges of CLK. The first edge takes STEP,
 turns the new branch's shunt switches on and the old series path off. The second edge
 turns the old shunt switches off and the new series path on, so the output never passes
-through less loss than both end settings. The gates sit behind 20 kOhm, so the CLK period
-must be at least 120 ns while a step changes. CLK may stop once a change has completed,
+through less loss than both end settings. Each gate sits behind an rhigh resistor sized for
+about 21 ns at ff_hot, and the slowest gate network has 51 ns at sf_cold, so the two edges of
+a change must be at least 210 ns apart. CLK may stop once a change has completed,
 and must be stopped for the quiescent current figure. A STEP that changes between the two
 edges is taken after the change in progress.
 
