@@ -152,6 +152,200 @@ Cost of the compression bench
    (50 points a period at 1 GHz); at tt the small-signal gains moved by 0.02 dB at most
    and every setting still reads +16 dBm (``compress`` at tt, both steps).
 
+Corners, gate networks and the drawn array
+------------------------------------------
+
+IIP3 reading
+   The 40 dB IM5 rule refused figures that were third order: a fifth-order term puts
+   five times more at the IM3 frequency than at the IM5 frequency, so a 40 dB margin
+   bounds the error at 0.25 dB. ``ruflex.twotone`` now reads the worst case of the
+   fifth-order share, IIP3 = Pin + (Pfund - P(|IM3| + 5 |IM5|))/2, from the weaker
+   fundamental and the larger products, with IM5 taken at the floor where it lies under
+   it. It refuses below 26 dB of IM5 margin (against the weaker IM3 product) or 10 dB of
+   IM3 over the floor. Where the margin is under 40 dB it also reads the setting 6 dB
+   lower, prints the lower reading, and refuses if either IM3 product's slope lies
+   outside 3 +- 0.3 dB/dB, because a seventh-order term can null IM5. The twotone bench
+   therefore runs every setting twice, each from rest, since a level step restarts the
+   bias settling as the turn-on does. To pay for the second run the settling is back to
+   150 ns and the step is 25 ps, which reads every tt figure within 0.07 dB of a 20 ps
+   step (``twotone`` at tt, schematic, 12.0 CPU-minutes against about 18 at 20 ps).
+
+   18 dB at ff_hot now reads +43.6 dBm. 24 dB at sf_cold is still refused, now by the
+   lower reading: its two IM3 products lie 12.6 dB apart (-132.5 and -145.1 dBc at
+   -24 dBm), and at -30 dBm IM5 lies only 16.0 dB under the weaker one. The bound reads
+   +42.0 and +41.7 dBm at the two levels, and each product's slope lies within 3.03 to
+   3.20 dB/dB. The IM5 level at -30 dBm moved from -174.3 to -180.8 dBc between 20 and
+   25 ps steps, so it sits near what the simulator resolves (``twotone`` at sf_cold,
+   schematic, first-cut gate networks). This is the fourth attempt on the row, after the
+   three recorded above.
+
+Gate networks
+   Every gate resistor is sized with its own capacitance to the substrate. Switches of
+   15 um and more get about 21 ns at ff_hot. A resistor stops growing where its own
+   capacitance reaches a third of its gate's, so the smallest trim segments (46 to
+   371 kOhm) keep a partial bootstrap. The three series bases that would otherwise stop
+   short of 20 ns get a small MIM capacitor from the gate to each end of the arm (3, 6 and
+   9 fF), so that the gate sees the arm's midpoint, which is its channel's. The slowest
+   network has 51 ns at sf_cold, so the two edges of a change are 210 ns apart (four time
+   constants) in the README and in the function, startup and quiescent benches.
+   ``make gate-follow`` prints each gate's following ratio at 50 MHz and 1 GHz at tt,
+   sf_cold and ff_hot. With the switch on at tt, the ratio at 50 MHz rose from 0.32 to
+   0.87 on the 24 dB series base, from 0.81 to 0.97 on the 12 dB base and from 0.66 to
+   0.95 on S2; the trim segments under 15 um keep 0.26 (3.6 um) to 0.84 (14.5 um), and
+   the 1.8 um segment 0.07 at 50 MHz and 0.71 at 1 GHz. The time constants include the
+   level shifter's output resistance, because one shifter drives S1 and S3 (about
+   1.4 kOhm) and S2 sits on the weaker side (about 3.9 kOhm).
+
+   The resize cost step accuracy. Off gates now float at RF, so off switches couple their
+   channels through their overlap capacitances, where the segments' gates were held at
+   AC ground through 20 kOhm before. At tt the 24 dB loss fell by 0.17 dB and the 18 dB
+   loss by 0.10 dB, and the 24 dB step error at ss_hot rose from 0.55 to 0.74 dB
+   (``sparam``, schematic). Putting only the segment resistors back to 20 kOhm restores
+   0.18 dB of it. On the extracted array the clocked whole circuit's step error reached 1.038 dB at
+   ss_hot (``signoff run`` in the working tree, not a clean clone), so
+   ``function_corners`` stands in ``signoff/pending`` until the arms are re-centred.
+
+Band sweep
+   ``make iip3-band`` runs the 0, 12 and 24 dB settings with the lower tone at 50 MHz to
+   1 GHz, with the spacing at 2 % of the tone, 50 points a period, 150 periods of
+   settling and 100 analysed (``iip3band``, schematic of the first-cut branch array, no
+   reading refused, floor at least 37 dB under IM3). With 20 kOhm on every gate the lossy
+   settings lost up to 11 dB toward 50 MHz, and 24 dB at ss_hot fell under +20 dBm. After
+   the resize every setting holds at least +23.7 dBm at every frequency at both corners.
+
+   ==========  =====  ======  ======  ======  ======  =======
+   IIP3, dBm   Gates  50 MHz  100     200     500     1000
+   ==========  =====  ======  ======  ======  ======  =======
+   tt, 0 dB    first  +43.3   +42.6   +40.7   +38.4   +38.3
+   tt, 12 dB   first  +30.2   +33.9   +38.1   +41.9   +41.3
+   tt, 24 dB   first  +26.0   +27.4   +29.8   +34.2   +36.9
+   ss_hot, 0   first  +33.2   +33.5   +33.5   +33.4   +34.3
+   ss_hot, 12  first  +21.4   +24.6   +27.3   +29.0   +29.1
+   ss_hot, 24  first  +17.9   +19.1   +21.1   +24.4   +25.9
+   tt, 0 dB    sized  +42.0   +41.9   +40.0   +38.0   +38.1
+   tt, 12 dB   sized  +39.5   +41.0   +41.9   +41.3   +39.9
+   tt, 24 dB   sized  +33.0   +34.9   +35.8   +36.2   +36.3
+   ss_hot, 0   sized  +32.3   +33.0   +33.1   +33.2   +34.0
+   ss_hot, 12  sized  +28.0   +28.5   +28.8   +28.8   +28.5
+   ss_hot, 24  sized  +23.7   +24.8   +25.4   +25.7   +25.5
+   ==========  =====  ======  ======  ======  ======  =======
+
+Trim span
+   ``make trim-iip3`` runs the 12 dB setting at every trim code at tt, with the tones 20
+   and 3.2 MHz apart (``trimiip3``, schematic, sized gates, new reading). The first run
+   lost the 6 dB lower records of the 20 MHz pair, because ``destroy all`` removed the
+   run settings that had been set while the operating point's plot was current; the deck
+   now returns to the constant plot first, and codes 5 to 7 were run again.
+
+   ====  =================  =====================  ====================
+   Code  20 MHz, dBm        Netlist                3.2 MHz
+   ====  =================  =====================  ====================
+   0     +34.6              first-cut schematic    refused (IM5 23.5 dB)
+   1     +35.9              first-cut schematic    refused (IM5 20.9 dB)
+   2     +37.2              first-cut schematic    refused (IM5 18.4 dB)
+   3     +38.5              first-cut schematic    refused (IM5 15.9 dB)
+   4     +39.9              first-cut schematic    refused (IM5 13.1 dB)
+   5     +39.8 (6 dB lower)  extracted, fingers    refused (IM5 10.5 dB)
+   6     +40.7 (6 dB lower)  extracted, fingers    refused (floor)
+   7     +41.2 (6 dB lower)  extracted, fingers    refused (floor)
+   ====  =================  =====================  ====================
+
+   The best and worst codes lie 6.6 dB apart at 20 MHz, short of the 8 dB that the
+   trim-gain row needs with 2 dB of margin, so the span is not fixed yet and stands in
+   ``signoff/pending``. Codes 0 to 4 and 5 to 7 come from different netlists, because
+   the array was merged in between; the sweep must be run again on one netlist.
+
+   Every 3.2 MHz reading is refused: IM5 lies only 8.6 to 23.5 dB under IM3, and at
+   codes 6 and 7 IM3 lies less than 10 dB over the floor. At 3.2 MHz the return
+   capacitor is about 224 Ohm at the difference frequency, so the second-order products
+   at the shunt return mix back to the IM5 frequencies. The trim procedure on the model
+   must therefore read its 3.2 MHz pair with this in mind.
+
+Step sequence
+   The function bench runs from reset (24 dB) through 18, 6, 0, 12 and 24 dB, with the
+   edges of each change 210 ns apart and the clock stopped between changes. It reads the
+   600 MHz tone by I/Q demodulation over every run of four periods, which ignores the
+   slow glitches that the gate edges couple in, and prints for each change the least
+   loss less the loss of its lower end setting. With 120 ns edges and the first-cut gate
+   networks the worst change (24 to 18 dB) read -0.03 dB at tt (``function``, schematic).
+
+Branch array layout
+   ``layout/ruflex_branches.py`` draws the array from the kit's PCells. Each branch
+   uses one rppd unit, so arm ratios are unit counts, and switches of one finger width,
+   so width ratios are finger counts. The series base is split in two halves around the
+   trim segments. Each row of units has a dummy at each end with both ends on VSS, which
+   LVS drops as a shorted dummy.
+
+   ====  ===========  ==========  =========  =======  ======  =======  =====
+   Step  Unit w/l um  Half of R1  Shunt arm  Finger   Base    Trim     Shunt
+   ====  ===========  ==========  =========  =======  ======  =======  =====
+   6     2.5 / 1.74   13 in par.  2 in par.  9.0 um   2 x 12  2, 4, 8  13
+   12    4.0 / 1.51   3 in par.   2 in par.  7.5 um   2 x 6   1, 2, 4  20
+   18    2.0 / 2.17   4 in par.   7 in par.  3.6 um   2 x 6   1, 2, 4  48
+   24    4.0 / 0.96   2 in ser.   2 in par.  1.8 um   2 x 6   1, 2, 4  102
+   ====  ===========  ==========  =========  =======  ======  =======  =====
+
+   The arms lie within 1.7 % of the first cut. The 18 and 24 dB units were first chosen
+   for the closest fit (2.16 and 0.95 um), which left their half arms 1.0 to 1.2 % low
+   and the 24 dB step error at 0.79 dB at ss_hot; the longer units bring it to 0.78 dB
+   on the schematic. The 6 dB finger width is 9.0 um because 8.95 um is off the 10 nm
+   grid. The first drawing failed DRC and LVS where the dummy ties stopped 0.02 um short
+   of the straps (M1.b, and 24 rppd devices against 16), and LU.b where the ring was the
+   only substrate tap; the ties now overlap the straps, and a ptap strip runs under every
+   switch row.
+
+   ``signoff run signoff/ruflex_branches.toml`` passes DRC and LVS and holds the 24 dB
+   branch's loss at 600 MHz to 24.3 to 25.4 dB (24.71 to 24.90 dB over the four corners,
+   extracted). One unit missing from a shunt arm (``tests/faults/missing_shunt_unit.patch``)
+   gives 22.9 to 23.4 dB and fails the row. A finger off by one moves the loss by 0.2 dB
+   at most, so only LVS sees it.
+
+   The extracted rails put 57 fF on RFIN and 106 fF on RFOUT, against 30 fF estimated.
+   S11 of the 0 dB setting moved from -15.6 to -12.8 dB at tt, and is -12.3 dB at
+   sf_cold (``sparam``, extracted array, other blocks schematic). It holds, with little
+   margin. The array is 250 um wide because of the 102 fingers of the 24 dB shunts, so
+   the RFOUT spurs are long. Folding those shunts would shorten them.
+
+Crossings
+   ``make crossings`` runs the shortest bench of each block once at the crossings of the
+   specification's ranges (``sweeps/crossings.toml``, kept outside ``signoff/`` so that CI
+   does not run it; schematic with the first-cut branch array and the sized gates). The
+   RF core's shortest bench is ``sparam``; the level shifter's is ``shifter``, which flips
+   the bypass shifter and checks that its outputs reach within 10 % of the rails and the
+   gate settles well inside 210 ns. ff at 125 C with VDD 1.08 V and VDDH 3.6 V is the
+   locked ff_hot corner, which CI runs, so the fast and hot crossing takes VDDH 3.0 V as
+   well. The passives-against-transistors crossings run at 27 C. The decoder on
+   transistors was not run at the crossings.
+
+   ==========================================  ========================================  ======
+   Crossing                                    Figures                                   Result
+   ==========================================  ========================================  ======
+   sparam, ss, -40 C, 1.08 V, 3.0 V, res wcs   S11 -14.74, steps 0.04 to 0.18, IL 1.58   pass
+   sparam, ff, 125 C, 1.08 V, 3.0 V, res bcs   S11 -15.31, steps 0.10 to 0.63, IL 1.82   pass
+   sparam, ff MOS, res and cap wcs, 27 C       S11 -15.17, steps 0.04 to 0.10, IL 1.48   pass
+   sparam, ss MOS, res and cap bcs, 27 C       S11 -14.83, steps 0.05 to 0.48, IL 1.68   pass
+   shifter, ss, -40 C, 1.08 V, 3.0 V           settles in 75 ns                          pass
+   shifter, ff, 125 C, 1.08 V, 3.0 V           settles in 37 ns                          pass
+   shifter, sf, -40 C, 1.08 V, 3.6 V           settles in 87 ns                          pass
+   shifter, sf, 125 C, 1.08 V, 3.6 V           settles in 60 ns                          pass
+   shifter, fs, -40 C, 1.08 V, 3.0 V           settles in 50 ns                          pass
+   shifter, fs, 125 C, 1.08 V, 3.0 V           settles in 41 ns                          pass
+   ==========================================  ========================================  ======
+
+   The shifter bench stopped at its first time point at ss and -40 C with "timestep too
+   small" on the board inductor's node; ``itl4=200`` and ``rshunt=1e12`` (3.6 pA at VDDH)
+   fixed it, and fs at 125 C read the same figures with and without them.
+
+
+Extracted array and CPU
+   Magic writes every finger as its own device, 461 MOS instances against 28 in the
+   schematic, and the RF benches ran about six times slower on it. ``layout/merge_fingers.py``
+   merges the fingers that share gate, bulk, length and channel nets into one device with
+   the summed width and junctions and ``ng`` set to the finger count; capacitors pass
+   through. It moves the 24 dB step error at ss_hot from 0.93 to 0.98 dB (``sparam``,
+   extracted). Even so, one ``signoff run signoff/ruflex.toml`` in the working tree took
+   438 CPU-minutes (4020 s on 8 cores), against 180, so the runs must still be shortened.
+
 Sweeps
 ------
 

@@ -23,6 +23,11 @@ to the 3.3 V domain.
 
 ## Results
 
+The table below is from the first landing (schematic, first-cut gate networks, 40 dB IM5
+rule). It has not been regenerated since the gate networks were resized and the branch array
+was drawn; the last signoff run and its open rows are in `doc/design_notes.rst` and
+`signoff/pending`.
+
 All figures are from the schematic (xschem netlists with the kit's junction areas and
 drawn wire-load estimates, no layout yet), taken from one `signoff run signoff/ruflex.toml`
 on 2026-12-23 at the four locked corners. The decoder figures come from Icarus and the
