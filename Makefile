@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 DECODER := build/decoder/ruflex_decoder.spice
 SIGNOFF_JOBS ?= $(shell nproc)
 
-.PHONY: all deps main netlists decoder logic test pytest signoff sim trim-sweep trim-iip3 s11-sweep im3-slope iip3-band gate-follow crossings flow clean layout layout-png
+.PHONY: all deps main netlists decoder logic test pytest signoff sim trim-sweep trim-iip3 s11-sweep im3-slope iip3-band gate-follow crossings flow clean layout layout-gds layout-png
 
 all: netlists decoder build/trim.spice layout
 
@@ -21,10 +21,12 @@ build/xschem/%.spice: xschem/%.sch
 	  --tcl 'set undo_type memory' -o $(CURDIR)/build/xschem -N $*.spice $*.sch
 	@test -s $@
 
-# Branch array, drawn from the kit's PCells
+# Branch array, drawn from the kit's PCells; layout-gds draws it alone, layout extracts it too
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
-layout:
+layout-gds:
 	$(KLAYOUT) -r layout/ruflex_branches.py
+
+layout: layout-gds
 	signoff extract signoff/ruflex_branches.toml ruflex_branches
 	$(PYTHON) layout/merge_fingers.py build/extracted/ruflex_branches.spice build/layout/ruflex_branches_merged.spice
 
