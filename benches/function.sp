@@ -12,11 +12,14 @@ vvddh vddh 0 {vddh}
 * Five changes from reset (24 dB): 18, 6, 0, 12 and 24 dB, three of them falling. A change
 * takes two edges `spacing` apart, and the clock stops between changes. The new setting
 * settles for another `spacing` and is measured over the 40 ns before the next change.
-* The control section sets first and spacing.
+* 210 ns is four gate time constants of the slowest gate network at sf_cold.
 .param spacing=210n first=300n
 .param period={2*spacing + 60n}
 .param c0={first} c1={first + period} c2={first + 2*period} c3={first + 3*period} c4={first + 4*period}
 .param finish={first + 5*period}
+.csparam first={first}
+.csparam period={period}
+.csparam finish={finish}
 vclk clk_src 0 pwl(
 + 0 0 {c0} 0 {c0+0.1n} {vdd} {c0+20n} {vdd} {c0+20.1n} 0
 + {c0+spacing} 0 {c0+spacing+0.1n} {vdd} {c0+spacing+20n} {vdd} {c0+spacing+20.1n} 0
@@ -84,21 +87,9 @@ rload p2 0 50
 
 * the decoder makes each time point cost about 30 ms, so we keep the default reltol; the
 * loss is a ratio of two amplitudes taken with the same steps
-.options method=gear reltol=1e-3
+.options klu method=gear reltol=1e-3 rshunt=1e12
 
 .control
-* step timing, written into the clock and STEP sources: 210 ns is four gate time
-* constants of the slowest gate network at sf_cold
-set first = 300e-9
-set spacing = 210e-9
-alterparam first = $first
-alterparam spacing = $spacing
-reset
-let period = 2 * $spacing + 60e-9
-let finish = $first + 5 * period
-set period = "$&period"
-set finish = "$&finish"
-
 * bias check
 op
 let offset = vector(5)
@@ -115,7 +106,7 @@ if offset_mv > 20
 end
 
 * 16 points a period, so four periods are 64 points of the linearized record
-tran 104.16666666666667p $finish 0 104.16666666666667p
+tran 104.16666666666667p $&finish 0 104.16666666666667p
 linearize v(p2)
 
 * amplitude of the 600 MHz tone over each run of four periods, by I/Q demodulation,
@@ -140,11 +131,11 @@ let settled = vector(6)
 let loudest = vector(5)
 let setting = 0
 while setting < 6
-  let stop = floor(($first + setting * $period - 10e-9) / window_time) - 1
+  let stop = floor((first + setting * period - 10e-9) / window_time) - 1
   let start = stop - 5
   let settled[setting] = mean(amplitude[start,stop])
   if setting > 0
-    let change_start = floor(($first + (setting - 1) * $period) / window_time)
+    let change_start = floor((first + (setting - 1) * period) / window_time)
     let loudest[setting - 1] = vecmax(amplitude[change_start,stop])
   end
   let setting = setting + 1

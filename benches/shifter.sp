@@ -29,7 +29,7 @@ rload p2 0 50
 
 * At ss_cold the first time point failed to converge on the board inductor node.
 * More transient iterations and a 1 TOhm node shunt (3.6 pA at VDDH) fix it.
-.options method=gear reltol=1e-4 itl4=200 rshunt=1e12
+.options klu method=gear reltol=1e-4 itl4=200 rshunt=1e12
 
 .control
 tran 0.2n 900n 0 0.5n

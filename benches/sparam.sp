@@ -35,6 +35,8 @@ xb2r p2r rfoutr ruflex_board
 rsr srcr p2r 50
 vsr srcr 0 dc 0 ac 1
 
+.options klu
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -67,7 +67,7 @@ xb1 p1 rfin ruflex_board
 xb2 p2 rfout ruflex_board
 rload p2 0 50
 
-.options method=gear reltol=1e-4
+.options klu method=gear reltol=1e-4 rshunt=1e12
 
 .control
 * the core settles through the bias feeds in steps of at most 100 ns; once the tone

@@ -48,9 +48,9 @@ foreach index 1 2 3 4 5 6
     reset
 
     * 150 ns to settle, then 100 ns (two 20 MHz periods) analysed, ending 10 ns before
-    * the last step, which ngspice shortens to land on the stop time. A 25 ps step reads
-    * the 24 dB setting within 0.01 dB of a 20 ps step, at a third less CPU.
-    tran 25p 260n 0 25p
+    * the last step, which ngspice shortens to land on the stop time. A 50 ps step reads
+    * every setting at ss_hot within 0.09 dB of a 25 ps step, at half the CPU.
+    tran 50p 260n 0 50p
     meas tran tone_amplitude find v(envelope) at=30n
     let tone_level = 10*log10(tone_amplitude^2/400*1000)
     let second_frequency = $tone + 20e6

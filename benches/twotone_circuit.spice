@@ -31,5 +31,8 @@ xdut rfin rfout vdd vddh 0 byp sh_6 ser_6 seg_6_0 seg_6_1 seg_6_2 sh_12 ser_12 s
 xb2 p2 rfout ruflex_board
 rload p2 0 50
 
-* trtol keeps every step at the fixed maximum step, so the record is uniform
-.options method=gear reltol=1e-6 trtol=1e7
+* trtol keeps every step at the fixed maximum step, so the record is uniform. KLU, because
+* Sparse 1.3 pivots on values and at sf_cold factored five times slower. With KLU alone one
+* mismatch sample stopped at its first time step on the board inductor; rshunt (3 pA at VDDH)
+* cures that and moves no reading by more than 0.001 dB.
+.options klu method=gear reltol=1e-6 trtol=1e7 rshunt=1e12
