@@ -6,10 +6,10 @@ import pya
 #   step: (unit w, unit l, half of R1 (series, parallel), shunt (series, parallel),
 #          finger w, fingers per base half, trim fingers, shunt fingers)
 BRANCHES = {
-    6: (2.5, 1.74, (1, 13), (1, 2), 9.0, 12, (2, 4, 8), 13),
-    12: (4.0, 1.51, (1, 3), (1, 2), 7.5, 6, (1, 2, 4), 20),
-    18: (2.0, 2.17, (1, 4), (1, 7), 3.6, 6, (1, 2, 4), 48),
-    24: (4.0, 0.96, (2, 1), (1, 2), 1.8, 6, (1, 2, 4), 102),
+    6: (2.5, 1.69, (1, 12), (1, 2), 9.0, 12, (2, 4, 8), 13),
+    12: (1.2, 1.58, (1, 10), (1, 7), 7.5, 6, (1, 2, 4), 20),
+    18: (1.0, 2.32, (1, 8), (1, 15), 3.6, 6, (1, 2, 4), 48),
+    24: (2.7, 0.97, (3, 2), (1, 3), 1.8, 6, (1, 2, 4), 102),
 }
 GATE_LENGTH = "0.45u"
 OUTPUT = os.environ.get("RUFLEX_GDS", "build/layout/ruflex_branches.gds")
@@ -83,11 +83,11 @@ def arm_units(rail, inner, series, parallel, tag):
     units = []
     for string in range(parallel):
         nodes = [rail] + ["%s_%d_%d" % (tag, string, k) for k in range(1, series)] + [inner]
-        for k in range(series):
-            if k % 2 == 0:
-                units.append((nodes[k], nodes[k + 1]))
-            else:
-                units.append((nodes[k + 1], nodes[k]))
+        chain = [(nodes[k], nodes[k + 1]) if k % 2 == 0 else (nodes[k + 1], nodes[k]) for k in range(series)]
+
+        # Strings alternate in direction so that neighbours share a strap. The last one runs
+        # forwards, which keeps a rail strap away from the middle of the row.
+        units += chain[::-1] if (parallel - 1 - string) % 2 else chain
     return units
 
 
@@ -227,7 +227,7 @@ for band in bands:
         via("Metal2", "Metal3", x, band["track"][net])
         box("Metal2", x - STUB, band["track"][net] - 0.4, x + STUB, y_strap + 0.35)
         taken.append(x)
-        band.setdefault("strap_x", {})[net] = x
+        band.setdefault("strap_x", {}).setdefault(net, []).append(x)
     for gate, pad_x in band["gate_pads"]:
         taken.append(pad_x)
 
@@ -239,13 +239,13 @@ for band in bands:
             box("Metal1", min(x1, rail_x), y1, max(x2, rail_x + RETURN_RAIL), y2)
             via("Metal1", "Metal2", rail_x + RETURN_RAIL / 2, (y1 + y2) / 2)
             continue
-        x = free_x(band["strap_x"][net], x1 + 0.1, x2 - 0.1, taken, STUB)
+        x = free_x(band["strap_x"][net][-1], x1 + 0.1, x2 - 0.1, taken, STUB)
         taken.append(x)
         via("Metal1", "Metal2", x, (y1 + y2) / 2)
         via("Metal2", "Metal3", x, band["track"][net])
         box("Metal2", x - STUB, (y1 + y2) / 2 - 0.35, x + STUB, band["track"][net] + 0.4)
-        ends = sorted((x, band["strap_x"][net]))
-        box("Metal3", ends[0] - STUB, band["track"][net] - 0.5, ends[1] + STUB, band["track"][net] + 0.5)
+        ends = sorted([x] + band["strap_x"][net])
+        box("Metal3", ends[0] - STUB, band["track"][net] - 0.5, ends[-1] + STUB, band["track"][net] + 0.5)
 
     # gates down to their tracks and out to the left edge
     for gate, pad_x in band["gate_pads"]:
