@@ -87,7 +87,7 @@ trim-sweep: all
 
 # IIP3 of the 12 dB setting for every trim code, tones 20 and 3.2 MHz apart, at tt
 trim-iip3: all deps
-	signoff sim signoff/ruflex.toml trimiip3 --corner tt --at code=0,1,2,3,4,5,6,7 -j 4 --out build/sweeps/trimiip3
+	signoff sim signoff/ruflex.toml trimiip3 --corner tt --at code=0,1,2,3,4,5,6,7 -j 2 --out build/sweeps/trimiip3
 
 s11-sweep: all
 	signoff sim signoff/ruflex.toml s11sweep --corner ss_hot --out build/sweeps/s11

@@ -34,7 +34,7 @@ foreach index 1 2
   foreach backoff 0 6
     alterparam backoff=$backoff
     reset
-    tran 25p $&end_time 0 25p
+    tran 50p $&end_time 0 50p
     meas tran tone_amplitude find v(envelope) at=30n
     let tone_level = 10*log10(tone_amplitude^2/400*1000)
     if $backoff = 0

@@ -250,10 +250,30 @@ Trim span
    7     +41.2 (6 dB lower)  extracted, fingers    refused (floor)
    ====  =================  =====================  ====================
 
-   The best and worst codes lie 6.6 dB apart at 20 MHz, short of the 8 dB that the
-   trim-gain row needs with 2 dB of margin, so the span is not fixed yet and stands in
-   ``signoff/pending``. Codes 0 to 4 and 5 to 7 come from different netlists, because
-   the array was merged in between; the sweep must be run again on one netlist.
+   The best and worst codes lay 6.6 dB apart at 20 MHz, short of the 8 dB that the
+   trim-gain row needs with 2 dB of margin. Codes 0 to 4 and 5 to 7 came from different
+   netlists, because the array was merged in between, so the sweep was run again on one
+   netlist, the extracted array with merged fingers and re-centred arms (50 ps steps,
+   KLU).
+
+   ====  ===============  ====================
+   Code  20 MHz, dBm      3.2 MHz
+   ====  ===============  ====================
+   0     +34.6            refused (IM5 21.6 dB)
+   1     +35.7            refused (IM5 19.3 dB)
+   2     +36.9            refused (IM5 17.0 dB)
+   3     +38.2            refused (IM5 14.7 dB)
+   4     +39.3 (lower)    refused (IM5 12.6 dB)
+   5     +40.4 (lower)    refused (IM5 10.3 dB)
+   6     +41.4 (lower)    refused (IM5 7.5 dB, floor)
+   7     +41.8 (lower)    refused (IM5 6.0 dB, floor)
+   ====  ===============  ====================
+
+   The codes now lie 7.2 dB apart, still short of 8 dB, and IIP3 still rises up to
+   code 7, so the best point lies at or beyond the wide end of the span rather than
+   inside it. A span that brackets the best point needs a wider series base or larger
+   segments, which moves every step by more per code (see the trim sweep below), so the
+   span is not fixed yet and stands in ``signoff/pending``.
 
    Every 3.2 MHz reading is refused: IM5 lies only 8.6 to 23.5 dB under IM3, and at
    codes 6 and 7 IM3 lies less than 10 dB over the floor. At 3.2 MHz the return
@@ -285,7 +305,8 @@ Branch array layout
    24    4.0 / 0.96   2 in ser.   2 in par.  1.8 um   2 x 6   1, 2, 4  102
    ====  ===========  ==========  =========  =======  ======  =======  =====
 
-   The arms lie within 1.7 % of the first cut. The 18 and 24 dB units were first chosen
+   These are the units of the first drawing. The arms were re-centred later (see
+   "Centring the steps" below). The arms lie within 1.7 % of the first cut. The 18 and 24 dB units were first chosen
    for the closest fit (2.16 and 0.95 um), which left their half arms 1.0 to 1.2 % low
    and the 24 dB step error at 0.79 dB at ss_hot; the longer units bring it to 0.78 dB
    on the schematic. The 6 dB finger width is 9.0 um because 8.95 um is off the 10 nm
@@ -294,9 +315,9 @@ Branch array layout
    only substrate tap; the ties now overlap the straps, and a ptap strip runs under every
    switch row.
 
-   ``signoff run signoff/ruflex_branches.toml`` passes DRC and LVS and holds the 24 dB
-   branch's loss at 600 MHz to 24.3 to 25.4 dB (24.71 to 24.90 dB over the four corners,
-   extracted). One unit missing from a shunt arm (``tests/faults/missing_shunt_unit.patch``)
+   ``signoff run signoff/ruflex_branches.toml`` passes DRC and LVS. For the first drawing
+   its row held the 24 dB branch's loss at 600 MHz to 24.3 to 25.4 dB (24.71 to 24.90 dB
+   over the four corners, extracted). One unit missing from a shunt arm (``tests/faults/missing_shunt_unit.patch``)
    gives 22.9 to 23.4 dB and fails the row. A finger off by one moves the loss by 0.2 dB
    at most, so only LVS sees it.
 
@@ -309,7 +330,8 @@ Branch array layout
 Crossings
    ``make crossings`` runs the shortest bench of each block once at the crossings of the
    specification's ranges (``sweeps/crossings.toml``, kept outside ``signoff/`` so that CI
-   does not run it; schematic with the first-cut branch array and the sized gates). The
+   does not run it; sized gates and the extracted array with re-centred arms, other blocks
+   schematic). The
    RF core's shortest bench is ``sparam``; the level shifter's is ``shifter``, which flips
    the bypass shifter and checks that its outputs reach within 10 % of the rails and the
    gate settles well inside 210 ns. ff at 125 C with VDD 1.08 V and VDDH 3.6 V is the
@@ -320,10 +342,10 @@ Crossings
    ==========================================  ========================================  ======
    Crossing                                    Figures                                   Result
    ==========================================  ========================================  ======
-   sparam, ss, -40 C, 1.08 V, 3.0 V, res wcs   S11 -14.74, steps 0.04 to 0.18, IL 1.58   pass
-   sparam, ff, 125 C, 1.08 V, 3.0 V, res bcs   S11 -15.31, steps 0.10 to 0.63, IL 1.82   pass
-   sparam, ff MOS, res and cap wcs, 27 C       S11 -15.17, steps 0.04 to 0.10, IL 1.48   pass
-   sparam, ss MOS, res and cap bcs, 27 C       S11 -14.83, steps 0.05 to 0.48, IL 1.68   pass
+   sparam, ss, -40 C, 1.08 V, 3.0 V, res wcs   S11 -12.54, steps 0.15 to 0.41, IL 1.73   pass
+   sparam, ff, 125 C, 1.08 V, 3.0 V, res bcs   S11 -13.06, steps 0.03 to 0.29, IL 1.96   pass
+   sparam, ff MOS, res and cap wcs, 27 C       S11 -12.84, steps 0.18 to 0.43, IL 1.63   pass
+   sparam, ss MOS, res and cap bcs, 27 C       S11 -12.65, steps 0.04 to 0.15, IL 1.83   pass
    shifter, ss, -40 C, 1.08 V, 3.0 V           settles in 75 ns                          pass
    shifter, ff, 125 C, 1.08 V, 3.0 V           settles in 37 ns                          pass
    shifter, sf, -40 C, 1.08 V, 3.6 V           settles in 87 ns                          pass
@@ -344,22 +366,99 @@ Extracted array and CPU
    the summed width and junctions and ``ng`` set to the finger count; capacitors pass
    through. It moves the 24 dB step error at ss_hot from 0.93 to 0.98 dB (``sparam``,
    extracted). Even so, one ``signoff run signoff/ruflex.toml`` in the working tree took
-   438 CPU-minutes (4020 s on 8 cores), against 180, so the runs must still be shortened.
+   438 CPU-minutes (4020 s on 8 cores), and the clean-clone CI run 424, against 180.
+
+   Most of that went to sf_cold. A 60 ns two-tone run of the 24 dB setting took the same
+   3570 Newton iterations at sf_cold and tt, but 20 s against 7 s: Sparse 1.3 pivots on
+   the matrix values, and at -40 C it chose an order with 20400 fill-ins against 8100,
+   so factoring took 12.9 s against 2.1 s. KLU orders by structure and took 3.9 s at
+   sf_cold and 3.6 s at tt for the same run, and every bench now uses it. With KLU alone
+   one mismatch sample at sf_cold stopped at the first time step of its 12 dB run on the
+   board inductor's node; ``rshunt=1e12`` cured it, as it had in the shifter bench, and
+   moved that reading by 0.0002 dB. The KLU readings of the twotone bench at sf_cold lie
+   within 0.005 dB of the Sparse ones.
+
+   The two-tone step went from 25 to 50 ps, which reads every setting at ss_hot within
+   0.09 dB of 25 ps (0 dB, +34.30 against +34.38 dBm) and the others within 0.02 dB. The
+   compression bench was tried at 40 ps, but its P1dB then fell from +15.6 to +8.0 dBm at
+   18 dB, so it keeps 20 ps. A larger tolerance does not help: reltol 1e-5 and 1e-7 took
+   the same iterations as 1e-6, and the floor next to IM3 (-133 dBc for 24 dB at ss_hot)
+   did not move, because it is the skirt of the IM3 products themselves while the bias
+   still drifts, not the simulator's resolution. With these changes the whole run took
+   108 CPU-minutes (1321 s on 6 jobs, working tree) before the arms were re-centred.
+
+Centring the steps
+   After the gate resize every lossy step read low at every corner, because off switches
+   now couple through their overlap capacitance and the bypass loss that the steps are
+   measured against drifts by 0.8 dB over the corners. The signed errors at 600 MHz were
+   -0.46 (tt), -0.16 (sf_cold), -0.98 (ss_hot) and -0.59 dB (ff_hot) for 24 dB, and the
+   clocked whole circuit read 1.038 dB at ss_hot. Each branch's ratio of series-arm to
+   shunt-arm resistance was raised by unit counts, keeping about the same unit width per
+   arm, so that the errors are centred over the corners with 0.06 dB allowed for the
+   clocked circuit at ss_hot. An ideal Pi predicted the shifts within about 6 %.
+
+   ====  ===========  ===============  =========  ================
+   Step  Unit w/l um  Half of R1       Shunt arm  Ratio, old / new
+   ====  ===========  ===============  =========  ================
+   6     2.5 / 1.69   12 in par.       2 in par.  0.308 / 0.333
+   12    1.2 / 1.58   10 in par.       7 in par.  1.333 / 1.400
+   18    1.0 / 2.32   8 in par.        15 in par. 3.50 / 3.75
+   24    2.7 / 0.97   2 strings of 3   3 in par.  8.0 / 9.0
+   ====  ===========  ===============  =========  ================
+
+   ====  ================  ================  ================  ================
+   Step  tt                sf_cold           ss_hot            ff_hot
+   ====  ================  ================  ================  ================
+   6     -0.02 / +0.19     +0.08 / +0.31     -0.37 / -0.19     -0.03 / +0.17
+   12    -0.08 / +0.13     +0.11 / +0.34     -0.51 / -0.34     -0.14 / +0.06
+   18    -0.32 / +0.05     -0.07 / +0.34     -0.78 / -0.47     -0.42 / -0.06
+   24    -0.46 / +0.27     -0.16 / +0.64     -0.98 / -0.37     -0.59 / +0.12
+   ====  ================  ================  ================  ================
+
+   The second table gives the signed step error in dB before and after (``sparam``,
+   extracted array, other blocks schematic). The spread over corners grew, for 24 dB
+   from 0.82 to 1.01 dB, because a change of resistor ratio moves the loss less at
+   ss_hot, where the switches take a larger share of each arm. The 24 dB branch sits
+   0.13 dB above centre because a shunt arm of more than three units would let the
+   missing-unit fault stay inside the array's row, and no compact count lies between 8
+   and 9. S11 of the 0 dB setting lost 0.16 dB (-12.37 dB at sf_cold), shared about
+   evenly by the longer RFIN wiring of the 12, 18 and 24 dB rows. The clocked whole
+   circuit reads 0.47 dB at ss_hot (``function``, extracted array, before KLU).
+
+   The new ratios moved the 24 dB branch at ff_hot close to a null of its IM3, and the
+   twotone bench refused the setting there (``twotone`` at ff_hot, extracted array). At
+   -24 dBm per tone the products lay at -173.7 and -181.9 dBm, and IM5 stayed near
+   -215 dBm at both levels, so it is what the simulator resolves rather than fifth order.
+   At -30 dBm the weaker IM3 product lay only 16.0 dB over it. Raising the level to
+   -15 dBm made IM5 real, and the IM3 slope between -21 and -15 dBm read 3.32 dB/dB.
+   At -18 dBm the setting reads +37.6 dBm, with IM5 28.3 and 26.5 dB under IM3 at the
+   two levels and a slope of 3.23 dB/dB. The 24 dB level is therefore -18 dBm, and the
+   other corners read within 0.02 dB of their -24 dBm figures (+24.49 dBm at ss_hot).
+   The 1.2 GHz stretch figure stays refused at ff_hot at every one of these levels.
+
+   The first two-string drawing of the 24 dB half arm met TM1.b where the RFIN and RFOUT
+   straps met in the middle of the row. Strings of one arm now alternate in direction,
+   the last one forwards, and a track net may carry several straps. The array's row
+   ``branch_loss24`` moved with the design by +0.7 dB to 25.0 to 26.1 dB, the same width
+   (25.32 to 25.71 dB over the corners, extracted), and the missing shunt unit reads
+   24.36 to 24.52 dB, outside it at every corner.
 
 Sweeps
 ------
 
 ``make trim-sweep`` prints the 600 MHz step error of every trim code of every branch,
-with the other branches at code 4 (``trimsweep`` at tt, schematic). Every code keeps its
-step within 0.36 dB of nominal.
+with the other branches at code 4 (``trimsweep`` at tt, extracted array after the arms
+were re-centred). Every code keeps its step within 0.73 dB of nominal. One code moves a
+step by 0.02 to 0.14 dB, so the lowest codes of the 12, 18 and 24 dB branches exceed
+the 0.1 dB that the step budget gives the trim code.
 
 =====  =====  =====  =====  =====  =====  =====  =====  =====
 Step   0      1      2      3      4      5      6      7
 =====  =====  =====  =====  =====  =====  =====  =====  =====
-6      0.27   0.21   0.16   0.12   0.07   0.04   0.01   0.01
-12     0.30   0.20   0.11   0.04   0.04   0.10   0.15   0.20
-18     0.33   0.20   0.09   0.01   0.11   0.18   0.25   0.31
-24     0.35   0.21   0.08   0.03   0.13   0.22   0.29   0.36
+6      0.39   0.33   0.28   0.23   0.19   0.16   0.12   0.09
+12     0.47   0.37   0.28   0.20   0.13   0.07   0.01   0.04
+18     0.48   0.35   0.24   0.14   0.05   0.02   0.09   0.15
+24     0.73   0.59   0.47   0.37   0.27   0.19   0.12   0.05
 =====  =====  =====  =====  =====  =====  =====  =====  =====
 
 ``make s11-sweep`` runs the 0 dB setting with the bypass width free (``s11sweep`` at

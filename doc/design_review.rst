@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any circuit was drawn, by reviewers who saw only the
 requirements and the plan. A second reading of the plan added cases C1 and C2. The first
 whole circuit was reviewed again (L1 to L12), and the layout of the branch array added
-cases D1 to D3. Each row
+cases D1 to D5. Each row
 below is a failing case that was found, how serious it is, what the design does about
 it, and where it is checked. Rows whose check is not built yet say so, and the
 missing check stands in ``signoff/pending``.
@@ -52,7 +52,7 @@ missing check stands in ``signoff/pending``.
      - -10 dBm per tone at most, and lower where the IM5 rule asks (-12 to -24 dBm by
        setting). A figure is printed only when both IM5 products lie 40 dB below the IM3
        products and both IM3 products 10 dB above the floor of the empty bins. Fixed
-       The 40 dB rule was later replaced by the bound of L1. Fixed 25 ps steps, gear,
+       The 40 dB rule was later replaced by the bound of L1. Fixed 50 ps steps, gear,
        reltol 1e-6, 150 ns of settling before a 100 ns window.
      - ``tests/test_twotone.py`` (fifth-order and floor cases that must refuse); the
        ``iip3_att*`` rows; ``make im3-slope``
@@ -147,8 +147,8 @@ missing check stands in ``signoff/pending``.
        (Pfund - P(|IM3| + 5 |IM5|))/2, with IM5 read at the floor where it lies under it,
        and refuses only below 26 dB of IM5 margin or 10 dB of IM3 over the floor.
      - ``tests/test_twotone.py`` (known fifth-order share read within 0.05 dB, 20 and
-       25 dB margins refused, floor case); ``iip3_att*`` rows. 24 dB at sf_cold is still
-       refused (see ``signoff/pending``)
+       25 dB margins refused, floor case); ``iip3_att*`` rows, which read every setting
+       at every corner on the extracted array
    * - L2
      - With 20 kOhm on every gate, the gates of the smaller switches stop following their
        channels toward 50 MHz, and series-shunt cancellation breaks there. IIP3 was
@@ -179,7 +179,8 @@ missing check stands in ``signoff/pending``.
      - moderate
      - The signoff run must stay within 180 CPU-minutes. ``make signoff`` prints the
        CPU of every configuration with ``/usr/bin/time``, and the README keeps a
-       per-bench table.
+       per-bench table. KLU and 50 ps two-tone steps brought the run from 424 to about
+       110 CPU-minutes (D4).
      - the README's CPU table from the recorded run
    * - L6
      - The kit's RF variant of the MOS model moves S11 by 0.2 dB but stops the transient
@@ -249,5 +250,23 @@ missing check stands in ``signoff/pending``.
      - A unit resistor missing from one arm of the 24 dB branch.
      - moderate
      - Arm ratios are unit counts, and the array's row holds the 24 dB branch loss to
-       24.3 to 25.4 dB.
+       25.0 to 26.1 dB.
      - ``branch_loss24`` row and the ``missing_shunt_unit`` fault
+   * - D4
+     - With the extracted array every RF bench at sf_cold cost about three times its tt
+       run, and the signoff run reached 424 CPU-minutes on a clean clone. Sparse 1.3
+       pivots on values and at -40 C filled in 2.5 times more.
+     - serious
+     - Every bench uses KLU, with ``rshunt=1e12`` because one mismatch sample stopped at
+       its first time step without it. The two-tone step is 50 ps.
+     - the README's CPU table from the recorded run; twotone readings with and without
+       KLU at sf_cold agree within 0.005 dB (design notes)
+   * - D5
+     - Off switches whose gates float at RF behind the resized resistors lower the lossy
+       steps, and with the bypass drift every step read low at every corner. The clocked
+       whole circuit read 1.038 dB at ss_hot.
+     - serious
+     - The series-to-shunt arm ratio of every branch was raised by unit counts, so the
+       errors are centred over the corners (24 dB from -0.98 to -0.37 dB at ss_hot).
+     - ``step_error_att*``, ``function_corners`` and ``startup`` rows at every corner;
+       ``branch_loss24`` with its fault
