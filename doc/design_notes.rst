@@ -385,7 +385,8 @@ Extracted array and CPU
    the same iterations as 1e-6, and the floor next to IM3 (-133 dBc for 24 dB at ss_hot)
    did not move, because it is the skirt of the IM3 products themselves while the bias
    still drifts, not the simulator's resolution. With these changes the whole run took
-   108 CPU-minutes (1321 s on 6 jobs, working tree) before the arms were re-centred.
+   108 CPU-minutes (1321 s on 6 jobs, working tree) before the arms were re-centred, and
+   120 after (1283 s on 7 jobs), with the per-bench table in the README.
 
 Centring the steps
    After the gate resize every lossy step read low at every corner, because off switches

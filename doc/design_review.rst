@@ -179,8 +179,8 @@ missing check stands in ``signoff/pending``.
      - moderate
      - The signoff run must stay within 180 CPU-minutes. ``make signoff`` prints the
        CPU of every configuration with ``/usr/bin/time``, and the README keeps a
-       per-bench table. KLU and 50 ps two-tone steps brought the run from 424 to about
-       110 CPU-minutes (D4).
+       per-bench table. KLU and 50 ps two-tone steps brought the run from 424 to 120
+       CPU-minutes (D4).
      - the README's CPU table from the recorded run
    * - L6
      - The kit's RF variant of the MOS model moves S11 by 0.2 dB but stops the transient

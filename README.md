@@ -23,54 +23,62 @@ to the 3.3 V domain.
 
 ## Results
 
-The table below is from the first landing (schematic, first-cut gate networks, 40 dB IM5
-rule). It has not been regenerated since the gate networks were resized and the branch array
-was drawn; the last signoff run and its open rows are in `doc/design_notes.rst` and
-`signoff/pending`.
-
-All figures are from the schematic (xschem netlists with the kit's junction areas and
-drawn wire-load estimates, no layout yet), taken from one `signoff run signoff/ruflex.toml`
-on 2026-12-23 at the four locked corners. The decoder figures come from Icarus and the
-OpenROAD flow. A dash marks a figure that the run did not produce.
+The figures below come from one `signoff run signoff/ruflex.toml` of commit 042acd7 at the
+four locked corners, in the working tree on 2026-12-23 (SIGNOFF OPEN, the three open rows
+being the model and trim rows). Every RF figure simulates the branch array from its
+extracted layout (Magic, capacitance only, the fingers of each switch merged into one
+device) inside the whole core, with the bypass, bias network, return capacitors, level
+shifters and decoder from their schematics (xschem netlists with the kit's junction areas
+and drawn wire-load estimates). signoff's own table says "on the schematic" for these rows
+because the other blocks are not drawn. The decoder rows come from Icarus and the
+OpenROAD flow. The mismatch, quiescent-current and decoder rows run at tt only.
 
 | Figure | Limit | tt | sf_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| S11, 0 dB, 50 MHz to 1.2 GHz | at most -12 dB | -15.1 | -14.6 | -15.6 | -15.0 |
-| S11, 6 dB | at most -12 dB | -18.9 | -19.0 | -18.7 | -17.8 |
-| S11, 12 dB | at most -12 dB | -19.5 | -19.4 | -17.0 | -18.2 |
-| S11, 18 dB | at most -12 dB | -18.0 | -17.8 | -15.3 | -17.5 |
-| S11, 24 dB | at most -12 dB | -16.7 | -16.5 | -14.4 | -16.4 |
-| Step error at 600 MHz, 6 dB | at most 1 dB | 0.07 | 0.15 | 0.33 | 0.06 |
-| Step error, 12 dB | at most 1 dB | 0.04 | 0.12 | 0.54 | 0.09 |
-| Step error, 18 dB | at most 1 dB | 0.11 | 0.15 | 0.55 | 0.18 |
-| Step error, 24 dB | at most 1 dB | 0.13 | 0.17 | 0.55 | 0.21 |
-| Insertion loss at 1.2 GHz, 0 dB | at most 2.5 dB | 1.60 | 1.43 | 2.26 | 1.67 |
-| IIP3 at 1 GHz, 0 dB | at least +20 dBm | +38.4 | +39.0 | +34.3 | +37.9 |
-| IIP3, 6 dB | at least +20 dBm | +41.0 | +41.4 | +32.6 | +40.9 |
-| IIP3, 12 dB | at least +20 dBm | +41.6 | +42.4 | +29.3 | +42.6 |
-| IIP3, 18 dB | at least +20 dBm | +40.8 | +43.9 | +27.9 | - (1) |
-| IIP3, 24 dB | at least +20 dBm | +37.2 | - (1) | +26.0 | +38.4 |
-| IIP3, 12 and 24 dB, 8 mismatch samples | at least +20 dBm | +36.8 worst | | | |
-| Input P1dB, every setting | at least +6 dBm | +16 (2) | +16 (2) | +16 (2) | +16 (2) |
+| S11, 0 dB, 50 MHz to 1.2 GHz | at most -12 dB | -12.7 | -12.4 | -13.3 | -12.8 |
+| S11, 6 dB | at most -12 dB | -16.8 | -16.8 | -16.3 | -16.2 |
+| S11, 12 dB | at most -12 dB | -17.4 | -17.3 | -16.0 | -16.7 |
+| S11, 18 dB | at most -12 dB | -17.4 | -17.3 | -15.1 | -16.8 |
+| S11, 24 dB | at most -12 dB | -16.6 | -16.5 | -14.1 | -16.4 |
+| Step error at 600 MHz, 6 dB | at most 1 dB | 0.19 | 0.31 | 0.19 | 0.17 |
+| Step error, 12 dB | at most 1 dB | 0.13 | 0.34 | 0.34 | 0.06 |
+| Step error, 18 dB | at most 1 dB | 0.05 | 0.34 | 0.47 | 0.06 |
+| Step error, 24 dB | at most 1 dB | 0.27 | 0.63 | 0.37 | 0.12 |
+| Insertion loss at 1.2 GHz, 0 dB | at most 2.5 dB | 1.72 | 1.57 | 2.40 | 1.78 |
+| IIP3 at 1 GHz, 0 dB | at least +20 dBm | +39.1 | +39.8 | +34.4 | +38.4 |
+| IIP3, 6 dB | at least +20 dBm | +40.3 | +41.4 | +31.7 | +40.7 |
+| IIP3, 12 dB | at least +20 dBm | +39.3 | +41.6 | +28.4 | +41.3 |
+| IIP3, 18 dB | at least +20 dBm | +36.8 | +41.1 | +25.9 | +39.9 |
+| IIP3, 24 dB | at least +20 dBm | +35.1 | +40.1 | +24.5 | +37.6 |
+| IIP3, 12 and 24 dB, 8 mismatch samples | at least +20 dBm | +34.9 worst | | | |
+| Input P1dB, 0 dB | at least +6 dBm | +16.0 | +16.0 | +16.0 | +16.0 |
+| Input P1dB, 6 dB | at least +6 dBm | +16.0 | +16.0 | +16.0 | +16.0 |
+| Input P1dB, 12 dB | at least +6 dBm | +16.0 | +16.0 | +16.0 | +16.0 |
+| Input P1dB, 18 dB | at least +6 dBm | +16.0 | +16.0 | +15.9 | +16.0 |
+| Input P1dB, 24 dB | at least +6 dBm | +16.0 | +16.0 | +15.3 | +16.0 |
 | Quiescent current, CLK stopped | at most 10 uA | 0.78 | | | |
 | Settings set by the clocked decoder | 5 of 5 | 5 | | | |
-| Step error of the clocked whole circuit | at most 1 dB | 0.16 | 0.13 | 0.61 | 0.22 |
-| Step error of the reset setting after power-up | at most 1 dB | 0.13 | 0.16 | 0.56 | 0.21 |
+| Step error of the clocked whole circuit | at most 1 dB | 0.21 | 0.69 | 0.47 | 0.15 |
+| Least loss during a change, less the lower end setting | at least -1 dB | -0.02 | -0.04 | -0.02 | -0.03 |
+| Step error of the reset setting after power-up | at most 1 dB | 0.27 | 0.63 | 0.37 | 0.12 |
 | Decoder testbench mismatches, unknown outputs | 0, 0 | 0, 0 | | | |
-| Flatness of S21 (stretch) | at most 1 dB | 1.41 | 1.35 | 1.56 | 1.56 |
-| IIP3 at 1.2 GHz, 24 dB (stretch) | at least +26 dBm | +37.5 | - (1) | +25.9 | - (1) |
+| Flatness of S21 (stretch) | at most 1 dB | 1.21 | 1.20 | 1.30 | 1.28 |
+| IIP3 at 1.2 GHz, 24 dB (stretch) | at least +26 dBm | +35.0 | +39.6 | +24.3 | - (1) |
 
-(1) The IM5 rule refused the figure: fifth-order products lay less than 40 dB under the
-IM3 products, so the IM3 reading is not taken as third order. Read as third order it gives
-+43.9 dBm (18 dB at ff_hot) and +42.3 dBm (24 dB at sf_cold). These rows stand in
-`signoff/pending`, and `doc/design_notes.rst` records the attempts.
+(1) The reading refused it: at the lower of the two levels IM5 lies 23.9 dB under the
+weaker IM3 product, against the 26 dB that the reading needs.
 
-(2) No setting compresses by 1 dB up to +16 dBm, the top of the sweep.
+Input P1dB is +16.0 dBm where no setting compresses by 1 dB up to +16 dBm, the top of the
+sweep. The decoder, routed by the stock OpenROAD flow (`make flow`) and timed with a 5 %
+derate on the flow's extracted parasitics, has a worst setup slack of 14.56 ns and a worst
+hold slack of 0.14 ns over the slow and fast corners at a 20 ns clock, and no routing
+violation. The model and trim rows are not built yet and stand in `signoff/pending`, with
+the other open items.
 
-The decoder, routed by the stock OpenROAD flow (`make flow`) and timed with a 5 % derate
-on the flow's extracted parasitics, has a worst setup slack of 14.56 ns and a worst hold
-slack of 0.14 ns over the slow and fast corners at a 20 ns clock, and no routing
-violation. The model and trim rows are not built yet and stand in `signoff/pending`.
+`signoff run signoff/ruflex_branches.toml` judges the drawn array on its own: DRC in the
+kit's deck, LVS against the schematic, the 24 dB branch's loss at 600 MHz between 50 Ohm
+ports (25.0 to 26.1 dB) and the planted missing-unit fault. The layout is in
+`doc/ruflex_branches_layout.png`, rendered by `make layout-png`.
 
 ## Ports
 
@@ -112,8 +120,8 @@ line SIGNOFF PASS means signed off. It also needs ngspice, xschem, Yosys (with r
 Icarus Verilog and the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3.11 with the packages
 in `requirements.txt`.
 
-Set up and run the whole circuit at the typical corner with its results table (about 20
-minutes on 8 cores; the table lands in `build/main/spec/table.md`):
+Set up and run the whole circuit at the typical corner with its results table (about 10
+minutes on 8 cores, estimated from the CPU table below; the table lands in `build/main/spec/table.md`):
 
     make main
 
@@ -124,26 +132,46 @@ Set up and run the tests (pytest on the measurements, then `signoff run` on ever
 One bench at one corner while designing: `make sim BENCH=twotone CORNER=ss_hot`.
 `make logic` runs the decoder's self-checking testbench in Icarus, and `make flow` takes
 the decoder through the stock OpenROAD flow and times it at the slow and fast corners.
-`make trim-sweep`, `make s11-sweep` and `make im3-slope` run the design sweeps recorded in
-`doc/design_notes.rst`.
+`make layout` draws the branch array, extracts it and merges each switch's fingers into
+the netlist that every bench simulates, and `make layout-png` renders
+`doc/ruflex_branches_layout.png`. `make trim-sweep`, `make trim-iip3`, `make s11-sweep`,
+`make im3-slope`, `make iip3-band`, `make gate-follow` and `make crossings` run the design
+sweeps recorded in `doc/design_notes.rst`; none of them gates CI.
 
-The whole `.ci/run` (pytest, build and `signoff run`) took 33 minutes of wall time and
-254 minutes of CPU on an 8-core machine on 2026-12-23, against an aim of 30 minutes. The two-tone runs (about 20 minutes of
-CPU a corner) and the whole-circuit and start-up benches with the decoder on transistors
-(about 10 minutes each a corner) take most of it. A 2-core machine needs well over an
-hour and a half.
+The whole signoff run of `signoff/ruflex.toml` above took 120 CPU-minutes (7206 s of user
+time, 1283 s of wall time with 7 jobs on 8 cores), within the 180 CPU-minutes that a
+2-core CI machine allows. `make signoff` prints the CPU of each configuration with
+`/usr/bin/time`. Each bench's ngspice runs, timed from their log files and summed over
+corners and samples, took the minutes below; each run holds one core, so these are close
+to its CPU.
+
+| Bench | Runs | Minutes |
+|---|---|---|
+| function | 4 corners | 38.6 |
+| startup | 4 corners | 32.0 |
+| compress | 4 corners | 17.5 |
+| twotone | 4 corners | 16.9 |
+| mismatch | 8 samples at tt | 11.6 |
+| quiescent | tt | 2.0 |
+| sparam | 4 corners | 0.5 |
+
+The decoder on transistors sets the cost of the function and startup benches. Every bench
+uses KLU, because Sparse 1.3 factored the matrix five times slower at sf_cold.
+`signoff run signoff/ruflex_branches.toml` took about 40 s of wall time.
 
 ## Files
 
 | Path | Contents |
 |---|---|
 | `xschem/` | leaf cells: bypass, branch array, bias network, return capacitors, level shifter |
+| `layout/` | KLayout script of the branch array, its PNG renderer and the finger merge |
 | `spice/` | top levels `ruflex_core` (analog) and `ruflex` (core and decoder), joined in SPICE |
 | `rtl/`, `synth/`, `tb/` | decoder RTL, Yosys script and SPICE writer, Icarus testbench |
 | `benches/` | ngspice decks, one per bench |
 | `ruflex/` | Python measurements (S-parameters, two-tone IIP3, compression) and the trim file reader |
-| `tests/` | pytest cases of the measurements; `tests/cases/` holds ngspice output they read |
-| `signoff/` | configuration, the locked limits and the pending list |
+| `tests/` | pytest cases of the measurements and the finger merge; `tests/cases/` holds the inputs they read, `tests/faults/` the planted faults |
+| `signoff/` | configurations of the whole circuit and the drawn array, the locked limits and the pending list |
+| `sweeps/` | configuration of the corner crossings, kept out of CI |
 | `doc/` | design review table and design notes |
 
 Open items are listed in `signoff/pending`, which CI prints.
