@@ -85,7 +85,7 @@ xb1 p1 rfin ruflex_board
 xb2 p2 rfout ruflex_board
 rload p2 0 50
 
-* the decoder makes each time point cost about 30 ms, so we keep the default reltol; the
+* the decoder makes each time point cost about 20 ms, so we keep the default reltol; the
 * loss is a ratio of two amplitudes taken with the same steps
 .options klu method=gear reltol=1e-3 rshunt=1e12
 
