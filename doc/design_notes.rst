@@ -168,7 +168,8 @@ IIP3 reading
    therefore runs every setting twice, each from rest, since a level step restarts the
    bias settling as the turn-on does. To pay for the second run the settling is back to
    150 ns and the step is 25 ps, which reads every tt figure within 0.07 dB of a 20 ps
-   step (``twotone`` at tt, schematic, 12.0 CPU-minutes against about 18 at 20 ps).
+   step (``twotone`` at tt, schematic, 12.0 CPU-minutes against about 18 at 20 ps). The
+   step is 50 ps since the array was drawn (see "Extracted array and CPU").
 
    18 dB at ff_hot now reads +43.6 dBm. 24 dB at sf_cold is still refused, now by the
    lower reading: its two IM3 products lie 12.6 dB apart (-132.5 and -145.1 dBc at
@@ -253,8 +254,8 @@ Trim span
    The best and worst codes lay 6.6 dB apart at 20 MHz, short of the 8 dB that the
    trim-gain row needs with 2 dB of margin. Codes 0 to 4 and 5 to 7 came from different
    netlists, because the array was merged in between, so the sweep was run again on one
-   netlist, the extracted array with merged fingers and re-centred arms (50 ps steps,
-   KLU).
+   netlist, the extracted array with merged fingers and re-centred arms (``trimiip3`` at
+   tt, 50 ps steps, KLU).
 
    ====  ===============  ====================
    Code  20 MHz, dBm      3.2 MHz
@@ -321,6 +322,11 @@ Branch array layout
    gives 22.9 to 23.4 dB and fails the row. A finger off by one moves the loss by 0.2 dB
    at most, so only LVS sees it.
 
+   Once ``make layout`` also extracted the array, the fault's build failed in CI, because
+   the extraction compares the layout with the schematic and refuses the faulty one, and
+   a failed build is no catch. The fault now builds with ``make layout-gds``, which draws
+   the GDS alone, and the array's row catches it.
+
    The extracted rails put 57 fF on RFIN and 106 fF on RFOUT, against 30 fF estimated.
    S11 of the 0 dB setting moved from -15.6 to -12.8 dB at tt, and is -12.3 dB at
    sf_cold (``sparam``, extracted array, other blocks schematic). It holds, with little
@@ -368,8 +374,8 @@ Extracted array and CPU
    extracted). Even so, one ``signoff run signoff/ruflex.toml`` in the working tree took
    438 CPU-minutes (4020 s on 8 cores), and the clean-clone CI run 424, against 180.
 
-   Most of that went to sf_cold. A 60 ns two-tone run of the 24 dB setting took the same
-   3570 Newton iterations at sf_cold and tt, but 20 s against 7 s: Sparse 1.3 pivots on
+   Most of that went to sf_cold. A 60 ns two-tone run of the 24 dB setting (the twotone
+   deck cut short, extracted array) took the same 3570 Newton iterations at sf_cold and tt, but 20 s against 7 s: Sparse 1.3 pivots on
    the matrix values, and at -40 C it chose an order with 20400 fill-ins against 8100,
    so factoring took 12.9 s against 2.1 s. KLU orders by structure and took 3.9 s at
    sf_cold and 3.6 s at tt for the same run, and every bench now uses it. With KLU alone
@@ -378,11 +384,12 @@ Extracted array and CPU
    moved that reading by 0.0002 dB. The KLU readings of the twotone bench at sf_cold lie
    within 0.005 dB of the Sparse ones.
 
-   The two-tone step went from 25 to 50 ps, which reads every setting at ss_hot within
-   0.09 dB of 25 ps (0 dB, +34.30 against +34.38 dBm) and the others within 0.02 dB. The
-   compression bench was tried at 40 ps, but its P1dB then fell from +15.6 to +8.0 dBm at
-   18 dB, so it keeps 20 ps. A larger tolerance does not help: reltol 1e-5 and 1e-7 took
-   the same iterations as 1e-6, and the floor next to IM3 (-133 dBc for 24 dB at ss_hot)
+   The two-tone step went from 25 to 50 ps, which reads every setting within 0.09 dB of
+   25 ps (0 dB, +34.30 against +34.38 dBm) and the others within 0.02 dB (``twotone`` at
+   ss_hot, extracted array). The compression bench was tried at 40 ps, but its P1dB then
+   fell from +15.6 to +8.0 dBm at 18 dB (``compress`` at ss_hot, extracted), so it keeps
+   20 ps. A larger tolerance does not help: in the 24 dB run at ss_hot, reltol 1e-5 and
+   1e-7 took the same iterations as 1e-6, and the floor next to IM3 (-133 dBc for 24 dB at ss_hot)
    did not move, because it is the skirt of the IM3 products themselves while the bias
    still drifts, not the simulator's resolution. With these changes the whole run took
    108 CPU-minutes (1321 s on 6 jobs, working tree) before the arms were re-centred, and
@@ -423,7 +430,9 @@ Centring the steps
    0.13 dB above centre because a shunt arm of more than three units would let the
    missing-unit fault stay inside the array's row, and no compact count lies between 8
    and 9. S11 of the 0 dB setting lost 0.16 dB (-12.37 dB at sf_cold), shared about
-   evenly by the longer RFIN wiring of the 12, 18 and 24 dB rows. The clocked whole
+   evenly by the longer RFIN wiring of the 12, 18 and 24 dB rows. A more compact 12 and 18 dB
+   variant (strings of two and three shorter units) put less capacitance on the ports but
+   left S11 of the 0 dB setting at -12.21 dB at sf_cold, so it was dropped. The clocked whole
    circuit reads 0.47 dB at ss_hot (``function``, extracted array, before KLU).
 
    The new ratios moved the 24 dB branch at ff_hot close to a null of its IM3, and the

@@ -267,6 +267,8 @@ missing check stands in ``signoff/pending``.
        whole circuit read 1.038 dB at ss_hot.
      - serious
      - The series-to-shunt arm ratio of every branch was raised by unit counts, so the
-       errors are centred over the corners (24 dB from -0.98 to -0.37 dB at ss_hot).
+       errors are centred over the corners (24 dB from -0.98 to -0.37 dB at ss_hot). This
+       moved the 24 dB IM3 at ff_hot near a null, where only a level of -18 dBm per tone
+       reads within the IM5 rule, so that is the 24 dB level.
      - ``step_error_att*``, ``function_corners`` and ``startup`` rows at every corner;
-       ``branch_loss24`` with its fault
+       ``branch_loss24`` with its fault; ``iip3_att24`` at ff_hot

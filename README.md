@@ -157,7 +157,8 @@ to its CPU.
 
 The decoder on transistors sets the cost of the function and startup benches. Every bench
 uses KLU, because Sparse 1.3 factored the matrix five times slower at sf_cold.
-`signoff run signoff/ruflex_branches.toml` took about 40 s of wall time.
+`signoff run signoff/ruflex_branches.toml` took 13 s of wall time in the clean-clone CI run
+of commit a658ba5 on 8 cores, and `signoff/ruflex.toml` 118 CPU-minutes there.
 
 ## Files
 
