@@ -7,9 +7,15 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 DECODER := build/decoder/ruflex_decoder.spice
 SIGNOFF_JOBS ?= $(shell nproc)
 
-.PHONY: all deps main netlists decoder logic test pytest signoff sim trim-sweep trim-iip3 s11-sweep im3-slope iip3-band gate-follow crossings flow clean layout layout-gds layout-png
+.PHONY: all model deps main netlists decoder logic test pytest signoff sim trim-sweep trim-iip3 s11-sweep im3-slope iip3-band gate-follow crossings flow clean layout layout-gds layout-png
 
-all: netlists decoder build/trim.spice layout
+all: netlists decoder build/trim.spice layout model
+
+model: build/model/ruflex_arm.osdi
+
+build/model/ruflex_arm.osdi: model/ruflex_arm.va
+	@mkdir -p $(dir $@)
+	openvaf $< -o $@
 
 netlists: $(NETLISTS)
 
