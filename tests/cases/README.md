@@ -10,3 +10,5 @@ Every `.txt` and `.cfg` file here was written by ngspice 45 from the deck beside
 | `compress/compress_tanh.sp` | `compress_tanh.txt`, `compress_tanh.cfg` | tanh limiter with a 1 V ceiling, stepped from -4 to +16 dBm |
 
 The files show a few details that decks must match. A complex vector's name is repeated over its real and imaginary columns. Vectors from an earlier AC plot keep their plot prefix in the header (`ac5.v1f`), which the readers ignore because they go by column order. The sidecars are written from the control block with `echo "key value" > NAME.cfg`, and ngspice prints numbers there with six digits (`1.02E+09`).
+
+The folders `sheet/` and `plots/` hold hand-written inputs instead: a made-up configuration with its limits and a signoff run's `values.csv` and `table.md` for the datasheet table, and a `model_codes.csv` in the layout that the model bench writes for the trim plot.
