@@ -7,7 +7,8 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 DECODER := build/decoder/ruflex_decoder.spice
 SIGNOFF_JOBS ?= $(shell nproc)
 
-.PHONY: all deps main netlists decoder logic test pytest signoff sim trim-sweep trim-iip3 s11-sweep im3-slope iip3-band gate-follow crossings flow clean layout layout-gds layout-png
+.PHONY: all deps main netlists decoder logic test pytest signoff sim trim-sweep trim-iip3 s11-sweep im3-slope iip3-band im3-levels hv-stress noise-figure gate-follow crossings flow clean layout layout-gds layout-png \
+  datasheet datasheet-table plots plot-sparam plot-iip3 plot-band plot-levels plot-trim
 
 all: netlists decoder build/trim.spice layout
 
@@ -102,6 +103,19 @@ iip3-band: $(IIP3_BAND_CORNERS:%=iip3-band-%)
 iip3-band-%: all deps
 	signoff sim signoff/ruflex.toml iip3band --corner $* --out build/sweeps/iip3band_$*
 
+# Two-tone level sweep of the 0 and 24 dB settings at tt, for the datasheet
+im3-levels: all deps
+	signoff sim signoff/ruflex.toml levels --corner tt --out build/sweeps/levels
+
+# Noise figure of every setting from .noise, which runs without KLU
+noise-figure: all
+	signoff sim signoff/ruflex.toml noise --corner tt,ss_hot -j 2 --out build/sweeps/noise
+
+# Voltages across the hv devices at VDDH 3.6 V, with VB at both ends of VDD. The bench probes
+# inner nets of the branch array, which only the schematic names.
+hv-stress: all deps
+	signoff sim signoff/ruflex.toml stress --schematic --corner ff_hot --at vdd=1.08,1.32 -j 2 --out build/sweeps/stress
+
 # The gate bench probes inner nets of the branch array, which only the schematic names
 gate-follow: all
 	signoff sim signoff/ruflex.toml gates --schematic --corner tt,sf_cold,ff_hot -j 2 --out build/sweeps/gates
@@ -110,6 +124,37 @@ gate-follow: all
 crossings: all deps
 	signoff sim sweeps/crossings.toml sparam --corner ss_cold,ff_hot_low,ff_reshigh,ss_reslow -j 2 --out build/sweeps/crossings/sparam
 	signoff sim sweeps/crossings.toml shifter --corner ss_cold,ff_hot_low,sf_cold,sf_hot,fs_cold,fs_hot -j 2 --out build/sweeps/crossings/shifter
+
+# Datasheet table and plots, each from the output folders of one run. SHEET_FROM holds a signoff
+# run's configurations, SHEET_RUN names that run in the table and the titles.
+SHEET_FROM ?= build/signoff
+SHEET_RUN ?= the signoff run in $(SHEET_FROM)
+PLOT := $(PYTHON) -m ruflex.plots
+
+datasheet-table:
+	$(PYTHON) -m ruflex.sheet --run "$(SHEET_RUN)" --out doc/datasheet_table.rst \
+	  signoff/ruflex.toml=$(SHEET_FROM)/ruflex signoff/ruflex_branches.toml=$(SHEET_FROM)/ruflex_branches
+
+plot-sparam: deps
+	$(PLOT) sparam doc/ruflex_sparam.png "sparam at tt, extracted array, $(SHEET_RUN)" $(SHEET_FROM)/ruflex/spec/sparam/tt
+
+plot-iip3: deps
+	$(PLOT) iip3 doc/ruflex_iip3.png "twotone, extracted array, $(SHEET_RUN)" $(SHEET_FROM)/ruflex/spec/values.csv
+
+plot-band: deps
+	$(PLOT) band doc/ruflex_iip3_band.png "make iip3-band, extracted array" \
+	  tt=build/sweeps/iip3band_tt/spec/iip3band/tt ss_hot=build/sweeps/iip3band_ss_hot/spec/iip3band/ss_hot
+
+plot-levels: deps
+	$(PLOT) levels doc/ruflex_levels.png "make im3-levels at tt, extracted array" build/sweeps/levels/spec/levels/tt
+
+plot-trim: deps
+	$(PLOT) trim doc/ruflex_trim.png "12 dB setting at tt, model bench and make trim-iip3" \
+	  $(SHEET_FROM)/ruflex/spec/model/tt/model_codes.csv build/sweeps/trimiip3/spec/trimiip3
+
+plots: plot-sparam plot-iip3 plot-band plot-levels plot-trim layout-png
+
+datasheet: datasheet-table plots
 
 clean:
 	rm -rf build

@@ -111,20 +111,17 @@ def test_samples_before_the_start_are_left_out(tmp_path):
     assert figures(tmp_path)[("bypass_series", "gate_bulk", "p6")] == pytest.approx(4.5, abs=1e-3)
 
 
-def test_command_line_prints_every_figure(tmp_path):
+def test_command_line_prints_every_figure(tmp_path, capsys):
     write_record(tmp_path, "att0_p6_f1000", bypass_swing())
-    lines = []
-    code = stress.main([str(tmp_path)])
-    assert code == 0
+    assert stress.main([str(tmp_path)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+
     groups = {device.group for device in stress.core_devices()}
-    for group in groups:
-        for quantity in stress.QUANTITIES:
-            lines.append(f"{group}_{quantity}_v_p6")
-    outcome = stress.measure([str(tmp_path)])
-    printed = [line.split(" = ")[0] for line in outcome if " = " in line]
-    assert sorted(printed) == sorted(lines)
-    assert "bypass_series_gate_bulk_v_p6 = 5.4000" in outcome
-    assert "worst: bypass_series_gate_bulk_v_p6 XS1, 0 dB, +6 dBm, 1000 MHz" in outcome
+    expected = {f"{group}_{quantity}_v_p6" for group in groups for quantity in stress.QUANTITIES}
+    printed = [line.split(" = ")[0] for line in lines if " = " in line]
+    assert sorted(printed) == sorted(expected)
+    assert "bypass_series_gate_bulk_v_p6 = 5.4000" in lines
+    assert "worst: bypass_series_gate_bulk_v_p6 XS1, 0 dB, +6 dBm, 1000 MHz" in lines
 
 
 # Inputs that must be refused
