@@ -1,0 +1,392 @@
+Ruflex datasheet
+================
+
+Ruflex is a step attenuator hard macro in IHP SG13G2 for an automotive broadcast tuner. It is
+placed between the antenna input and the LNA and sets 0, 6, 12, 18 or 24 dB of loss in a 50 Ohm
+system from 50 MHz to 1.2 GHz. Each lossy setting has its own Pi branch, and every arm of a branch
+is an rppd resistor in series with an sg13_hv_nmos switch. The widths of the series and shunt
+switches are chosen so that the third-order current of the series switch cancels that of the two
+shunt switches, which keeps IIP3 at +20 dBm or more at every corner. The 0 dB setting is a T bypass
+of two series switches with a small shunt switch between them.
+
+The series switch of each branch is a fixed base with three trim segments. A decoder in sg13g2
+standard cells takes the step and trim pins, and 21 sg13_hv level shifters drive the switch gates
+from 1.2 V to VDDH, each gate through its own rhigh resistor so that it follows its channel at RF.
+Every RF node sits at the bias VB, which is VDD through an rhigh low-pass, and no DC current flows
+in the RF core.
+
+Every figure on this page names the run that made it. Unless a figure says otherwise, the RF
+figures simulate the branch array from its extracted layout (Magic, capacitance only, each switch's fingers merged into one
+device) inside the whole core, and the bypass, bias network, return capacitors, level shifters and
+decoder from their schematics.
+
+Ports and supplies
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 12 64
+
+   * - Port
+     - Direction
+     - Function
+   * - RFIN, RFOUT
+     - analog
+     - 50 Ohm ports, biased at VB inside. Each must be AC-coupled on the board (1 nF).
+   * - VDDH
+     - supply
+     - switch drive and level shifters, 3.0 to 3.6 V
+   * - VDD
+     - supply
+     - decoder and RF bias, 1.08 to 1.32 V
+   * - VSS
+     - supply
+     - ground and substrate
+   * - CLK
+     - input
+     - STEP and TRIM are taken on the rising edge
+   * - RST_N
+     - input
+     - asynchronous reset, active low
+   * - STEP[2:0]
+     - input
+     - setting, see below
+   * - TRIM6[2:0], TRIM12[2:0], TRIM18[2:0], TRIM24[2:0]
+     - input
+     - trim code of the series switch of each branch, 4 is nominal
+
+The digital inputs are 1.2 V CMOS levels referred to VDD. The macro works from -40 to 125 C.
+The quiescent current, taken from both supplies with CLK stopped, is in the specification table
+below.
+
+Operation
+---------
+
+Settings
+   STEP selects the loss relative to the 0 dB setting. Codes 5 to 7 give 24 dB, the setting that
+   best protects the LNA.
+
+   ======  ======
+   STEP    Loss
+   ======  ======
+   0       0 dB
+   1       6 dB
+   2       12 dB
+   3       18 dB
+   4 to 7  24 dB
+   ======  ======
+
+Changing the setting
+   A change takes two consecutive rising edges of CLK. The first edge takes STEP, turns the new
+   branch's shunt switches on and turns the old series path off. The second edge turns the old
+   shunt switches off and the new series path on. The output therefore never sees less loss than
+   the lower of the two settings. Each switch gate sits behind an rhigh resistor with a time
+   constant of up to 51 ns (sf_cold), so the two edges of a change must be at least 210 ns apart.
+   CLK may stop once a change has completed, and must be stopped for the quiescent current. A STEP
+   that changes between the two edges of a change is taken one edge after that change completes.
+
+   The routed decoder is timed at a 20 ns clock with STEP and TRIM arriving 1 to 4 ns after the
+   rising edge (``make flow``), which gives a worst setup slack of 14.56 ns and a worst hold slack
+   of 0.14 ns over the slow and fast corners. The 20 ns clock is a timing constraint of the flow
+   only. While a setting changes, the 210 ns rule above sets the clock.
+
+Trim
+   The series switch of each branch is a base of 3/4 of its nominal width plus segments of 1/16,
+   2/16 and 4/16, which TRIMn[0], TRIMn[1] and TRIMn[2] turn on. The decoder holds the trim code
+   of the selected branch only, and loads it again on every rising edge that does not start a
+   change. The committed codes are all 4 (``trim/codes.toml``) until the trim procedure on the
+   model is built. One code moves a step by 0.02 to 0.14 dB (``make trim-sweep`` at tt, extracted
+   array).
+
+Reset
+   RST_N low sets 24 dB and trim code 4 at once, without CLK. The decoder leaves reset with the
+   24 dB setting in force.
+
+Power-up
+   VDD must rise before or with VDDH. With VDDH alone the level shifters hold whatever state they
+   power up in, and reset takes effect when VDD arrives. The RF nodes settle to VB through the
+   bias feeds and the 1 nF board capacitors within about 250 us of power-up, and RF figures hold
+   only after that. The ``startup`` bench ramps VDDH and then VDD with RST_N low and reads the
+   24 dB setting after the core has settled.
+
+Specification
+-------------
+
+.. include:: datasheet_table.rst
+
+Input P1dB reads +16.0 dBm where a setting does not compress by 1 dB up to +16 dBm, the top of the
+``compress`` sweep. That bench holds each level for 20 ns, so the port bias has not settled to the
+rectified current, and a compression run with a settled bias is not built yet. Two stretch rows
+are not met. S21 varies by 1.20 to 1.30 dB over the band in the worst setting against 1 dB. The
+1.2 GHz IIP3 row has no figure, because the reading was refused at ff_hot (IM5 23.9 dB under the
+weaker IM3 product at the lower level, against the 26 dB that the reading needs). The same run's
+``twotone`` logs read +35.0 dBm at tt, +39.6 dBm at sf_cold and +24.3 dBm at ss_hot for the
+24 dB setting at 1.2 GHz. The trim-gain and model rows wait for the Verilog-A model and its
+bench.
+
+Curves
+------
+
+.. figure:: ruflex_sparam.png
+
+   S21 and S11 of every setting at tt, drawn by ``make plot-sparam`` from the ``sparam`` run
+   folder of the CI run of commit b05aaac (extracted array). The dashed line is the S11 limit.
+
+.. figure:: ruflex_iip3.png
+
+   IIP3 at 1 GHz of every setting at the four corners, drawn by ``make plot-iip3`` from the
+   values of the same run (``twotone``, extracted array). ss_hot, with VDDH at 3.0 V and VB at
+   1.32 V, gives the least gate drive and the least IIP3.
+
+.. figure:: ruflex_iip3_band.png
+
+   IIP3 of the 0, 12 and 24 dB settings with the lower tone from 50 MHz to 1 GHz and the tones
+   2 % apart, at tt and ss_hot, drawn by ``make plot-band`` from ``make iip3-band`` (``iip3band``,
+   extracted array, commit b05aaac, no reading refused). The least figure is +23.1 dBm, in the
+   24 dB setting at 50 MHz at ss_hot, where the gates of the smallest trim segments follow their
+   channels least.
+
+.. figure:: ruflex_levels.png
+
+   Output power per tone of the fundamental and of the larger IM3 product against the input
+   power per tone, in the 0 and 24 dB settings at tt, with the floor of the empty bins. Drawn by
+   ``make plot-levels`` from ``make im3-levels`` (``levels``, extracted array, commit b05aaac).
+   The dashed lines extrapolate with slopes of 1 and 3 from -30 dBm and meet at +39.2 dBm (0 dB)
+   and +35.4 dBm (24 dB). Between levels IM3 rises by 3.00 to 3.03 dB per dB in the 0 dB setting
+   and by 3.01 to 3.17 dB per dB in the 24 dB setting, the steepest between -6 and 0 dBm.
+
+.. figure:: ruflex_branches_layout.png
+
+   The branch array as drawn by ``layout/ruflex_branches.py`` from the kit's PCells, 251.7 by
+   159.9 um, rendered by ``make layout-png``.
+
+The plot of the model against the transistors at the 12 dB setting over the trim codes is drawn
+by ``make plot-trim`` from the model bench's ``model_codes.csv`` at tt and the records of
+``make trim-iip3``. The model bench is not built yet, so this plot is not made.
+
+Noise figure
+------------
+
+The noise figure comes from an ngspice ``.noise`` run of the core with the source resistor noisy
+and the load noiseless (``make noise-figure``, ``noise`` bench at tt and ss_hot, extracted array,
+commit b05aaac). The bench runs without KLU, which breaks ``.noise``, and takes the source's noise
+at the circuit's own temperature.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - Setting
+     - 0 dB
+     - 6 dB
+     - 12 dB
+     - 18 dB
+     - 24 dB
+   * - NF at 600 MHz, tt
+     - 0.90 dB
+     - 7.16 dB
+     - 13.10 dB
+     - 19.02 dB
+     - 25.24 dB
+   * - Worst NF in the band, tt
+     - 1.48 dB
+     - 7.47 dB
+     - 13.48 dB
+     - 19.47 dB
+     - 25.74 dB
+   * - Worst NF in the band, ss_hot
+     - 2.19 dB
+     - 7.78 dB
+     - 13.70 dB
+     - 19.67 dB
+     - 25.90 dB
+
+As for any passive network at one temperature, the noise figure equals the available loss. At tt
+it lies within 0.013 dB of the available loss that the S-parameters of the CI run give for the 0
+and 24 dB settings, both at 600 MHz and at the worst point of the band. It lies up to 0.24 dB
+under the insertion loss into 50 Ohm, which also counts the mismatch of the output port.
+
+Voltages across the hv devices
+------------------------------
+
+Every switch and return capacitor of the RF core and the latch of every level shifter is a
+thick-oxide sg13_hv device, and each of them meets VDDH or the RF swing. The kit gives these
+limits:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Where in the kit
+     - What it says
+   * - SG13G2 Process Specification, Rev. 1.2, section 1 (General Information)
+     - The thick gate oxide is for a 3.3 V supply voltage.
+   * - the same, section 2.4 (HV-NMOS)
+     - VGS at most 3.3 V (maximum) at 27 C, for gate lengths of 0.6 um and more. Drain
+       breakdown BVDSS at least 5.3 V (10 by 0.45 um, VGS = VBS = 0). Junction breakdown at
+       least 12 V.
+   * - the same, section 2.5 (HV-PMOS)
+     - VGS at most 3.3 V (maximum) at 27 C, for gate lengths of 0.5 um and more. BVDSS at least
+       5.3 V in magnitude, junction breakdown at least 12 V.
+   * - SG13G2 Layout Rules, Rev. 0.4, section 5.8 (GatPoly), rules Gat.a3 and Gat.a4
+     - The least gate length of a 3.3 V NFET is 0.45 um, of a 3.3 V PFET 0.40 um.
+   * - the hv MOS model cards of the kit's ngspice library (sg13g2_hv_nmos_psp,
+       sg13g2_hv_pmos_psp and their RF variants)
+     - Header: maximum drain-source voltage 3.3 V. Safe-operating-area limits VGS_MAX, VGD_MAX,
+       VGB_MAX and VDS_MAX of 3.0 V, and VDB_MAX and VSB_MAX of 1.6 V. The model checks them
+       only when SWSOA is set, and the kit's library sets SWSOA to 0, so no ngspice run reports
+       them.
+
+Ruflex's switches and shifter NMOS are 0.45 um long and the shifter PMOS 0.40 um, the least
+lengths of the layout rules. The process specification states its 3.3 V gate-source limit for
+longer gates only and gives none for these.
+
+``make hv-stress`` drives one tone at +6 dBm (the specified P1dB level) and at +16 dBm (the top
+of the compression sweep) into every setting, at 1 GHz and at 50 MHz, and takes the largest
+voltage across each device after the tone has ramped up (``stress`` bench at ff_hot with VDDH at
+3.6 V, VDD at 1.08 and 1.32 V, schematic of every block, because the bench probes inner nets of
+the branch array, commit b05aaac, 6.4 CPU-minutes). Each entry is the worst over the devices of a
+group, the settings, both frequencies and both values of VDD. Gate-channel is the larger of the
+gate-source and gate-drain voltages. Junction is the largest reverse bias of a drain or source to
+the bulk, and forward is the most that a junction is forward biased (a negative value is the
+least reverse bias).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 10 10 10 10 10
+
+   * - Devices
+     - Input
+     - Gate-channel
+     - Drain-source
+     - Gate-bulk
+     - Junction
+     - Forward
+   * - Bypass series S1, S3
+     - +6 dBm
+     - 2.62 V
+     - 0.60 V
+     - 4.22 V
+     - 1.98 V
+     - -0.43 V
+   * -
+     - +16 dBm
+     - 2.98 V
+     - 1.95 V
+     - 5.55 V
+     - 3.46 V
+     - 0.80 V
+   * - Bypass shunt S2
+     - +6 dBm
+     - 2.55 V
+     - 0.62 V
+     - 3.76 V
+     - 1.94 V
+     - -0.46 V
+   * -
+     - +16 dBm
+     - 2.93 V
+     - 2.11 V
+     - 4.12 V
+     - 3.31 V
+     - 0.72 V
+   * - Branch series bases and trim segments
+     - +6 dBm
+     - 2.84 V
+     - 0.61 V
+     - 4.03 V
+     - 1.98 V
+     - -0.43 V
+   * -
+     - +16 dBm
+     - 3.48 V
+     - 2.02 V
+     - 4.97 V
+     - 3.46 V
+     - 0.78 V
+   * - Branch shunt switches
+     - +6 dBm
+     - 2.61 V
+     - 0.66 V
+     - 3.80 V
+     - 1.98 V
+     - -0.43 V
+   * -
+     - +16 dBm
+     - 3.09 V
+     - 2.24 V
+     - 4.23 V
+     - 3.46 V
+     - 0.80 V
+   * - Return capacitors (gate on SRI or SRO)
+     - +6 dBm
+     - 1.49 V
+     - 0
+     - 1.49 V
+     - 0
+     - 0
+   * -
+     - +16 dBm
+     - 1.85 V
+     - 0
+     - 1.85 V
+     - 0
+     - 0
+   * - Level shifter NMOS
+     - +6 dBm
+     - 3.77 V
+     - 3.77 V
+     - 1.32 V
+     - 3.77 V
+     - 0.00 V
+   * -
+     - +16 dBm
+     - 4.10 V
+     - 4.10 V
+     - 1.32 V
+     - 4.10 V
+     - 0.01 V
+   * - Level shifter PMOS
+     - +6 dBm
+     - 3.77 V
+     - 3.60 V
+     - 3.60 V
+     - 3.60 V
+     - 0.17 V
+   * -
+     - +16 dBm
+     - 4.10 V
+     - 3.61 V
+     - 3.61 V
+     - 3.61 V
+     - 0.50 V
+
+Without RF the levels are set by the supplies alone. An on switch has its gate at VDDH and its
+bulk on VSS, so it sees VDDH from gate to bulk and VDDH - VB from gate to channel. An off switch
+sees VB. The shifter devices see the whole of VDDH between gate and source and between drain and
+source. With RF the gates of the on switches follow their channels, so the gate-bulk voltage grows
+by the swing while the gate-channel voltage stays near VDDH - VB. The worst gate-channel figure of
+the branch switches comes from the 1.8 um trim segment of the 24 dB branch at 50 MHz, whose gate
+follows least. The outputs of the bypass level shifter, which drive the bypass gates, rise 0.17 V
+over VDDH at +6 dBm and 0.50 V at +16 dBm at 50 MHz.
+
+These devices exceed the kit's limits at VDDH = 3.6 V:
+
+- The level shifter NMOS and PMOS see 3.6 V between gate and source and between drain and source
+  with no RF, and 3.77 V with +6 dBm at the input. This is over the process specification's 3.3 V
+  and over the model cards' 3.0 V.
+- Every on RF switch sees 3.6 V from gate to bulk with no RF, 4.22 V at +6 dBm and 5.55 V at
+  +16 dBm. This is over the model cards' VGB_MAX of 3.0 V. The process specification states no
+  gate-bulk limit.
+- At +16 dBm the gate-channel voltage of the branch series switches reaches 3.48 V and of the
+  branch shunt switches 3.09 V, over the model cards' 3.0 V, and the first of them over the
+  process specification's 3.3 V. At +6 dBm every RF switch stays at 2.84 V or less.
+- Every RF switch junction reaches 1.98 V of reverse bias at +6 dBm and the shifter NMOS drains
+  3.6 V with no RF, over the model cards' VDB_MAX and VSB_MAX of 1.6 V. These two limits are those
+  of the thin-oxide model cards and lie far under the 12 V junction breakdown of the process
+  specification. We list them because the kit states them.
+
+Within the limits are the drain-source voltages of the RF switches (2.24 V at most, under 3.0 V
+and the 5.3 V breakdown) and every voltage of the return capacitors (1.85 V at most). At +16 dBm
+the RF junctions are forward biased by up to 0.80 V. At +6 dBm they keep at least 0.43 V of
+reverse bias.
