@@ -489,3 +489,51 @@ Width       Worst S11        Insertion loss 1.2 GHz
 schematic). The IM3 products rise by 3.05, 3.08, 3.13, 3.15 and 3.00 dB per dB of drive
 for 0, 6, 12, 18 and 24 dB, and the fundamentals by 1.00, so the products measured at
 these levels are third order.
+
+Datasheet runs
+--------------
+
+These runs feed the curves of ``doc/datasheet.rst``, each once, on commit b05aaac. None of them
+gates CI.
+
+Band sweep on the extracted array
+   ``make iip3-band`` ran again on the extracted array with the re-centred arms (``iip3band`` at
+   tt and ss_hot, 47 CPU-minutes, 1433 s with two jobs). No reading was refused. At 1 GHz it reads
+   within 0.5 dB of the CI run's ``twotone`` figures (12 dB at tt, +38.8 against +39.3 dBm) and
+   within 0.1 dB for the other settings, with 20 ps steps against 50 ps.
+
+   ==========  ======  ======  ======  ======  =======
+   IIP3, dBm   50 MHz  100     200     500     1000
+   ==========  ======  ======  ======  ======  =======
+   tt, 0 dB    +42.0   +42.0   +40.3   +38.5   +39.0
+   tt, 12 dB   +38.4   +39.5   +40.5   +40.3   +38.8
+   tt, 24 dB   +32.7   +33.7   +34.3   +34.8   +35.1
+   ss_hot, 0   +32.3   +33.0   +33.1   +33.3   +34.3
+   ss_hot, 12  +27.7   +28.3   +28.6   +28.7   +28.4
+   ss_hot, 24  +23.1   +23.7   +24.0   +24.4   +24.5
+   ==========  ======  ======  ======  ======  =======
+
+Level sweep
+   ``make im3-levels`` runs the 0 and 24 dB settings at tt from -30 to 0 dBm per tone in 6 dB
+   steps, with the settling, window and step of the twotone bench (``levels``, extracted array,
+   4.2 CPU-minutes). The fundamental rises by 6.00 dB a step up to -6 dBm and by 5.99 dB from -6 to
+   0 dBm. IM3 rises by 3.00 to 3.03 dB per dB at 0 dB and 3.01 to 3.17 dB per dB at 24 dB, and lies
+   37 to 65 dB over the floor. Slopes of 1 and 3 from -30 dBm meet at +39.2 dBm (0 dB) and
+   +35.4 dBm (24 dB), against +39.1 and +35.1 dBm from the twotone bench at tt.
+
+Voltages across the hv devices
+   ``make hv-stress`` drives one tone at +6 and +16 dBm into every setting at 1 GHz and 50 MHz,
+   with VDDH at 3.6 V and VDD at 1.08 and 1.32 V (``stress`` at ff_hot, schematic of every block,
+   6.4 CPU-minutes). ``ruflex.stress`` takes, for each group of devices, the largest gate-channel,
+   drain-source and gate-bulk voltage and the largest reverse and forward junction bias after the
+   tone has ramped up. The figures and the kit's limits are in the datasheet. With no RF the level
+   shifters already put 3.6 V across their devices and every on switch has 3.6 V from gate to
+   bulk, so VDDH = 3.6 V is over the process specification's 3.3 V gate-source limit for the
+   shifters and over the model cards' 3.0 V for both.
+
+Noise figure
+   ``make noise-figure`` reads the noise figure of every setting from ``.noise`` at tt and ss_hot
+   (``noise``, extracted array, 0.4 CPU-minutes), with the load noiseless and without KLU. At tt
+   it reads 0.90, 7.16, 13.10, 19.02 and 25.24 dB at 600 MHz, within 0.013 dB of the available
+   loss of the CI run's S-parameters for 0 and 24 dB, as a passive network at one temperature
+   must. The rppd arms and the switch channels therefore make their thermal noise in ``.noise``.
