@@ -16,9 +16,9 @@ Every RF node sits at the bias VB, which is VDD through an rhigh low-pass, and n
 in the RF core.
 
 Every figure on this page names the run that made it. Unless a figure says otherwise, the RF
-figures simulate the branch array from its extracted layout (Magic, capacitance only, each switch's fingers merged into one
-device) inside the whole core, and the bypass, bias network, return capacitors, level shifters and
-decoder from their schematics.
+figures simulate the branch array from its extracted layout (Magic, capacitance only, each
+switch's fingers merged into one device) inside the whole core, and the bypass, bias network,
+return capacitors, level shifters and decoder from their schematics.
 
 Ports and supplies
 ------------------
@@ -99,8 +99,7 @@ Trim
    array).
 
 Reset
-   RST_N low sets 24 dB and trim code 4 at once, without CLK. The decoder leaves reset with the
-   24 dB setting in force.
+   RST_N low sets 24 dB and trim code 4 at once, without CLK.
 
 Power-up
    VDD must rise before or with VDDH. With VDDH alone the level shifters hold whatever state they
@@ -143,8 +142,8 @@ Curves
    IIP3 of the 0, 12 and 24 dB settings with the lower tone from 50 MHz to 1 GHz and the tones
    2 % apart, at tt and ss_hot, drawn by ``make plot-band`` from ``make iip3-band`` (``iip3band``,
    extracted array, commit b05aaac, no reading refused). The least figure is +23.1 dBm, in the
-   24 dB setting at 50 MHz at ss_hot, where the gates of the smallest trim segments follow their
-   channels least.
+   24 dB setting at 50 MHz at ss_hot. The low end of the band is where the gates of the smallest
+   trim segments follow their channels least (``make gate-follow``, design notes).
 
 .. figure:: ruflex_levels.png
 

@@ -183,12 +183,13 @@ def limit_text(row):
 
 
 def source_text(row, configuration, netlists):
+    # The model bench is a command that simulates the model and the transistors both
+    if row.bench == "model":
+        return "model against extracted array"
     if row.bench in configuration.commands:
         if row.bench not in COMMAND_SOURCES:
             raise MeasureError(f"{configuration.path}: no words for the netlist of command bench {row.bench}")
         return COMMAND_SOURCES[row.bench]
-    if row.bench == "model":
-        return "model against extracted array"
     if not netlists:
         return "not run"
     if len(netlists) > 1:

@@ -177,3 +177,18 @@ def test_no_table_written_after_an_error(tmp_path, monkeypatch, run_copy):
     out = tmp_path / "table.rst"
     assert sheet.main(["--run", "the demo run", "--out", str(out), f"demo.toml={run_copy}"]) == 1
     assert not out.exists()
+
+
+def test_model_bench_as_a_command(tmp_path, run_copy):
+    # The model bench will be a command bench with figures of its own
+    config = (DEMO / "demo.toml").read_text() + '\n[[bench]]\nname = "model"\ncommand = "make model"\n'
+    (tmp_path / "demo.toml").write_text(config)
+    shutil.copy(DEMO / "demo.limits.toml", tmp_path)
+    with open(run_copy / "spec" / "values.csv", "a") as values:
+        values.write("model_error,tt,1.2,dB,configured\nmodel_error,ss_hot,2.1,dB,configured\n")
+    table = run_copy / "spec" / "table.md"
+    table.write_text(table.read_text().replace("|  |  |  | not measured |", "| 2.1 | dB | ss_hot | met |"))
+    header, *rows = parse(sheet.table("the demo run", [(tmp_path / "demo.toml", run_copy)], root=tmp_path))
+    model = {row[0]: dict(zip(header, row)) for row in rows}["Model against transistors"]
+    assert (model["tt"], model["ss_hot"], model["Status"]) == ("1.20", "2.10", "met")
+    assert model["Bench, netlist"] == "``model``, model against extracted array"
