@@ -264,7 +264,7 @@ def intercept(points):
 def levels_plot(directory, out, title):
     figure, axes = new_figure()
     lines = []
-    offsets = iter([(-90, 8), (6, -14), (-90, -20), (6, 8), (-90, 20)])
+    offsets = iter([(-100, 4), (-40, -18), (-100, -30), (-40, 8), (-100, 16)])
     for setting, points in level_readings(directory).items():
         color = f"C{SETTINGS.index(setting)}"
         pin, fundamental, im3, floor = (np.array(column) for column in zip(*points))
@@ -280,6 +280,8 @@ def levels_plot(directory, out, title):
         axes.annotate(f"IIP3 {iip3:+.1f} dBm", (iip3, start_fundamental + iip3 - start), fontsize=8,
                       xytext=next(offsets), textcoords="offset points", color=color)
         lines.append(f"{setting} dB: IIP3 {iip3:+.2f} dBm extrapolated from {start:+.1f} dBm")
+    top = max(line.get_ydata().max() for line in axes.lines)
+    axes.set_ylim(None, top + 15)
     axes.set_xlabel("Input power per tone (dBm)")
     axes.set_ylabel("Output power per tone (dBm)")
     axes.grid(True, alpha=0.3)
