@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 DECODER := build/decoder/ruflex_decoder.spice
 SIGNOFF_JOBS ?= $(shell nproc)
 
-.PHONY: all model deps main netlists decoder logic test pytest signoff sim trim-sweep trim-iip3 s11-sweep im3-slope iip3-band im3-levels hv-stress noise-figure gate-follow crossings flow clean layout layout-gds layout-png \
+.PHONY: all model trim-codes deps main netlists decoder logic test pytest signoff sim trim-sweep trim-iip3 s11-sweep im3-slope iip3-band im3-levels hv-stress noise-figure gate-follow crossings flow clean layout layout-gds layout-png \
   datasheet datasheet-table plots plot-sparam plot-iip3 plot-band plot-levels plot-trim
 
 all: netlists decoder build/trim.spice layout model
@@ -63,9 +63,18 @@ deps:
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
+# Trim codes found by the model bench at tt, for the [[rebuilt]] check against trim/codes.toml.
+# signoff checks rebuilt views before it runs the benches, so the search runs here first.
+trim-codes: build/trim/codes.toml
+
+build/trim/codes.toml: all deps
+	rm -rf build/trim/search
+	signoff sim signoff/ruflex.toml model --corner tt --out build/trim/search
+	cp build/trim/search/spec/model/tt/codes.toml $@
+
 # Every configuration in signoff/, each with its CPU, because CI must fit a 2-core machine
 CONFIGS := ruflex_branches ruflex
-signoff: all
+signoff: all build/trim/codes.toml
 	status=0; for config in $(CONFIGS); do \
 	  /usr/bin/time -f "signoff run $$config: %e s wall, %U s user, %S s system" \
 	    signoff run signoff/$$config.toml -j $(SIGNOFF_JOBS) || status=1; \
@@ -74,7 +83,7 @@ signoff: all
 test: pytest signoff
 
 # Whole circuit at the typical corner, with its results table in build/main/spec/table.md
-MAIN_BENCHES := sparam twotone compress quiescent function startup logic
+MAIN_BENCHES := sparam twotone compress quiescent function startup logic model
 main: deps all
 	signoff sim signoff/ruflex.toml $(MAIN_BENCHES) --corner tt -j $(SIGNOFF_JOBS) --out build/main
 

@@ -453,6 +453,84 @@ Centring the steps
    (25.32 to 25.71 dB over the corners, extracted), and the missing shunt unit reads
    24.36 to 24.52 dB, outside it at every corner.
 
+Arm model and trim
+------------------
+
+The model stands for the branch array alone. Each on arm is a ``ruflex_arm`` element in
+``model/ruflex_arm.va``: a current that is a fifth-order polynomial in the arm voltage, with
+its even terms, and a capacitance across the arm that is quadratic in that voltage. Each RF
+node has a ``ruflex_node`` element, a junction capacitance quadratic in the node's offset
+from VB. Off arms and the other node pairs keep only their capacitance. In the model
+circuit the bypass, bias network and return capacitors stay on transistors from their
+schematics, and each level shifter is replaced by its static output level (0 or VDDH),
+because the shifters hold still during a two-tone test and hold 84 of the core's devices.
+
+The model bench (``ruflex/model.py``, run by signoff at every corner) fits the model from
+the extracted array at that corner in four steps:
+
+1. An AC run at 1 GHz of the transistor core, with every segment of the setting on, gives
+   each node's in-phase ratio to RFIN and each gate's in-phase ratio to its arm's first
+   terminal.
+2. A DC sweep of each arm moves its two terminals by those ratios and each on gate by its
+   ratio, so the arm sees its in-circuit conditions, and a least-squares fit gives g1 to g5.
+3. AC runs at swept bias give each node's capacitance with every node lifted together,
+   and each pair's capacitance with one node lifted from VB by up to 0.3 V.
+4. The 12 dB setting gets the same two-tone test on the model and on the transistors
+   (1.00 and 1.02 GHz, -22 dBm and 6 dB lower, the twotone bench's reading).
+
+Each fit must leave less than 5e-4 of the current (arms) or 2 % (capacitances), or the
+bench fails.
+
+The model took four attempts to agree with the transistors at the codes near the best
+one. Each row below comes from ``signoff sim signoff/ruflex.toml model`` on the extracted
+array, with the transistor figures from the same runs.
+
+==========================================  ===============================================
+Attempt                                     Result
+==========================================  ===============================================
+1. Gates at VDDH plus the mean terminal     The ranking came out reversed at tt: code 0 read
+   voltage, series ratio 10^(-step/20)      +38.8 dBm and code 7 +34.0 dBm on the model,
+                                            against +34.6 and +41.8 dBm on transistors.
+2. Gates and terminals at their measured    Within 0.5 dB at codes 0 to 3 and 2.0 dB at code
+   in-phase 1 GHz ratios                    5 at tt, but the model nulled IM3 at codes 6 and
+                                            7 and its readings were refused there.
+3. Pair capacitances as C(V), read over     Within 1 dB at every code at tt. At ff_hot the
+   +-0.6 V                                  trimmed code read 3.08 dB off, sf_cold 2.38 dB.
+4. The same, read over +-0.3 V              ff_hot 1.18 dB, sf_cold 2.76 dB at the trimmed
+                                            code (rows below from the full run).
+==========================================  ===============================================
+
+The shunt gates follow RFIN by only 0.13 to 0.15 in phase, because the shunt switch sits
+at the return end of its arm, so a gate held at the mean of the arm's terminals
+over-drives it. That was the first attempt's fault. Two transistor runs at tt, code 7,
+with the 12 dB shunt or series gate resistors replaced by 1 GOhm, read +41.5 and
++41.5 dBm against +41.8 dBm, so the gate networks do not set the residual at the best
+code. The missing piece was the voltage dependence of the off switches' capacitance
+between RFIN and RFOUT, which the third attempt added. The fourth narrowed the
+capacitance fits to the range that a two-tone test reaches (tens of mV on RFIN), where
+the quadratic over 0.6 V had misplaced the local slope.
+
+Trim procedure
+   ``ruflex/trim.py`` picks each branch's code as a production tester would. The model
+   circuit at tt gets two tones at 1.000 and 1.0032 GHz at -12 dBm each, and one record
+   per code is read by the third-order formula. At 3.2 MHz spacing the record's floor lies
+   about 137 dB under the tones, so the level is -12 dBm rather than the twotone bench's,
+   and IM3 within 10 dB of the floor counts as the floor plus 10 dB, a lower bound. The
+   code must keep the model's step error at 600 MHz within 0.35 dB, the 1.0 dB limit less
+   the budget's bypass drift over the corners (0.55 dB) and its margin (0.1 dB), which a
+   reading at tt cannot see. Of the codes within the limit the highest IIP3 wins, and
+   codes within 0.1 dB of it go to the one nearer code 4.
+
+   Every branch came out at code 7, the top of its range, with IIP3 still rising by 0.2
+   to 0.8 dB per code (6 dB branch +44.4 dBm, 12 dB at least +46.1 dBm, 18 dB +43.9 dBm,
+   24 dB +38.2 dBm). The model's step errors track the transistor sweep of the table
+   below within 0.1 dB (12 dB code 0 0.47 against 0.47 dB, code 4 0.13 against 0.13 dB).
+   The trim search writes ``trim/codes.toml``, which ``make trim-codes`` rebuilds and the
+   ``[[rebuilt]]`` entry compares. Moving the 24 dB branch to code 7 lowered its loss to
+   24.92 to 25.59 dB over the corners (25.32 to 25.71 dB at code 4), under the row's
+   25.0 dB at ss_hot, so ``branch_loss24`` of the drawn array moved with it by -0.4 dB
+   to 24.6 to 25.7 dB, the same width.
+
 Sweeps
 ------
 

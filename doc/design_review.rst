@@ -3,8 +3,8 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by reviewers who saw only the
 requirements and the plan. A second reading of the plan added cases C1 and C2. The first
-whole circuit was reviewed again (L1 to L12), and the layout of the branch array added
-cases D1 to D5. Each row
+whole circuit was reviewed again (L1 to L12), the layout of the branch array added
+cases D1 to D5, and the model, faults and datasheet added M1, M2 and H1. Each row
 below is a failing case that was found, how serious it is, what the design does about
 it, and where it is checked. Rows whose check is not built yet say so, and the
 missing check stands in ``signoff/pending``.
@@ -60,9 +60,12 @@ missing check stands in ``signoff/pending``.
      - DC arm sweeps with the gate and one terminal held show a false cubic term and
        miss the body effect, so the model would miss the 3 dB agreement.
      - serious
-     - The sweeps must hold the gate at VDDH plus the mean terminal voltage and move
-       both terminals in their in-circuit ratio.
-     - ``model_error_trimmed`` and ``model_error_worst`` rows, not built yet (pending)
+     - Each DC sweep moves the arm's terminals and gates by their in-phase ratios from an
+       AC run of the transistor core at 1 GHz. The gate at the mean terminal voltage
+       over-drove the shunt switches and reversed the model's ranking, so it was dropped.
+       The fit has even terms, node C(V) and pair C(V) from AC runs at swept bias.
+     - ``model_error_trimmed`` and ``model_error_worst`` rows at every corner; the four
+       attempts are in the design notes
    * - R6
      - The core settles through the bias feeds in tens of microseconds. A failed
        operating point becomes a transient from 0 V without an error, and then every
@@ -104,9 +107,10 @@ missing check stands in ``signoff/pending``.
    * - R11
      - Committed trim codes go stale after any resizing.
      - moderate
-     - The model bench will regenerate the codes at tt and a ``[[rebuilt]]`` entry will
-       compare them with ``trim/codes.toml``.
-     - not built yet (pending)
+     - The model bench regenerates the codes at tt. ``make trim-codes`` runs it ahead of
+       signoff, which checks rebuilt views before its benches, and a ``[[rebuilt]]``
+       entry compares the result with ``trim/codes.toml``.
+     - ``rebuilt`` check of ``signoff/ruflex.toml``
    * - R12
      - The body effect acts on the series and shunt switches differently, so the width
        ratio is only a first-order cancellation condition.
@@ -137,7 +141,8 @@ missing check stands in ``signoff/pending``.
      - serious
      - ``trim_gain_db`` is defined as the transistor IIP3 at the committed 12 dB code
        minus the transistor IIP3 at the code that the model ranks worst, both at tt.
-     - ``trim_gain`` row, not built yet (pending, with this definition)
+     - ``trim_gain`` row at tt, and the ``seg12_gate_on_base_driver`` fault, which turns
+       the worst code into code 4 on transistors only
    * - L1
      - The 40 dB IM5 rule refused IIP3 readings that were third order (24 dB at sf_cold,
        18 dB at ff_hot), although a fifth-order term moves the figure by 0.25 dB at most
@@ -225,7 +230,8 @@ missing check stands in ``signoff/pending``.
      - serious
      - The 12 dB code sweep was run again on the transistors at tt with the new gates and
        reading, at 20 and 3.2 MHz spacing, before the span was fixed (design notes).
-     - ``make trim-iip3``; the ``trim_gain`` row later (pending)
+     - ``make trim-iip3``; the ``trim_gain`` row. The span was not widened: the trim
+       picks code 7 in every branch, and the 12 dB gain is 7.2 dB (``trim_span`` pending)
    * - L12
      - The function bench's changes held no falling change between two lossy steps, so
        the L4 row could never fail.
@@ -272,3 +278,28 @@ missing check stands in ``signoff/pending``.
        reads within the IM5 rule, so that is the 24 dB level.
      - ``step_error_att*``, ``function_corners`` and ``startup`` rows at every corner;
        ``branch_loss24`` with its fault; ``iip3_att24`` at ff_hot
+   * - M1
+     - The arm model with linear capacitances between the nodes nulled the 12 dB IM3 at
+       codes 6 and 7 and read 6 dB over the transistors there, and 3.1 dB over at ff_hot
+       once the couplings had C(V) read over 0.6 V.
+     - serious
+     - The capacitance between each pair of nodes is read against the pair's voltage over
+       0.3 V, the range of a two-tone test, and enters the model as C(V). The model now
+       follows the transistors at every code at tt.
+     - ``model_error_trimmed`` and ``model_error_worst`` rows at every corner
+   * - M2
+     - A single-edge change of step in the decoder, or the bypass shunt's gate resistor
+       taken from the series driver, would pass unseen without a bench aimed at it.
+     - moderate
+     - Planted as the faults ``single_edge_step`` and ``bypass_shunt_gate_driver``.
+     - ``logic_bench`` and ``insertion_loss`` rows, caught in the ``faults`` check
+   * - H1
+     - At VDDH 3.6 V the level-shifter devices see 3.6 V gate-source and drain-source,
+       over the 3.3 V that the kit's process specification states for gates of 0.6 um
+       and longer (ours are 0.45 and 0.40 um), and every on switch sees 3.6 V to 5.55 V
+       from gate to bulk, over the 3.0 V of the kit's hv model cards.
+     - serious
+     - None chosen yet. A shifter that splits VDDH over two devices, or an on-gate level
+       under VDDH, would bring the shifters under 3.3 V.
+     - ``make hv-stress``, recorded in the datasheet and design notes, outside CI
+       (``hv_rating`` pending)

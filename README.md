@@ -109,23 +109,27 @@ they power up in, and reset takes effect when VDD arrives. The RF nodes settle t
 through the bias feeds and the 1 nF board capacitors within about 250 us of power-up.
 
 The series switch of each branch is a fixed base of 3/4 of its nominal width plus three
-segments of 1/16, 2/16 and 4/16, set by the TRIM pins. The committed codes in
-`trim/codes.toml` are read by every bench.
+segments of 1/16, 2/16 and 4/16, set by the TRIM pins. Reset sets code 4. The trim codes
+are chosen once at tt and 27 C from a two-tone test of the Verilog-A arm model at 1 GHz
+with the tones 3.2 MHz apart, as a production tester would, and held at every corner
+(`ruflex/trim.py`). The chosen codes are in `trim/codes.toml`, which the model bench
+writes and every bench reads; today every branch sits at code 7.
 
 ## Running it
 
 The project needs the `signoff` command, which is this project's sign-off: it runs the
 benches at every corner and judges each figure against the locked limits. Only its last
 line SIGNOFF PASS means signed off. It also needs ngspice, xschem, Yosys (with read_slang),
-Icarus Verilog and the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3.11 with the packages
-in `requirements.txt`.
+Icarus Verilog, KLayout, Magic, Netgen, OpenVAF and the IHP SG13G2 kit under `$PDK_ROOT`,
+and Python 3.11 with the packages in `requirements.txt`.
 
 Set up and run the whole circuit at the typical corner with its results table (about 10
 minutes on 8 cores, estimated from the CPU table below; the table lands in `build/main/spec/table.md`):
 
     make main
 
-Set up and run the tests (pytest on the measurements, then `signoff run` on every row):
+Set up and run the tests (pytest on the measurements, the trim search, then `signoff run`
+on every row):
 
     make test
 
@@ -135,8 +139,15 @@ the decoder through the stock OpenROAD flow and times it at the slow and fast co
 `make layout` draws the branch array, extracts it and merges each switch's fingers into
 the netlist that every bench simulates, and `make layout-png` renders
 `doc/ruflex_branches_layout.png`. `make trim-sweep`, `make trim-iip3`, `make s11-sweep`,
-`make im3-slope`, `make iip3-band`, `make gate-follow` and `make crossings` run the design
-sweeps recorded in `doc/design_notes.rst`; none of them gates CI.
+`make im3-slope`, `make iip3-band`, `make gate-follow`, `make crossings`, `make im3-levels`,
+`make hv-stress`, `make noise-figure` and `make compress-settled` run the design sweeps
+recorded in `doc/design_notes.rst`; none of them gates CI. `make trim-codes` runs the
+trim search on the model at tt and writes `build/trim/codes.toml`, which signoff's
+`[[rebuilt]]` check compares with `trim/codes.toml`.
+
+The datasheet, with the specification table of one signoff run, the main curves, the noise
+figure and the voltages across the hv devices, is `doc/datasheet.rst`; `make datasheet`
+regenerates its table and plots.
 
 The whole signoff run of `signoff/ruflex.toml` above took 120 CPU-minutes (7206 s of user
 time, 1283 s of wall time with 7 jobs on 8 cores), within the 180 CPU-minutes that a
@@ -169,10 +180,12 @@ of commit a658ba5 on 8 cores, and `signoff/ruflex.toml` 118 CPU-minutes there.
 | `spice/` | top levels `ruflex_core` (analog) and `ruflex` (core and decoder), joined in SPICE |
 | `rtl/`, `synth/`, `tb/` | decoder RTL, Yosys script and SPICE writer, Icarus testbench |
 | `benches/` | ngspice decks, one per bench |
-| `ruflex/` | Python measurements (S-parameters, two-tone IIP3, compression) and the trim file reader |
+| `model/` | Verilog-A arm and node models, compiled by OpenVAF |
+| `ruflex/` | Python measurements (S-parameters, two-tone IIP3, compression), the model bench and its fits, the trim search, the datasheet table and plots |
+| `trim/` | the trim codes, written by the trim search |
 | `tests/` | pytest cases of the measurements and the finger merge; `tests/cases/` holds the inputs they read, `tests/faults/` the planted faults |
 | `signoff/` | configurations of the whole circuit and the drawn array, the locked limits and the pending list |
 | `sweeps/` | configuration of the corner crossings, kept out of CI |
-| `doc/` | design review table and design notes |
+| `doc/` | design review table, design notes, datasheet and its plots |
 
 Open items are listed in `signoff/pending`, which CI prints.
