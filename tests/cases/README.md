@@ -8,5 +8,6 @@ Every `.txt` and `.cfg` file here was written by ngspice 45 from the deck beside
 | `sparam/pads.sp` | `sparam_att0.txt` to `sparam_att24.txt` | matched Π pads of N + 0.8 dB with 0.3 pF on each port |
 | `twotone/twotone_cubic.sp` | `twotone_cubic.txt`, `twotone_cubic.cfg` | y = x + (0.4/3) x³ at -10 dBm per tone, IIP3 +20 dBm |
 | `compress/compress_tanh.sp` | `compress_tanh.txt`, `compress_tanh.cfg` | tanh limiter with a 1 V ceiling, stepped from -4 to +16 dBm |
+| `settled/settled_pad.sp` | `settled_pad_-4.txt`, `settled_pad_6.txt` and their `.cfg`, `pad_ac.txt` | linear 6 dB pad with resistive bias feeds, started 0.6 mV and 0.2 mV above VDD, so each level's further movement undoes its shift; the AC run gives the gain |
 
 The files show a few details that decks must match. A complex vector's name is repeated over its real and imaginary columns. Vectors from an earlier AC plot keep their plot prefix in the header (`ac5.v1f`), which the readers ignore because they go by column order. The sidecars are written from the control block with `echo "key value" > NAME.cfg`, and ngspice prints numbers there with six digits (`1.02E+09`).
