@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 DECODER := build/decoder/ruflex_decoder.spice
 SIGNOFF_JOBS ?= $(shell nproc)
 
-.PHONY: all deps main netlists decoder logic test pytest signoff sim trim-sweep trim-iip3 s11-sweep im3-slope iip3-band gate-follow crossings flow clean layout layout-gds layout-png
+.PHONY: all deps main netlists decoder logic test pytest signoff sim trim-sweep trim-iip3 s11-sweep im3-slope iip3-band gate-follow crossings compress-settled compress-settled-check flow clean layout layout-gds layout-png
 
 all: netlists decoder build/trim.spice layout
 
@@ -110,6 +110,14 @@ gate-follow: all
 crossings: all deps
 	signoff sim sweeps/crossings.toml sparam --corner ss_cold,ff_hot_low,ff_reshigh,ss_reslow -j 2 --out build/sweeps/crossings/sparam
 	signoff sim sweeps/crossings.toml shifter --corner ss_cold,ff_hot_low,sf_cold,sf_hot,fs_cold,fs_hot -j 2 --out build/sweeps/crossings/shifter
+
+# Compression of 0 and 24 dB at sf_cold, each level held until the bias network has settled
+compress-settled: all deps
+	signoff sim signoff/ruflex.toml compress_settled --corner sf_cold --out build/sweeps/compress_settled
+
+# The settling method against a literal run, on a copy with the large capacitors cut to a hundredth
+compress-settled-check: all deps
+	signoff sim signoff/ruflex.toml compress_settled_check --corner sf_cold --at setting=0,24 -j 2 --out build/sweeps/compress_settled_check
 
 clean:
 	rm -rf build

@@ -18,6 +18,8 @@ from ruflex.compress import level_amplitude
 
 KEYS = ("setting", "level_dbm", "f0", "rload", "start", "stop", "limit_mv", "runs", "vdd",
         "quiet_from_vdd", "impedance", "return_capacitance")
+LITERAL_KEYS = KEYS + ("origin", "early_start", "early_stop", "board_capacitance")
+ORIGINS = ("settled", "quiet")
 NODES = ("rfin", "rfout", "sri", "sro")
 COLUMNS = ("v(p2)", "v(rfin)", "v(rfout)", "v(xdut.sri)", "v(xdut.sro)", "i(l.xb1.lesl)", "i(l.xb2.lesl)")
 COMPRESSION_DB = 1.0
@@ -34,11 +36,15 @@ class Reading:
     move_mv: np.ndarray
     window_uv: np.ndarray
     runs: int
+    origin: str = ""
+    change_mv: np.ndarray = None
+    drift_mv: np.ndarray = None
 
     @property
     def tag(self):
         sign = "m" if self.level < 0 else "p"
-        return f"att{self.setting}_{sign}{abs(self.level):g}".replace(".", "_")
+        tag = f"att{self.setting}_{sign}{abs(self.level):g}".replace(".", "_")
+        return f"{tag}_{self.origin}" if self.origin else tag
 
 
 def worst(values):
@@ -88,8 +94,42 @@ def window_indices(path, start, stop, record_start, step, f0):
     return first, round(periods) * round(samples_per_period), round(samples_per_period)
 
 
-def analyse(record_path, cfg_path):
-    cfg = read_cfg(cfg_path, KEYS)
+@dataclass
+class Window:
+    dc: np.ndarray
+    into_cap: np.ndarray
+    window_uv: np.ndarray
+    middle: float
+
+
+def read_window(table, record_start, step, f0, start, stop, return_capacitance, label):
+    """DC levels over [start, stop), the current each capacitor takes, and the levels' change across it."""
+    path = table.path
+    first, samples, per_period = window_indices(path, start, stop, record_start, step, f0)
+    if first + samples > len(table.scale):
+        raise MeasureError(f"{path}: record ends at {table.scale[-1]:g} s, the {label} runs to {stop:g} s")
+    window = slice(first, first + samples)
+    early = slice(first, first + samples // 2)
+    late = slice(first + samples // 2, first + samples)
+    edge = EDGE_PERIODS * per_period
+    _, *levels, current_in, current_out = table.vectors
+
+    # A coupling capacitor's current flows on through its ESL; a return capacitor's follows from its slope
+    half_span = samples / 2 * step
+    into_cap = np.array([
+        -np.mean(current_in[window]),
+        -np.mean(current_out[window]),
+        return_capacitance[0] * (np.mean(levels[2][late]) - np.mean(levels[2][early])) / half_span,
+        return_capacitance[1] * (np.mean(levels[3][late]) - np.mean(levels[3][early])) / half_span,
+    ])
+    dc = np.array([np.mean(vector[window]) for vector in levels])
+    window_uv = np.array([1e6 * (np.mean(vector[first + samples - edge:first + samples])
+                                 - np.mean(vector[first:first + edge])) for vector in levels])
+    return Window(dc, into_cap, window_uv, record_start + (first + (samples - 1) / 2) * step)
+
+
+def analyse(record_path, cfg_path, literal=False):
+    cfg = read_cfg(cfg_path, LITERAL_KEYS if literal else KEYS)
     setting = cfg.number("setting")
     if setting != round(setting) or setting < 0:
         raise MeasureError(f"{cfg_path}: setting {setting:g} is not a step in dB")
@@ -110,36 +150,37 @@ def analyse(record_path, cfg_path):
         raise MeasureError(f"{cfg_path}: return capacitance must be positive")
 
     table, record_start, step = uniform_record(record_path)
-    first, samples, per_period = window_indices(record_path, start, stop, record_start, step, f0)
-    if first + samples > len(table.scale):
-        raise MeasureError(f"{record_path}: record ends at {table.scale[-1]:g} s, the window runs to {stop:g} s")
-    window = slice(first, first + samples)
-    early = slice(first, first + samples // 2)
-    late = slice(first + samples // 2, first + samples)
-    edge = EDGE_PERIODS * per_period
-    output, *levels, current_in, current_out = table.vectors
-
-    record = wrdata.Record(table.path, record_start, step, output)
+    window = read_window(table, record_start, step, f0, start, stop, return_capacitance, "window")
+    record = wrdata.Record(table.path, record_start, step, table.vectors[0])
     gain = peak_to_dbm(level_amplitude(record, f0, start, stop, "window"), rload) - level
+    move_mv = 1e3 * (impedance @ window.into_cap)
+    reading = Reading(str(record_path), int(setting), level, gain, 1e3 * (window.dc - quiet), move_mv,
+                      window.window_uv, int(runs))
 
-    # Current that each capacitor takes from its node; a coupling capacitor's flows on through its ESL
-    half_span = samples / 2 * step
-    into_cap = np.array([
-        -np.mean(current_in[window]),
-        -np.mean(current_out[window]),
-        return_capacitance[0] * (np.mean(levels[2][late]) - np.mean(levels[2][early])) / half_span,
-        return_capacitance[1] * (np.mean(levels[3][late]) - np.mean(levels[3][early])) / half_span,
-    ])
-    move_mv = 1e3 * (impedance @ into_cap)
-    dc = np.array([np.mean(vector[window]) for vector in levels])
-    window_uv = np.array([1e6 * (np.mean(vector[first + samples - edge:first + samples])
-                                 - np.mean(vector[first:first + edge])) for vector in levels])
+    if literal:
+        reading.origin = cfg.name("origin")
+        if reading.origin not in ORIGINS:
+            raise MeasureError(f"{cfg_path}: origin '{reading.origin}' is not one of {', '.join(ORIGINS)}")
+        early_start = cfg.number("early_start")
+        early_stop = cfg.number("early_stop")
+        board = cfg.number("board_capacitance", positive=True)
+        if not early_start < early_stop <= start:
+            raise MeasureError(f"{cfg_path}: the first window must end by the last one's start")
+        early = read_window(table, record_start, step, f0, early_start, early_stop, return_capacitance,
+                            "first window")
+
+        # Movement over the run, and what the first window's drift gives over the same time
+        capacitance = np.array([board, board, *return_capacitance])
+        reading.change_mv = 1e3 * (window.dc - early.dc)
+        reading.drift_mv = 1e3 * early.into_cap / capacitance * (window.middle - early.middle)
+        if reading.origin == "quiet":
+            return reading
 
     largest = int(np.argmax(np.abs(move_mv)))
     if abs(move_mv[largest]) >= limit_mv:
         raise MeasureError(f"{record_path}: not settled, {NODES[largest].upper()} would move "
                            f"{move_mv[largest]:+.3f} mV further, limit {limit_mv:g} mV")
-    return Reading(str(record_path), int(setting), level, gain, 1e3 * (dc - quiet), move_mv, window_uv, int(runs))
+    return reading
 
 
 def p1db(levels, compression):
@@ -169,7 +210,8 @@ def reading_lines(prefix, reading):
         lines.append(figure(f"{prefix}_shift_mv_{node}_{reading.tag}", shift))
     lines.append(figure(f"{prefix}_move_mv_{reading.tag}", worst(reading.move_mv)))
     lines.append(figure(f"{prefix}_window_uv_{reading.tag}", worst(reading.window_uv)))
-    lines.append(figure(f"{prefix}_runs_{reading.tag}", reading.runs))
+    if not reading.origin:
+        lines.append(figure(f"{prefix}_runs_{reading.tag}", reading.runs))
     return lines
 
 
@@ -201,13 +243,20 @@ def measure(argv):
 
     if options.literal:
         settled = {reading.tag: reading for reading in readings}
-        literal = [analyse(record, sidecar) for record, sidecar in paired_files(options.directory, "literal")]
+        literal = [analyse(record, sidecar, literal=True)
+                   for record, sidecar in paired_files(options.directory, "literal")]
         unique_names([reading.tag for reading in literal], "literal record")
         for reading in literal:
-            if reading.tag not in settled:
-                raise MeasureError(f"{reading.path}: no settled record at {reading.setting} dB and {reading.level:g} dBm")
-            match = settled[reading.tag]
             lines += reading_lines("literal", reading)
+            for node, change, drift in zip(NODES, reading.change_mv, reading.drift_mv):
+                lines.append(figure(f"literal_change_mv_{node}_{reading.tag}", change))
+                lines.append(figure(f"literal_drift_mv_{node}_{reading.tag}", drift))
+            if reading.origin != "settled":
+                continue
+            base = reading.tag.removesuffix("_settled")
+            if base not in settled:
+                raise MeasureError(f"{reading.path}: no settled record at {reading.setting} dB and {reading.level:g} dBm")
+            match = settled[base]
             lines.append(figure(f"check_gap_mv_{reading.tag}", worst(match.shift_mv - reading.shift_mv)))
             lines.append(figure(f"check_gap_db_{reading.tag}", match.gain_db - reading.gain_db))
     return lines

@@ -19,6 +19,7 @@ END = 200e-9
 VDD = 1.08
 QUIET = np.array([-6.5e-6, -6.5e-6, -4.5e-6, -4.5e-6])
 RETURN_C = 226e-12
+BOARD_C = 1e-9
 # Unequal and asymmetric, so that a transposed product or a swapped node shows
 IMPEDANCE = np.array([[20.4e3, 19.1e3, 7.2e3, 6.9e3],
                       [19.3e3, 20.2e3, 6.8e3, 7.3e3],
@@ -30,35 +31,38 @@ def sample_times(end=END, step=STEP):
     return np.arange(round(end / step) + 1) * step
 
 
-def window_centre(time):
-    inside = (time >= START - 1e-15) & (time < STOP - 1e-15)
-    return float(np.mean(time[inside]))
-
-
 def write_case(directory, stem, level=16.0, gain_db=-25.0, setting=24, shift_mv=(5.0, -3.0, 4.0, -2.0),
-               current_ua=(0.0, 0.0, 0.0, 0.0), prefix="settled", end=END, step=STEP, columns=None, **settings):
-    """A record whose nodes sit at quiet + shift with RF on top, the capacitors taking current_ua."""
+               current_ua=(0.0, 0.0, 0.0, 0.0), prefix="settled", end=END, step=STEP, columns=None,
+               origin="settled", **settings):
+    """A record whose nodes sit at quiet + shift with RF on top, the capacitors taking current_ua.
+
+    A return node drifts at its current over its capacitance, and in a literal record a port does too,
+    over the board capacitance. The shift holds at the middle of the (last) window.
+    """
+    start, stop = settings.get("start", end - 40e-9), settings.get("stop", end)
     time = sample_times(end, step)
     phase = 2 * np.pi * F0 * time
     amplitude = math.sqrt(2 * 50 * 1e-3 * 10 ** ((level + gain_db) / 10))
-    centre = window_centre(time)
+    inside = (time >= start - 1e-15) & (time < stop - 1e-15)
+    centre = float(np.mean(time[inside])) if inside.any() else 0.0
     current = 1e-6 * np.asarray(current_ua)
+    capacitance = [BOARD_C if prefix == "literal" else math.inf] * 2 + [RETURN_C] * 2
     levels = []
     for node in range(4):
         base = VDD + QUIET[node] + 1e-3 * shift_mv[node] + 0.8 * np.cos(phase + node)
-        if node >= 2:
-            base = base + current[node] / RETURN_C * (time - centre)
-        levels.append(base)
+        levels.append(base + current[node] / capacitance[node] * (time - centre))
     vectors = [np.asarray(amplitude * np.cos(phase + 0.4))] + levels
     vectors.append(-current[0] + 0.04 * np.sin(phase))
     vectors.append(-current[1] - 0.03 * np.sin(phase + 0.2))
     names = columns or list(settled.COLUMNS)
     wrdata.write(directory / f"{prefix}_{stem}.txt", "time", time, list(zip(names, vectors)))
 
-    cfg = {"setting": setting, "level_dbm": f"{level:g}", "f0": F0, "rload": 50, "start": START, "stop": STOP,
+    cfg = {"setting": setting, "level_dbm": f"{level:g}", "f0": F0, "rload": 50, "start": start, "stop": stop,
            "limit_mv": 1, "runs": 2, "vdd": VDD, "quiet_from_vdd": " ".join(f"{value:g}" for value in QUIET),
            "impedance": " ".join(f"{value:g}" for value in IMPEDANCE.flatten()),
            "return_capacitance": f"{RETURN_C:g} {RETURN_C:g}"}
+    if prefix == "literal":
+        cfg.update({"origin": origin, "early_start": START, "early_stop": STOP, "board_capacitance": BOARD_C})
     cfg.update(settings)
     (directory / f"{prefix}_{stem}.cfg").write_text("".join(f"{key} {value}\n" for key, value in cfg.items()))
 
@@ -128,13 +132,34 @@ def test_settings_apart(tmp_path, measure):
 
 
 @pytest.mark.parametrize("literal_shift, gap", [((4.0, -3.0, 4.0, -2.0), 1.0), ((5.0, -3.0, 4.0, -4.5), 2.5)])
-def test_literal_comparison(tmp_path, measure, literal_shift, gap):
+def test_literal_from_settled_levels(tmp_path, measure, literal_shift, gap):
     write_setting(tmp_path, [-25.80, -25.87], levels=(-4, 16))
-    write_case(tmp_path, "att24_16", prefix="literal", gain_db=-25.90, shift_mv=literal_shift)
+    write_case(tmp_path, "att24_16_settled", prefix="literal", gain_db=-25.90, shift_mv=literal_shift, end=400e-9)
     outcome = measure(settled.main, "--literal", tmp_path)
-    assert outcome.figures["literal_gain_db_att24_p16"] == pytest.approx(-25.90, abs=1e-4)
-    assert outcome.figures["check_gap_db_att24_p16"] == pytest.approx(0.03, abs=1e-4)
-    assert outcome.figures["check_gap_mv_att24_p16"] == pytest.approx(gap, abs=1e-4)
+    assert outcome.figures["literal_gain_db_att24_p16_settled"] == pytest.approx(-25.90, abs=1e-4)
+    assert outcome.figures["literal_shift_mv_sro_att24_p16_settled"] == pytest.approx(literal_shift[3], abs=1e-4)
+    assert outcome.figures["literal_change_mv_rfin_att24_p16_settled"] == pytest.approx(0, abs=1e-6)
+    assert outcome.figures["check_gap_db_att24_p16_settled"] == pytest.approx(0.03, abs=1e-4)
+    assert outcome.figures["check_gap_mv_att24_p16_settled"] == pytest.approx(gap, abs=1e-4)
+    assert "literal_runs_att24_p16_settled" not in outcome.figures
+
+
+def test_literal_from_quiet_levels(tmp_path, measure):
+    # Far from settled: the ports move 60 uV and the returns 0.18 mV in the 200 ns between the windows
+    current = (0.3, -0.3, 0.2, -0.2)
+    write_setting(tmp_path, [-1.30, -1.34], levels=(-4, 16), setting=0)
+    write_case(tmp_path, "att0_16_quiet", prefix="literal", setting=0, current_ua=current, origin="quiet",
+               end=400e-9)
+    outcome = measure(settled.main, "--literal", tmp_path)
+    capacitance = np.array([BOARD_C, BOARD_C, RETURN_C, RETURN_C])
+    expected = 1e3 * 1e-6 * np.array(current) / capacitance * 200e-9
+    for node, value in zip(settled.NODES, expected):
+        assert outcome.figures[f"literal_change_mv_{node}_att0_p16_quiet"] == pytest.approx(value, rel=1e-3)
+        assert outcome.figures[f"literal_drift_mv_{node}_att0_p16_quiet"] == pytest.approx(value, rel=1e-3)
+    move = 1e3 * IMPEDANCE @ (1e-6 * np.array(current))
+    assert outcome.figures["literal_move_mv_att0_p16_quiet"] == pytest.approx(move[2], rel=1e-3)
+    assert abs(move[2]) > 1
+    assert "check_gap_mv_att0_p16_quiet" not in outcome.figures
 
 
 def test_recorded_pad(measure):
@@ -257,8 +282,23 @@ def test_literal_missing(good_case, measure):
 
 
 def test_literal_without_settled(good_case, measure):
-    write_case(good_case, "att24_10", prefix="literal", level=10)
+    write_case(good_case, "att24_10_settled", prefix="literal", level=10, end=400e-9)
     measure(settled.main, "--literal", good_case).assert_error("no settled record at 24 dB and 10 dBm")
+
+
+def test_literal_from_settled_that_moves(good_case, measure):
+    write_case(good_case, "att24_16_settled", prefix="literal", current_ua=(0.0, 0.0, 0.008, 0.0), end=400e-9)
+    measure(settled.main, "--literal", good_case).assert_error("not settled", "SRI would move")
+
+
+@pytest.mark.parametrize("settings, fragment", [
+    ({"origin": "rest"}, "origin 'rest' is not one of settled, quiet"),
+    ({"early_start": 370e-9, "early_stop": 410e-9}, "must end by the last one's start"),
+    ({"board_capacitance": 0}, "must be positive"),
+])
+def test_bad_literal_sidecar(good_case, measure, settings, fragment):
+    write_case(good_case, "att24_16_settled", prefix="literal", end=400e-9, **settings)
+    measure(settled.main, "--literal", good_case).assert_error(fragment)
 
 
 def test_usage(measure):
