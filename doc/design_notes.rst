@@ -489,3 +489,132 @@ Width       Worst S11        Insertion loss 1.2 GHz
 schematic). The IM3 products rise by 3.05, 3.08, 3.13, 3.15 and 3.00 dB per dB of drive
 for 0, 6, 12, 18 and 24 dB, and the fundamentals by 1.00, so the products measured at
 these levels are third order.
+
+Compression at settled bias
+---------------------------
+
+The compress bench holds each level for 20 ns, but the board coupling capacitors and the
+return capacitors reach their DC levels through the rhigh bias feeds over tens of
+microseconds. At sf_cold the bench below finds 20.4 kOhm of bias network behind RFIN in the
+0 dB setting (18.5 kOhm at 24 dB, where the arms tie the ports to the returns) and
+153 kOhm behind each return node, whose capacitance is 227 pF at 1 MHz. The ports therefore
+settle with about 40 us and the returns with about 35 us, twice the 20 us that the start-up
+notes give at tt. Under a large tone the switches and their junctions rectify, and the DC
+current that they leave moves these levels over that time, which the compress bench never
+sees.
+
+``make compress-settled`` runs the 0 and 24 dB settings at sf_cold (VB = 1.08 V) with one
+tone at 1 GHz at -4 dBm, which is the small-signal reference, and at +6, +10 and +16 dBm
+available power (``compress_settled``, extracted array with merged fingers, other blocks
+schematic, board and 50 Ohm source and load as in ``compress``). Every level is held until
+the levels of RFIN, RFOUT, SRI and SRO stop moving, which takes far longer than a transient
+can afford: the bench costs about 4.5 ms of CPU per 20 ps step at sf_cold, so five time
+constants would take hours per level. We therefore treat the DC levels of the four
+large-capacitor nodes as the slow state and let the circuit find them as follows.
+
+1. Each run starts from chosen levels. ``.ic`` on the four nodes holds them in the
+   operating point and releases them at t = 0, so the capacitors start charged while
+   every other node starts from its own operating point. The tone ramps up over ten whole
+   periods and the run lasts 200 ns at a 20 ps step, with the options of ``compress``.
+2. The last 40 periods (160 to 200 ns) are read, after three time constants of the
+   slowest gate network (51 ns). They give each node's DC level and the DC current that
+   each large capacitor still takes: the mean ESL current of a board capacitor, and for
+   a return node its capacitance times the slope between the two halves of the window.
+3. Once settled, that current flows in the bias network instead and moves each level by
+   Z I, where Z is the DC impedance between the four nodes. The bench finds Z from
+   operating points with a 0.1 uA probe current into one node at a time, and the return
+   capacitance from an AC run at 1 MHz in the 0 dB setting, where SRI and SRO hang on
+   their own feeds. The probe sources carry no current in any transient.
+4. The next run starts from the window's levels plus Z I. A run whose predicted movement
+   is under 0.5 mV at every node is accepted, and it is the measurement: gain, levels and
+   drift all come from its own record. ``ruflex.settled`` recomputes Z I from the record
+   and refuses the record at 0.5 mV or more. Each level starts from the levels that the
+   one below settled at.
+
+The step leaves out how the rectified current changes with the levels, so at +16 dBm it
+overshoots by about 10 % and the level takes three runs. The limit is 0.5 mV because each
+run starts the tone afresh, and the start of the tone excites the loop through both board
+capacitors and the 24 dB series arm, which settles with about 300 ns. The accepted run at
+24 dB and +16 dBm still carries 0.66 uA around that loop, worth 0.33 mV of movement, and
+a lower limit would mostly chase that loop. The whole settled shift at 24 dB
+and +16 dBm moves the gain by only 0.013 dB (see below), so the limit is worth well under
+0.001 dB.
+
+=======  ======  =========  ===========  =========  =========  =========  ====  ========
+Setting  Level   Gain       Compression  RFIN       RFOUT      SRI        Runs  Movement
+=======  ======  =========  ===========  =========  =========  =========  ====  ========
+0 dB     -4      -1.366 dB               +0.02 mV   -0.02 mV   0.00 mV    1     0.00 mV
+0 dB     +6      -1.369     0.003 dB     +0.23      -0.22      0.00       1     0.02
+0 dB     +10     -1.374     0.009        +0.58      -0.54      0.00       1     0.06
+0 dB     +16     -1.406     0.040        +4.50      +0.03      -12.86     3     0.10
+24 dB    -4      -25.849                 +0.05      -0.05      +0.04      1     0.06
+24 dB    +6      -25.852    0.003        +0.86      -1.02      +0.77      2     0.04
+24 dB    +10     -25.858    0.009        +2.27      -2.65      +2.04      2     0.07
+24 dB    +16     -25.883    0.035        +20.10     -9.24      +18.46     3     0.33
+=======  ======  =========  ===========  =========  =========  =========  ====  ========
+
+Levels are in dBm of available power, and the three node columns give each settled DC
+level less its level with no signal (within 7 uV of VDD, which VB follows). Movement is the
+largest predicted further movement of the four nodes in the accepted run. Across that
+run's window the levels change by at most 0.5 uV at 0 dB and 20 uV at 24 dB between the
+first and the last five periods. The whole run takes 14 transients and 630 CPU-seconds.
+
+Neither setting compresses by 1 dB up to +16 dBm with the bias settled. At +16 dBm the
+gain has fallen by 0.040 dB at 0 dB and 0.035 dB at 24 dB, so the datasheet can give input
+P1dB above +16 dBm for both settings at sf_cold. The settled levels move little. At 0 dB
+SRI falls by 12.9 mV and RFIN rises by 4.5 mV, and at 24 dB the input side rises by 20 mV
+and the output side falls by 9 mV. The gain hardly moves with them, since the 20 ns hold
+of ``compress`` reads the same +16 dBm gain within 0.0001 dB at 0 dB, and 0.013 dB less
+loss at 24 dB.
+
+Where the bias hardly moves (+6 and +10 dBm), this bench and ``compress`` agree within
+0.0005 dB once the compress windows are read 0.5 ns shorter. As drawn, each compress window
+but the last ends on the 0.5 ns ramp to the next level, which raises those gains by
+0.033 dB (0 dB) and 0.040 dB (24 dB) at sf_cold and adds the same amount to the
+compression that it reports at +16 dBm (``compress`` record at sf_cold, read again with
+9 ns windows).
+
+``make compress-settled-check`` tests the procedure against literal runs of the same
+circuit at +16 dBm (``compress_settled_check`` at sf_cold, extracted array, one process
+per setting). Each setting first settles as above, then runs 2 us from the accepted run's
+starting levels, ten times the 200 ns of a run and about 5 % of the time constants. At
+0 dB a third run starts from the levels with no signal and lasts 1 us. The post compares
+the levels over the last 40 periods with those over 160 to 200 ns, and with the drift that
+this first window reads, carried over the time between them.
+
+==============================  =========================  ===========================
+Literal run at +16 dBm          Change of the levels       Drift of the first window
+==============================  =========================  ===========================
+0 dB, 1 us from no signal       SRI -0.345 mV, ports       SRI -0.349 mV, ports
+                                +0.060 mV                  +0.059 mV
+0 dB, 2 us from settled         SRI -0.004 mV, ports       SRI -0.004 mV, ports
+                                +0.003 mV                  -0.003 mV
+24 dB, 2 us from settled        RFIN +0.170, RFOUT         ports +0.006 mV
+                                -0.161 mV, ports +0.005
+==============================  =========================  ===========================
+
+"Ports" is the mean of RFIN and RFOUT. The current around the board loop charges the
+two coupling capacitors in opposite directions and decays within the run, so their
+difference is not carried over. From the levels with no signal, SRI falls within 1.5 % of
+what the first window predicts and the ports rise within 2.5 %, so the drift that one
+200 ns run reads is the drift of the circuit. From the settled levels the 0 dB levels move
+by 4 uV in 2 us. At 24 dB RFIN and RFOUT draw apart by 0.33 mV as the loop left by the
+start of the tone dies away, against the 0.34 mV that the accepted run predicted between
+them, and they end 0.18 mV from the bench's settled levels. The rest of that prediction,
+0.15 mV common to both ports, belongs to the 40 us time constant and would take far
+longer to show. The gain after 2 us lies within
+0.0001 dB of the settled bench's at both settings. The check took 1460 CPU-seconds
+(826 s for 0 dB, 625 s for 24 dB, run side by side).
+
+A copy of the core with the coupling and return capacitors cut to a hundredth (10 pF and
+2.3 pF) would settle literally within 2.5 us, and it was tried first (a trial deck at
+sf_cold on the extracted array, not kept, with a 1 mV limit). It does not test
+this circuit, because the on-chip capacitance of each port does not shrink with it. The
+literal run at 0 dB settled with 0.65 us, against 0.41 us for 20.4 kOhm and two 10 pF
+capacitors, which puts about 6 pF of junctions and gates on each port. As the tone
+started, the levels jumped by 2.7 mV while that charge moved onto the 10 pF capacitors,
+and the procedure stalled with 2.7 mV of predicted movement, while the literal run ended
+about 0.9 mV from the levels it predicted. At 24 dB the levels moved by 250 mV, against
+20 mV with the real capacitors, probably because 2.3 pF (70 Ohm at 1 GHz) no longer holds
+the shunt arms at AC ground. With the real capacitors the on-chip capacitance is under 1 %
+of each node's, so the check above uses them.

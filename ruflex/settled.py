@@ -251,6 +251,10 @@ def measure(argv):
             for node, change, drift in zip(NODES, reading.change_mv, reading.drift_mv):
                 lines.append(figure(f"literal_change_mv_{node}_{reading.tag}", change))
                 lines.append(figure(f"literal_drift_mv_{node}_{reading.tag}", drift))
+
+            # Current around the board loop moves the two coupling capacitors apart but not the ports
+            lines.append(figure(f"literal_change_mv_ports_{reading.tag}", np.mean(reading.change_mv[:2])))
+            lines.append(figure(f"literal_drift_mv_ports_{reading.tag}", np.mean(reading.drift_mv[:2])))
             if reading.origin != "settled":
                 continue
             base = reading.tag.removesuffix("_settled")

@@ -145,8 +145,8 @@ def test_literal_from_settled_levels(tmp_path, measure, literal_shift, gap):
 
 
 def test_literal_from_quiet_levels(tmp_path, measure):
-    # Far from settled: the ports move 60 uV and the returns 0.18 mV in the 200 ns between the windows
-    current = (0.3, -0.3, 0.2, -0.2)
+    # Far from settled: the ports move 60 and 20 uV and the returns 0.18 mV in the 200 ns between the windows
+    current = (0.3, -0.1, 0.2, -0.2)
     write_setting(tmp_path, [-1.30, -1.34], levels=(-4, 16), setting=0)
     write_case(tmp_path, "att0_16_quiet", prefix="literal", setting=0, current_ua=current, origin="quiet",
                end=400e-9)
@@ -156,6 +156,8 @@ def test_literal_from_quiet_levels(tmp_path, measure):
     for node, value in zip(settled.NODES, expected):
         assert outcome.figures[f"literal_change_mv_{node}_att0_p16_quiet"] == pytest.approx(value, rel=1e-3)
         assert outcome.figures[f"literal_drift_mv_{node}_att0_p16_quiet"] == pytest.approx(value, rel=1e-3)
+    assert outcome.figures["literal_change_mv_ports_att0_p16_quiet"] == pytest.approx(expected[:2].mean(), rel=1e-3)
+    assert outcome.figures["literal_drift_mv_ports_att0_p16_quiet"] == pytest.approx(0.02, rel=1e-3)
     move = 1e3 * IMPEDANCE @ (1e-6 * np.array(current))
     assert outcome.figures["literal_move_mv_att0_p16_quiet"] == pytest.approx(move[2], rel=1e-3)
     assert abs(move[2]) > 1
