@@ -33,8 +33,8 @@ iprobe_rfout 0 rfout dc 0
 iprobe_sri 0 xdut.sri dc 0 ac 0
 iprobe_sro 0 xdut.sro dc 0 ac 0
 
-* Each run starts with the coupling and return capacitors charged to the levels that the
-* previous run predicts; the initial conditions are released at t = 0.
+* Each run starts with the large capacitors charged to the levels that the previous run
+* predicts. The initial conditions hold only in the operating point.
 .ic v(rfin)={vdd+start_rfin} v(rfout)={vdd+start_rfout} v(xdut.sri)={vdd+start_sri} v(xdut.sro)={vdd+start_sro}
 
 .options klu method=gear reltol=1e-6 trtol=1e7 rshunt=1e12

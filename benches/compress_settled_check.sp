@@ -33,8 +33,8 @@ iprobe_rfout 0 rfout dc 0
 iprobe_sri 0 xdut.sri dc 0 ac 0
 iprobe_sro 0 xdut.sro dc 0 ac 0
 
-* Each run starts with the coupling and return capacitors charged to the levels that the
-* previous run predicts; the initial conditions are released at t = 0.
+* Each run starts with the large capacitors charged to the levels that the previous run
+* predicts. The initial conditions hold only in the operating point.
 .ic v(rfin)={vdd+start_rfin} v(rfout)={vdd+start_rfout} v(xdut.sri)={vdd+start_sri} v(xdut.sro)={vdd+start_sro}
 
 * the setting under test, read back as a node voltage
@@ -55,9 +55,9 @@ setplot const
 .endc
 .include settled_bias.spice
 
-* Literal runs at +16 dBm: 2 us from the levels that the procedure settled at, and at
-* 0 dB 1 us from the levels with no signal. Each prints its levels over 40 periods
-* every 250 ns, and its record carries a first window at 160 to 200 ns.
+* Literal runs at +16 dBm, 2 us from the settled levels and at 0 dB also 1 us from the
+* levels with no signal. Each prints its levels over 40 periods every 250 ns, and its
+* record carries a first window at 160 to 200 ns.
 .control
 setplot const
 let literal_start = vector(4) * 0

@@ -1,12 +1,12 @@
-* Settled-bias procedure of the compress_settled benches. The deck composes the settings
-* and levels vectors and sets limit (V) and max_runs before it includes this file.
+* Settled-bias procedure of the compress_settled benches
+* The including deck composes settings and levels and sets limit (V) and max_runs first.
 
 .control
 set wr_singlescale
 set wr_vecnames
 setplot const
 
-* reading window: the last 40 periods of each 200 ns run, by index on the 20 ps grid
+* reading window, 40 periods on the 20 ps grid
 let first = 8000
 let early_last = 8999
 let half = 9000
@@ -29,7 +29,7 @@ let worst = 0
 let value = 0
 let vdd_level = 0
 
-* return capacitance at 1 MHz, where 0 dB leaves SRI and SRO on their own feeds
+* Return capacitance from a 1 MHz AC run at 0 dB, where SRI and SRO hang on their own feeds.
 alterparam setting = 0
 reset
 alter iprobe_sri acmag = 1
@@ -74,7 +74,7 @@ while setting_index < length(settings)
     quit
   end
 
-  * DC impedance between the slow nodes, one probe current at a time
+  * DC impedance between the slow nodes
   let column = 0
   while column < 4
     if column = 0
@@ -109,7 +109,7 @@ while setting_index < length(settings)
   let value = 1e-3 * impedance[0]
   echo settle: att$setting_name RFIN sees $&value kOhm of bias network
 
-  * each level starts from the levels the previous one settled at
+  * start from the level below
   let start[0] = quiet[0]
   let start[1] = quiet[1]
   let start[2] = quiet[2]
@@ -140,7 +140,7 @@ while setting_index < length(settings)
       tran 20p 200n 0 20p
       linearize v(p2) v(rfin) v(rfout) v(xdut.sri) v(xdut.sro) i(l.xb1.lesl) i(l.xb2.lesl)
 
-      * levels over the window, and the DC current each large capacitor still takes
+      * window levels and capacitor currents
       let dc_level[0] = mean(v(rfin)[$&first,$&last])
       let dc_level[1] = mean(v(rfout)[$&first,$&last])
       let dc_level[2] = mean(v(xdut.sri)[$&first,$&last])
@@ -150,7 +150,7 @@ while setting_index < length(settings)
       let into_cap[2] = return_c[0] * (mean(v(xdut.sri)[$&half,$&last]) - mean(v(xdut.sri)[$&first,$&early_last])) / half_span
       let into_cap[3] = return_c[1] * (mean(v(xdut.sro)[$&half,$&last]) - mean(v(xdut.sro)[$&first,$&early_last])) / half_span
 
-      * once settled that current flows in the bias network instead, which moves each level
+      * Once settled, those currents flow in the bias network instead and move each level.
       let row = 0
       while row < 4
         let value = 4 * row

@@ -1,10 +1,4 @@
-"""Gain, compression and DC levels at settled bias from the compress_settled records.
-
-Each record is the run that the deck accepted as settled. The post reads the gain at f0 over the
-window, the DC level of each slow node against its level with no signal, and, from the same window,
-the DC current that each large capacitor still takes. Through the bias network's DC impedance that
-current gives the further movement of every level, which must stay under the sidecar's limit.
-"""
+"""Gain, compression, DC levels and their further movement from the compress_settled records."""
 
 import argparse
 import sys
@@ -41,10 +35,13 @@ class Reading:
     drift_mv: np.ndarray = None
 
     @property
-    def tag(self):
+    def case(self):
         sign = "m" if self.level < 0 else "p"
-        tag = f"att{self.setting}_{sign}{abs(self.level):g}".replace(".", "_")
-        return f"{tag}_{self.origin}" if self.origin else tag
+        return f"att{self.setting}_{sign}{abs(self.level):g}".replace(".", "_")
+
+    @property
+    def tag(self):
+        return f"{self.case}_{self.origin}" if self.origin else self.case
 
 
 def worst(values):
@@ -114,7 +111,7 @@ def read_window(table, record_start, step, f0, start, stop, return_capacitance, 
     edge = EDGE_PERIODS * per_period
     _, *levels, current_in, current_out = table.vectors
 
-    # A coupling capacitor's current flows on through its ESL; a return capacitor's follows from its slope
+    # coupling capacitors from their ESL, return capacitors from their slope
     half_span = samples / 2 * step
     into_cap = np.array([
         -np.mean(current_in[window]),
@@ -192,15 +189,12 @@ def p1db(levels, compression):
     return levels[-1]
 
 
-def by_setting(readings, what):
+def by_setting(readings):
     groups = {}
     for reading in readings:
         groups.setdefault(reading.setting, []).append(reading)
-    for setting, group in groups.items():
+    for group in groups.values():
         group.sort(key=lambda reading: reading.level)
-        levels = [reading.level for reading in group]
-        if len(set(levels)) != len(levels):
-            raise MeasureError(f"{what} records repeat a level at {setting} dB")
     return dict(sorted(groups.items()))
 
 
@@ -226,7 +220,7 @@ def measure(argv):
 
     readings = [analyse(record, sidecar) for record, sidecar in paired_files(options.directory, "settled")]
     unique_names([reading.tag for reading in readings], "settled record")
-    groups = by_setting(readings, "settled")
+    groups = by_setting(readings)
 
     lines = []
     for setting, group in groups.items():
@@ -257,10 +251,9 @@ def measure(argv):
             lines.append(figure(f"literal_drift_mv_ports_{reading.tag}", np.mean(reading.drift_mv[:2])))
             if reading.origin != "settled":
                 continue
-            base = reading.tag.removesuffix("_settled")
-            if base not in settled:
+            if reading.case not in settled:
                 raise MeasureError(f"{reading.path}: no settled record at {reading.setting} dB and {reading.level:g} dBm")
-            match = settled[base]
+            match = settled[reading.case]
             lines.append(figure(f"check_gap_mv_{reading.tag}", worst(match.shift_mv - reading.shift_mv)))
             lines.append(figure(f"check_gap_db_{reading.tag}", match.gain_db - reading.gain_db))
     return lines

@@ -114,6 +114,15 @@ def test_worst_movement_in_either_order(tmp_path, measure, current, node):
     assert outcome.figures["settled_move_mv_att0_p16"] == pytest.approx(move[node], rel=1e-3)
 
 
+@pytest.mark.parametrize("current, node", [((0.0, 0.0, 0.0015, 0.0009), 2), ((0.0, 0.0, 0.0009, 0.0015), 3),
+                                           ((0.0, 0.0, 0.0009, -0.0015), 3)])
+def test_worst_window_change_in_either_order(tmp_path, measure, current, node):
+    write_setting(tmp_path, [-1.3, -1.3], levels=(-4, 16), setting=0, current_ua=current)
+    outcome = measure(settled.main, tmp_path)
+    drift = 1e-6 * current[node] / RETURN_C
+    assert outcome.figures["settled_window_uv_att0_p16"] == pytest.approx(1e6 * drift * 35e-9, rel=1e-3)
+
+
 def test_p1db_between_levels(tmp_path, measure):
     write_setting(tmp_path, [-1.3, -1.5, -1.9, -2.7])
     outcome = measure(settled.main, tmp_path)
