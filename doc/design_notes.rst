@@ -535,10 +535,10 @@ The step leaves out how the rectified current changes with the levels, so at +16
 overshoots by about 10 % and the level takes three runs. The limit is 0.5 mV because each
 run starts the tone afresh, and the start of the tone excites the loop through both board
 capacitors and the 24 dB series arm, which settles with about 300 ns. The accepted run at
-24 dB and +16 dBm still carries 0.66 uA around that loop, worth 0.33 mV of movement, and
-a lower limit would mostly chase that loop. The whole settled shift at 24 dB
-and +16 dBm moves the gain by only 0.013 dB (see below), so the limit is worth well under
-0.001 dB.
+24 dB and +16 dBm still carries 0.66 uA around that loop, and about half of its 0.33 mV
+of predicted movement is the loop's, so a lower limit would mostly chase the loop. The
+whole settled shift at 24 dB and +16 dBm moves the gain by only 0.013 dB (see below), so
+the limit is worth well under 0.001 dB.
 
 =======  ======  =========  ===========  =========  =========  =========  ====  ========
 Setting  Level   Gain       Compression  RFIN       RFOUT      SRI        Runs  Movement
