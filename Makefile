@@ -8,7 +8,8 @@ DECODER := build/decoder/ruflex_decoder.spice
 SIGNOFF_JOBS ?= $(shell nproc)
 
 .PHONY: all model trim-codes deps main netlists decoder logic test pytest signoff sim trim-sweep trim-iip3 s11-sweep im3-slope iip3-band im3-levels hv-stress noise-figure gate-follow crossings flow clean layout layout-gds layout-png \
-  datasheet datasheet-table plots plot-sparam plot-iip3 plot-band plot-levels plot-trim
+  datasheet datasheet-table plots plot-sparam plot-iip3 plot-band plot-levels plot-trim \
+  compress-settled compress-settled-check
 
 all: netlists decoder build/trim.spice layout model
 
@@ -170,6 +171,14 @@ plot-trim: deps
 plots: plot-sparam plot-iip3 plot-band plot-levels plot-trim layout-png
 
 datasheet: datasheet-table plots
+
+# Compression of 0 and 24 dB at sf_cold, each level held until the bias network has settled
+compress-settled: all deps
+	signoff sim signoff/ruflex.toml compress_settled --corner sf_cold --out build/sweeps/compress_settled
+
+# The settling method against literal runs of the real circuit from rest and from the settled levels
+compress-settled-check: all deps
+	signoff sim signoff/ruflex.toml compress_settled_check --corner sf_cold --at setting=0,24 -j 2 --out build/sweeps/compress_settled_check
 
 clean:
 	rm -rf build
