@@ -53,7 +53,7 @@ Ports and supplies
      - setting, see below
    * - TRIM6[2:0], TRIM12[2:0], TRIM18[2:0], TRIM24[2:0]
      - input
-     - trim code of the series switch of each branch, 4 is nominal
+     - trim code of the series switch of each branch; 4 is nominal and the reset value
 
 The digital inputs are 1.2 V CMOS levels referred to VDD. The macro works from -40 to 125 C.
 The quiescent current, taken from both supplies with CLK stopped, is in the specification table
@@ -94,9 +94,12 @@ Trim
    The series switch of each branch is a base of 3/4 of its nominal width plus segments of 1/16,
    2/16 and 4/16, which TRIMn[0], TRIMn[1] and TRIMn[2] turn on. The decoder holds the trim code
    of the selected branch only, and loads it again on every rising edge that does not start a
-   change. The committed codes are all 4 (``trim/codes.toml``) until the trim procedure on the
-   model is built. One code moves a step by 0.02 to 0.14 dB (``make trim-sweep`` at tt, extracted
-   array).
+   change. The codes are chosen once, at tt and 27 C, by a two-tone test of the Verilog-A arm
+   model at 1 GHz with the tones 3.2 MHz apart, as a production tester would, and held at every
+   corner. The test takes the code of highest IIP3 whose step error at 600 MHz stays within
+   0.35 dB (``ruflex/trim.py``, design notes). It picks code 7 in every branch, the top of the
+   range, so the committed codes in ``trim/codes.toml`` are all 7. One code moves a step by 0.02
+   to 0.14 dB (``make trim-sweep`` at tt, extracted array).
 
 Reset
    RST_N low sets 24 dB and trim code 4 at once, without CLK.
@@ -115,13 +118,17 @@ Specification
 
 Input P1dB reads +16.0 dBm where a setting does not compress by 1 dB up to +16 dBm, the top of the
 ``compress`` sweep. That bench holds each level for 20 ns, so the port bias has not settled to the
-rectified current, and a compression run with a settled bias is not built yet. Two stretch rows
+rectified current. With the bias settled (``make compress-settled``, sf_cold, extracted array, trim
+code 4), the gain at +16 dBm has fallen by 0.040 dB in the 0 dB setting and 0.035 dB in the 24 dB
+setting, so input P1dB lies above +16 dBm for both. Two stretch rows
 are not met. S21 varies by 1.20 to 1.30 dB over the band in the worst setting against 1 dB. The
 1.2 GHz IIP3 row has no figure, because the reading was refused at ff_hot (IM5 23.9 dB under the
 weaker IM3 product at the lower level, against the 26 dB that the reading needs). The same run's
 ``twotone`` logs read +35.0 dBm at tt, +39.6 dBm at sf_cold and +24.3 dBm at ss_hot for the
-24 dB setting at 1.2 GHz. The trim-gain and model rows wait for the Verilog-A model and its
-bench.
+24 dB setting at 1.2 GHz. The model rows compare the Verilog-A model of the branch array with the extracted
+array in the 12 dB setting, at the committed code and at the code that the model ranks worst
+(code 0 at every corner). The trim gain is the transistor IIP3 at the committed code less the
+transistor IIP3 at the model's worst code, at tt.
 
 Curves
 ------
@@ -141,7 +148,7 @@ Curves
 
    IIP3 of the 0, 12 and 24 dB settings with the lower tone from 50 MHz to 1 GHz and the tones
    2 % apart, at tt and ss_hot, drawn by ``make plot-band`` from ``make iip3-band`` (``iip3band``,
-   extracted array, commit b05aaac, no reading refused). The least figure is +23.1 dBm, in the
+   extracted array, commit b05aaac with every branch at trim code 4, no reading refused). The least figure is +23.1 dBm, in the
    24 dB setting at 50 MHz at ss_hot. The low end of the band is where the gates of the smallest
    trim segments follow their channels least (``make gate-follow``, design notes).
 
@@ -149,7 +156,8 @@ Curves
 
    Output power per tone of the fundamental and of the larger IM3 product against the input
    power per tone, in the 0 and 24 dB settings at tt, with the floor of the empty bins. Drawn by
-   ``make plot-levels`` from ``make im3-levels`` (``levels``, extracted array, commit b05aaac).
+   ``make plot-levels`` from ``make im3-levels`` (``levels``, extracted array, commit b05aaac, trim
+   code 4).
    The dashed lines extrapolate with slopes of 1 and 3 from -30 dBm and meet at +39.2 dBm (0 dB)
    and +35.4 dBm (24 dB). Between levels IM3 rises by 3.00 to 3.03 dB per dB in the 0 dB setting
    and by 3.01 to 3.17 dB per dB in the 24 dB setting, the steepest between -6 and 0 dBm.
@@ -159,9 +167,11 @@ Curves
    The branch array as drawn by ``layout/ruflex_branches.py`` from the kit's PCells, 251.7 by
    159.9 um, rendered by ``make layout-png``.
 
-The plot of the model against the transistors at the 12 dB setting over the trim codes is drawn
-by ``make plot-trim`` from the model bench's ``model_codes.csv`` at tt and the records of
-``make trim-iip3``. The model bench is not built yet, so this plot is not made.
+.. figure:: ruflex_trim.png
+
+   IIP3 of the 12 dB setting at tt against the trim code, from the model bench (model, every
+   code) and from ``make trim-iip3`` (extracted array, tones 20 MHz apart), drawn by
+   ``make plot-trim``.
 
 Noise figure
 ------------

@@ -632,7 +632,9 @@ sees.
 ``make compress-settled`` runs the 0 and 24 dB settings at sf_cold (VB = 1.08 V) with one
 tone at 1 GHz at -4 dBm, which is the small-signal reference, and at +6, +10 and +16 dBm
 available power (``compress_settled``, extracted array with merged fingers, other blocks
-schematic, board and 50 Ohm source and load as in ``compress``). Every level is held until
+schematic, board and 50 Ohm source and load as in ``compress``). It ran with every branch
+at trim code 4, before the trim search moved the committed codes to 7; the 0 dB setting
+does not depend on them. Every level is held until
 the levels of RFIN, RFOUT, SRI and SRO stop moving, which takes far longer than a transient
 can afford: the bench costs about 4.5 ms of CPU per 20 ps step at sf_cold, so five time
 constants would take hours per level. We therefore treat the DC levels of the four

@@ -167,9 +167,13 @@ missing check stands in ``signoff/pending``.
      - The compression bench holds each level for 20 ns, so rectified current never moves
        the port bias, and +16 dBm is reported without the bias having settled.
      - moderate
-     - A settled-bias compression run at sf_cold is planned with the model and datasheet
-       work. Not built yet.
-     - not built yet (pending)
+     - ``make compress-settled`` holds 0 and 24 dB at sf_cold at -4, +6, +10 and +16 dBm
+       until each level's own run predicts under 0.5 mV of further movement at RFIN,
+       RFOUT, SRI and SRO. At +16 dBm the gain has fallen by 0.040 dB (0 dB) and 0.035 dB
+       (24 dB), and the largest settled shift is +20.1 mV (RFIN, 24 dB).
+       ``make compress-settled-check`` holds the settled levels for 2 us literally
+       (within 0.18 mV, gain within 0.0001 dB).
+     - the two make targets, recorded in the design notes, outside CI
    * - L4
      - The least loss during a change of step was printed but gated by nothing, so a
        decoder that drops the two-edge sequence passed.
@@ -278,6 +282,16 @@ missing check stands in ``signoff/pending``.
        reads within the IM5 rule, so that is the 24 dB level.
      - ``step_error_att*``, ``function_corners`` and ``startup`` rows at every corner;
        ``branch_loss24`` with its fault; ``iip3_att24`` at ff_hot
+   * - L13
+     - Each window of the compress bench but the last ends on the 0.5 ns ramp to the next
+       level, which raises those gains by 0.033 dB (0 dB) and 0.040 dB (24 dB) at sf_cold
+       and reports as much extra compression at +16 dBm (0.073 against 0.040 dB at 0 dB).
+     - minor
+     - Not mended yet. The error overstates compression, so the P1dB rows read low, never
+       high. Moving each step of the PWL 0.5 ns later puts the ramp into the settling time
+       that the reading leaves out.
+     - ``make compress-settled`` agrees with ``compress`` within 0.0005 dB at -4, +6 and
+       +10 dBm once the windows end 0.5 ns early
    * - M1
      - The arm model with linear capacitances between the nodes nulled the 12 dB IM3 at
        codes 6 and 7 and read 6 dB over the transistors there, and 3.1 dB over at ff_hot
