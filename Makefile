@@ -106,10 +106,11 @@ iip3-band-%: all deps
 gate-follow: all
 	signoff sim signoff/ruflex.toml gates --schematic --corner tt,sf_cold,ff_hot -j 2 --out build/sweeps/gates
 
-# Corner crossings outside CI: the RF core and the level shifter, each with its shortest bench
+# Corner crossings outside CI: the RF core, the level shifter and the decoder, each with its shortest bench
 crossings: all deps
 	signoff sim sweeps/crossings.toml sparam --corner ss_cold,ff_hot_low,ff_reshigh,ss_reslow -j 2 --out build/sweeps/crossings/sparam
 	signoff sim sweeps/crossings.toml shifter --corner ss_cold,ff_hot_low,sf_cold,sf_hot,fs_cold,fs_hot -j 2 --out build/sweeps/crossings/shifter
+	signoff sim sweeps/crossings.toml decoder --corner ss_cold,ff_hot_low,sf_cold,sf_hot,fs_cold,fs_hot,ff_reshigh,ss_reslow -j 2 --out build/sweeps/crossings/decoder
 
 clean:
 	rm -rf build
