@@ -342,8 +342,20 @@ Crossings
    the bypass shifter and checks that its outputs reach within 10 % of the rails and the
    gate settles well inside 210 ns. ff at 125 C with VDD 1.08 V and VDDH 3.6 V is the
    locked ff_hot corner, which CI runs, so the fast and hot crossing takes VDDH 3.0 V as
-   well. The passives-against-transistors crossings run at 27 C. The decoder on
-   transistors was not run at the crossings.
+   well. The passives-against-transistors crossings run at 27 C.
+
+   The decoder's bench is ``decoder``, which runs the synthesised decoder alone (sg13g2
+   cells from Yosys, no routing parasitics) at all eight crossings. Every clocked input
+   comes from a kit buffer fed through 1 kOhm, and every output carries 50 fF for its
+   route and the level shifter it drives. From reset the decoder steps to 18, 6, 0, 12
+   and 24 dB, each change on two edges 30 ns apart, with every trim code at 7 so that
+   every output switches at least once. After each edge, every output must stay within
+   10 % of VDD over the last 10 ns before the next edge, and its shifter's output within
+   10 % of VDDH. The settling time runs from the clock edge at the decoder's pin to the
+   last sample of any output outside its band. The decoder rows below come from the
+   decoder line of ``make crossings``, run on its own in the working tree. One run costs about 2 CPU-minutes (16 for
+   the eight crossings), because each time point carries the 79 cells and 21 shifters on
+   transistors.
 
    ==========================================  ========================================  ======
    Crossing                                    Figures                                   Result
@@ -358,11 +370,24 @@ Crossings
    shifter, sf, 125 C, 1.08 V, 3.6 V           settles in 60 ns                          pass
    shifter, fs, -40 C, 1.08 V, 3.0 V           settles in 50 ns                          pass
    shifter, fs, 125 C, 1.08 V, 3.0 V           settles in 41 ns                          pass
+   decoder, ss, -40 C, 1.08 V, 3.0 V           every level met, settles in 3.0 ns        pass
+   decoder, ff, 125 C, 1.08 V, 3.0 V           every level met, settles in 1.9 ns        pass
+   decoder, sf, -40 C, 1.08 V, 3.6 V           every level met, settles in 2.3 ns        pass
+   decoder, sf, 125 C, 1.08 V, 3.6 V           every level met, settles in 2.3 ns        pass
+   decoder, fs, -40 C, 1.08 V, 3.0 V           every level met, settles in 2.6 ns        pass
+   decoder, fs, 125 C, 1.08 V, 3.0 V           every level met, settles in 2.6 ns        pass
+   decoder, ff MOS, res and cap wcs, 27 C      every level met, settles in 1.5 ns        pass
+   decoder, ss MOS, res and cap bcs, 27 C      every level met, settles in 2.4 ns        pass
    ==========================================  ========================================  ======
 
    The shifter bench stopped at its first time point at ss and -40 C with "timestep too
    small" on the board inductor's node; ``itl4=200`` and ``rshunt=1e12`` (3.6 pA at VDDH)
    fixed it, and fs at 125 C read the same figures with and without them.
+
+   The slowest outputs are those of the changes to 18 and 12 dB. To make sure that the
+   decoder bench can fail, it was run at ss_cold on a scratch copy of the deck with SH_24
+   and SEG_24_0 swapped at the decoder's instance. It reported the reset state and the
+   changes to 18 and 24 dB as missed, and the other three as met, as expected.
 
 
 Extracted array and CPU
@@ -489,3 +514,36 @@ Width       Worst S11        Insertion loss 1.2 GHz
 schematic). The IM3 products rise by 3.05, 3.08, 3.13, 3.15 and 3.00 dB per dB of drive
 for 0, 6, 12, 18 and 24 dB, and the fundamentals by 1.00, so the products measured at
 these levels are third order.
+
+Planted faults
+--------------
+
+``signoff/ruflex.toml`` plants two faults, and ``signoff/ruflex_branches.toml`` the missing
+shunt unit of the array. ``signoff run signoff/ruflex.toml --only spec,faults -j 2`` caught
+both (working tree, extracted array, the other blocks schematic).
+
+``tests/faults/single_edge_step.patch`` lets the decoder finish a change on the edge that
+takes STEP, so the new series path comes on while the old shunts go off. The logic
+testbench already compares the outputs after the first edge of every change, and it
+reported 1286 mismatches, so ``logic_bench`` catches the fault and the testbench needed no
+change. The fault cannot reach the transistor benches, because Yosys then merges the SH and
+SER outputs of each branch into one net, which ``synth/spice_netlist.py`` refuses.
+
+``tests/faults/bypass_shunt_gate_driver.patch`` hangs the gate resistor of the bypass shunt
+S2 on DBYP, the driver of S1 and S3, in place of DBYPB. S2 then conducts in the 0 dB
+setting and loads MID through its return capacitor. ``insertion_loss`` catches it on the
+cheapest bench, ``sparam``, at every corner:
+
+======  =======  ========  =======  =======
+Limit   tt       sf_cold   ss_hot   ff_hot
+======  =======  ========  =======  =======
+2.5 dB  5.14 dB  6.33 dB   4.13 dB  5.07 dB
+======  =======  ========  =======  =======
+
+In a ``sparam`` run at tt on a patched copy, S11 of the 0 dB setting also rose to -8.7 dB
+and every step error to more than 3 dB, since the steps are measured from the 0 dB setting.
+
+The faults check compares each fault with a clean run of every spec row. With ``--only
+faults`` alone, signoff makes that clean run itself on one core per fault, so the run above
+names ``spec`` as well and the check reuses its results. It took 124 CPU-minutes
+(7438 s of user time, 3747 s of wall time), of which the two faults took 43 s of wall time.
