@@ -64,14 +64,14 @@ deps:
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-# Trim codes found by the model bench at tt, for the [[rebuilt]] check against trim/codes.toml.
-# signoff checks rebuilt views before it runs the benches, so the search runs here first.
+# Trim codes from the search on the model at tt, for the [[rebuilt]] check against
+# trim/codes.toml. signoff checks rebuilt views before it runs the benches, so it runs here.
 trim-codes: build/trim/codes.toml
 
 build/trim/codes.toml: all deps
 	rm -rf build/trim/search
-	signoff sim signoff/ruflex.toml model --corner tt --out build/trim/search
-	cp build/trim/search/spec/model/tt/codes.toml $@
+	signoff sim signoff/ruflex.toml trim --corner tt --out build/trim/search
+	cp build/trim/search/spec/trim/tt/codes.toml $@
 
 # Every configuration in signoff/, each with its CPU, because CI must fit a 2-core machine
 CONFIGS := ruflex_branches ruflex

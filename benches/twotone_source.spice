@@ -26,5 +26,6 @@ rload p2 0 50
 * trtol keeps every step at the fixed maximum step, so the record is uniform. KLU, because
 * Sparse 1.3 pivots on values and at sf_cold factored five times slower. With KLU alone one
 * mismatch sample stopped at its first time step on the board inductor; rshunt (3 pA at VDDH)
-* cures that and moves no reading by more than 0.001 dB.
-.options klu method=gear reltol=1e-6 trtol=1e7 rshunt=1e12
+* cures that and moves no reading by more than 0.001 dB. Near an IM3 null the default 1 uV
+* vntol left a numerical floor at the IM5 bins (18 dB at ff_hot refused); 1 nV removes it.
+.options klu method=gear reltol=1e-6 trtol=1e7 rshunt=1e12 vntol=1e-9

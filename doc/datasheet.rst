@@ -97,9 +97,10 @@ Trim
    change. The codes are chosen once, at tt and 27 C, by a two-tone test of the Verilog-A arm
    model at 1 GHz with the tones 3.2 MHz apart, as a production tester would, and held at every
    corner. The test takes the code of highest IIP3 whose step error at 600 MHz stays within
-   0.35 dB (``ruflex/trim.py``, design notes). It picks code 7 in every branch, the top of the
-   range, so the committed codes in ``trim/codes.toml`` are all 7. One code moves a step by 0.02
-   to 0.14 dB (``make trim-sweep`` at tt, extracted array).
+   0.1 dB of the nominal code's, and of codes within 1 dB of the best the one nearer code 4
+   (``ruflex/trim.py``, design notes). The committed codes in ``trim/codes.toml`` are 6, 5, 4
+   and 4 for the 6, 12, 18 and 24 dB branches. One code moves a step by 0.02 to 0.14 dB
+   (``make trim-sweep`` at tt, extracted array).
 
 Reset
    RST_N low sets 24 dB and trim code 4 at once, without CLK.
@@ -118,8 +119,8 @@ Specification
 
 Input P1dB reads +16.0 dBm where a setting does not compress by 1 dB up to +16 dBm, the top of the
 ``compress`` sweep. That bench holds each level for 20 ns, so the port bias has not settled to the
-rectified current. With the bias settled (``make compress-settled``, sf_cold, extracted array, trim
-code 4), the gain at +16 dBm has fallen by 0.040 dB in the 0 dB setting and 0.035 dB in the 24 dB
+rectified current. With the bias settled (``make compress-settled``, sf_cold, extracted array, every
+branch at trim code 4), the gain at +16 dBm has fallen by 0.040 dB in the 0 dB setting and 0.035 dB in the 24 dB
 setting, so input P1dB lies above +16 dBm for both. Two stretch rows
 are not met. S21 varies by 1.20 to 1.30 dB over the band in the worst setting against 1 dB. The
 1.2 GHz IIP3 row has no figure, because the reading was refused at ff_hot (IM5 23.9 dB under the

@@ -1,4 +1,4 @@
-"""Model bench: arm sweeps, fit, trim at tt, and the 12 dB two-tone test on model and transistors."""
+"""Model bench: arm sweeps, fit and the 12 dB two-tone test on model and transistors; with --trim, the trim search."""
 
 import os
 import subprocess
@@ -67,10 +67,6 @@ class Bench:
         self.vb = vdd
         self.corner = corner
         self.root = Path(root)
-        self.time_step = "50p"
-        # The model's IM3 lies 40 dB further down near its best codes, under the floor that
-        # the default 1 uV vntol leaves; 1 nV lowers the floor and costs little on the model.
-        self.model_options = [".options vntol=1e-9"]
 
     def bench_file(self, name):
         return self.root / "benches" / name
@@ -204,7 +200,6 @@ class Bench:
         lines = self.deck_start(f"Ruflex {name}", model)
         if model:
             lines += self.core_model(step, code) + ["xdut rfin rfout vdd vddh 0 ruflex_core_model"]
-            lines += self.model_options
         window = 2.0 / spacing
         stop = SETTLE + window
         lines += [".control", "set wr_singlescale", "set wr_vecnames",
@@ -223,7 +218,7 @@ class Bench:
                       f"if offset_mv > {BIAS_LIMIT_MV}",
                       f"  echo bias check failed: a core node is more than {BIAS_LIMIT_MV:g} mV from VB",
                       "  quit 1", "end",
-                      f"tran {self.time_step} {stop + 10e-9:.6e} 0 {self.time_step}",
+                      f"tran 50p {stop + 10e-9:.6e} 0 50p",
                       "meas tran tone_amplitude find v(envelope) at=30n",
                       "let tone_level = 10*log10(tone_amplitude^2/400*1000)",
                       f"echo \"name {name}\" > {record}.cfg",
@@ -275,31 +270,37 @@ class Bench:
         return trim.loss_db(table.vectors[0][0])
 
 
+def trim_search(bench):
+    """Every branch's code from the model at tt, written to codes.toml in the run folder."""
+    if bench.corner != "tt":
+        raise MeasureError(f"the trim search runs at tt, not at {bench.corner}")
+    bench.fit(armfit.BRANCHES)
+    reference = bench.loss(0, 0)
+    readings = {}
+    for step in armfit.BRANCHES:
+        readings[step] = {each: trim.Reading(bench.tester_reading(step, each),
+                                             bench.loss(step, each) - reference - step)
+                          for each in armfit.CODES}
+    chosen = trim.choose_all(readings)
+    (bench.directory / "codes.toml").write_text(trim.codes_text(chosen))
+    return [figure(f"trim_code_att{step}", chosen[step]) for step in armfit.BRANCHES]
+
+
 def measure(argv):
-    if argv:
-        raise MeasureError("usage: python3 -m ruflex.model (run by signoff, with SIGNOFF_DIR and the rest set)")
+    if argv not in ([], ["--trim"]):
+        raise MeasureError("usage: python3 -m ruflex.model [--trim] (run by signoff, with SIGNOFF_DIR and the rest set)")
     try:
         bench = Bench(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
                       float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDDH"]),
                       os.environ["SIGNOFF_CORNER"], Path.cwd())
     except KeyError as missing:
         raise MeasureError(f"{missing} is not set") from None
-    committed = read_codes(bench.root / "trim" / "codes.toml")
-    code = committed[SETTING]
-    # the trim search at tt needs every branch, the 12 dB test only its own
-    bench.fit(armfit.BRANCHES if bench.corner == "tt" else (SETTING,))
+    if argv:
+        return trim_search(bench)
 
+    code = read_codes(bench.root / "trim" / "codes.toml")[SETTING]
+    bench.fit((SETTING,))
     lines = []
-    if bench.corner == "tt":
-        reference = bench.loss(0, 0)
-        readings = {}
-        for step in armfit.BRANCHES:
-            readings[step] = {each: trim.Reading(bench.tester_reading(step, each),
-                                                 bench.loss(step, each) - reference - step)
-                              for each in armfit.CODES}
-        chosen = trim.choose_all(readings)
-        (bench.directory / "codes.toml").write_text(trim.codes_text(chosen))
-        lines += [figure(f"trim_code_att{step}", chosen[step]) for step in armfit.BRANCHES]
 
     model = {each: bench.iip3(f"model_code{each}", True, SETTING, each) for each in armfit.CODES}
     worst = worst_code(model)

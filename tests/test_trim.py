@@ -26,48 +26,49 @@ def test_highest_iip3_wins():
     assert trim.choose(readings(values)) == 5
 
 
-@pytest.mark.parametrize("values, best", [([30, 31, 32, 33, 34, 35, 36, 40], 7),
-                                          ([40, 36, 35, 34, 33, 32, 31, 30], 0)])
+@pytest.mark.parametrize("values, best", [([30, 32, 34, 36, 38, 40, 42, 45], 7),
+                                          ([45, 42, 40, 38, 36, 34, 32, 30], 0)])
 def test_best_at_either_end(values, best):
     assert trim.choose(readings(values)) == best
 
 
-def test_step_limit_excludes_a_code():
-    values = [34.0, 35.0, 36.0, 37.0, 38.0, 39.0, 40.0, 45.0]
-    errors = [0.0, 0.0, 0.0, 0.0, 0.05, 0.1, 0.34, 0.36]
+def test_step_budget_excludes_a_code():
+    values = [34.0, 35.0, 36.0, 37.0, 38.0, 39.0, 41.0, 45.0]
+    errors = [0.0, 0.0, 0.0, 0.0, 0.05, 0.1, 0.14, 0.30]
     assert trim.choose(readings(values, errors)) == 6
 
 
+def test_step_budget_is_against_the_nominal_code():
+    values = [34.0, 35.0, 36.0, 37.0, 38.0, 39.0, 40.0, 45.0]
+    errors = [0.5, 0.5, 0.5, 0.5, 0.6, 0.6, 0.6, 0.69]
+    assert trim.choose(readings(values, errors)) == 7
+
+
 @pytest.mark.parametrize("sign", [1.0, -1.0])
-def test_step_limit_holds_for_either_sign(sign):
-    values = [45.0, 35.0, 36.0, 37.0, 38.0, 39.0, 40.0, 41.0]
-    assert trim.choose(readings(values, [sign * 0.4] + [0.0] * 7)) == 7
-    assert trim.choose(readings(values, [sign * 0.3] + [0.0] * 7)) == 0
-
-
-def test_no_code_within_the_step_limit_fails():
-    with pytest.raises(MeasureError, match="no code"):
-        trim.choose(readings([40.0] * 8, [0.5] * 8))
+def test_step_budget_holds_for_either_sign(sign):
+    values = [45.0, 30.0, 32.0, 34.0, 36.0, 38.0, 40.0, 42.0]
+    assert trim.choose(readings(values, [sign * 0.2] + [0.0] * 7)) == 7
+    assert trim.choose(readings(values, [sign * 0.05] + [0.0] * 7)) == 0
 
 
 # Ties, in both orders
 
-@pytest.mark.parametrize("values, best", [([30, 31, 32, 33, 34, 40.0, 40.05, 30], 5),
-                                          ([30, 31, 32, 33, 34, 40.05, 40.0, 30], 5),
-                                          ([30, 31, 40.0, 40.05, 34, 35, 36, 37], 3),
-                                          ([30, 31, 40.05, 40.0, 34, 35, 36, 37], 3)])
+@pytest.mark.parametrize("values, best", [([30, 31, 32, 33, 34, 40.0, 40.5, 30], 5),
+                                          ([30, 31, 32, 33, 34, 40.5, 40.0, 30], 5),
+                                          ([30, 31, 40.0, 40.5, 34, 35, 36, 37], 3),
+                                          ([30, 31, 40.5, 40.0, 34, 35, 36, 37], 3)])
 def test_tie_goes_to_the_code_nearer_nominal(values, best):
     assert trim.choose(readings(values)) == best
 
 
-@pytest.mark.parametrize("values", [[30, 31, 32, 40.0, 34, 40.0, 36, 37], [30, 31, 32, 40.0, 34, 40.05, 36, 37]])
+@pytest.mark.parametrize("values", [[30, 31, 32, 40.0, 34, 40.0, 36, 37], [30, 31, 32, 40.0, 34, 40.5, 36, 37]])
 def test_tie_at_equal_distance_goes_to_the_lower_code(values):
     assert trim.choose(readings(values)) == 3
 
 
 def test_outside_the_tie_the_higher_wins():
-    assert trim.choose(readings([30, 31, 32, 33, 34, 40.0, 40.2, 30])) == 6
-    assert trim.choose(readings([30, 31, 32, 33, 34, 40.2, 40.0, 30])) == 5
+    assert trim.choose(readings([30, 31, 32, 33, 34, 40.0, 41.2, 30])) == 6
+    assert trim.choose(readings([30, 31, 32, 33, 34, 41.2, 40.0, 30])) == 5
 
 
 @pytest.mark.parametrize("values, worst", [([35, 34, 36, 37, 38, 39, 40, 41], 1),
@@ -83,7 +84,7 @@ def test_worst_code_tie_takes_the_lower():
 
 
 def test_each_branch_is_chosen_on_its_own():
-    chosen = trim.choose_all({6: readings([1, 2, 3, 4, 5, 6, 7, 8]), 12: readings([8, 7, 6, 5, 4, 3, 2, 1]),
+    chosen = trim.choose_all({6: readings([2, 4, 6, 8, 10, 12, 14, 16]), 12: readings([16, 14, 12, 10, 8, 6, 4, 2]),
                               18: readings([1, 1, 9, 1, 1, 1, 1, 1]), 24: readings([1, 1, 1, 1, 1, 1, 9, 1])})
     assert chosen == {6: 7, 12: 0, 18: 2, 24: 6}
 

@@ -113,7 +113,7 @@ segments of 1/16, 2/16 and 4/16, set by the TRIM pins. Reset sets code 4. The tr
 are chosen once at tt and 27 C from a two-tone test of the Verilog-A arm model at 1 GHz
 with the tones 3.2 MHz apart, as a production tester would, and held at every corner
 (`ruflex/trim.py`). The chosen codes are in `trim/codes.toml`, which the model bench
-writes and every bench reads; today every branch sits at code 7.
+writes and every bench reads: 6 for the 6 dB branch, 5 for 12 dB and 4 for 18 and 24 dB.
 
 ## Running it
 
