@@ -123,13 +123,16 @@ rectified current. With the bias settled (``make compress-settled``, sf_cold, ex
 branch at trim code 4), the gain at +16 dBm has fallen by 0.040 dB in the 0 dB setting and 0.035 dB in the 24 dB
 setting, so input P1dB lies above +16 dBm for both. Two stretch rows
 are not met. S21 varies by 1.20 to 1.30 dB over the band in the worst setting against 1 dB. The
-1.2 GHz IIP3 row has no figure, because the reading was refused at ff_hot (IM5 23.9 dB under the
+1.2 GHz IIP3 row has no figure, because the reading was refused at ff_hot (IM5 24.0 dB under the
 weaker IM3 product at the lower level, against the 26 dB that the reading needs). The same run's
 ``twotone`` logs read +35.0 dBm at tt, +39.6 dBm at sf_cold and +24.3 dBm at ss_hot for the
 24 dB setting at 1.2 GHz. The model rows compare the Verilog-A model of the branch array with the extracted
 array in the 12 dB setting, at the committed code and at the code that the model ranks worst
 (code 0 at every corner). The trim gain is the transistor IIP3 at the committed code less the
-transistor IIP3 at the model's worst code, at tt.
+transistor IIP3 at the model's worst code, at tt. Two binding rows are unmet. The trim gain
+reads 5.76 dB against 6 dB, because the array's trim span is only 7.2 dB, and at sf_cold the
+model reads 3.55 dB over the transistors at the committed code, against 3 dB. The design
+notes keep the attempts at both.
 
 Curves
 ------
@@ -137,7 +140,8 @@ Curves
 .. figure:: ruflex_sparam.png
 
    S21 and S11 of every setting at tt, drawn by ``make plot-sparam`` from the ``sparam`` run
-   folder of the CI run of commit b05aaac (extracted array). The dashed line is the S11 limit.
+   folder of ``make signoff`` of commit d3f3b8b (extracted array, committed trim codes). The
+   dashed line is the S11 limit.
 
 .. figure:: ruflex_iip3.png
 

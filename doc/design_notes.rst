@@ -519,10 +519,12 @@ Attempt                                     Result
 2. Gates and terminals at their measured    Within 0.5 dB at codes 0 to 3 and 2.0 dB at code
    in-phase 1 GHz ratios                    5 at tt, but the model nulled IM3 at codes 6 and
                                             7 and its readings were refused there.
-3. Pair capacitances as C(V), read over     Within 1 dB at every code at tt. At ff_hot the
-   +-0.6 V                                  trimmed code read 3.08 dB off, sf_cold 2.38 dB.
-4. The same, read over +-0.3 V              ff_hot 1.18 dB, sf_cold 2.76 dB at the trimmed
-                                            code (rows below from the full run).
+3. Pair capacitances as C(V), read over     Within 1 dB at every code at tt. At ff_hot code
+   +-0.6 V                                  7 read 3.08 dB off, at sf_cold 2.38 dB.
+4. The same, read over +-0.3 V              Code 7 within 0.2 dB at tt, 1.18 dB at ff_hot and
+                                            2.76 dB at sf_cold. At the committed code 5:
+                                            0.40 (tt), 3.55 (sf_cold), 0.13 (ss_hot) and
+                                            2.28 dB (ff_hot), so the row is unmet at sf_cold.
 ==========================================  ===============================================
 
 The shunt gates follow RFIN by only 0.13 to 0.15 in phase, because the shunt switch sits
@@ -533,28 +535,51 @@ with the 12 dB shunt or series gate resistors replaced by 1 GOhm, read +41.5 and
 code. The missing piece was the voltage dependence of the off switches' capacitance
 between RFIN and RFOUT, which the third attempt added. The fourth narrowed the
 capacitance fits to the range that a two-tone test reaches (tens of mV on RFIN), where
-the quadratic over 0.6 V had misplaced the local slope.
+the quadratic over 0.6 V had misplaced the local slope. At sf_cold the model still peaks
+at codes 5 and 6 (+45.6 and +45.7 dBm) while the transistors read +42.0 dBm at code 5,
+so near its best codes the model cancels more deeply than the array does at the cold
+corner. The code-0 figures agree within 1.2 dB at every corner.
 
 Trim procedure
    ``ruflex/trim.py`` picks each branch's code as a production tester would. The model
    circuit at tt gets two tones at 1.000 and 1.0032 GHz at -12 dBm each, and one record
    per code is read by the third-order formula. At 3.2 MHz spacing the record's floor lies
    about 137 dB under the tones, so the level is -12 dBm rather than the twotone bench's,
-   and IM3 within 10 dB of the floor counts as the floor plus 10 dB, a lower bound. The
-   code must keep the model's step error at 600 MHz within 0.35 dB, the 1.0 dB limit less
-   the budget's bypass drift over the corners (0.55 dB) and its margin (0.1 dB), which a
-   reading at tt cannot see. Of the codes within the limit the highest IIP3 wins, and
-   codes within 0.1 dB of it go to the one nearer code 4.
+   and IM3 within 10 dB of the floor counts as the floor plus 10 dB, a lower bound. A code
+   may move the model's step error at 600 MHz by at most 0.1 dB from the nominal code's,
+   the share that the step budget gives the trim code. Of the codes within it the highest
+   IIP3 wins, and codes within 1 dB of it go to the one nearer code 4, because the model
+   reads IIP3 within about 1 dB of the transistors. The search runs as its own bench
+   (``trim``, ``make trim-codes``) ahead of signoff, which checks the ``[[rebuilt]]`` view
+   of ``trim/codes.toml`` before it runs any bench, and the model bench reads the result.
 
-   Every branch came out at code 7, the top of its range, with IIP3 still rising by 0.2
-   to 0.8 dB per code (6 dB branch +44.4 dBm, 12 dB at least +46.1 dBm, 18 dB +43.9 dBm,
-   24 dB +38.2 dBm). The model's step errors track the transistor sweep of the table
-   below within 0.1 dB (12 dB code 0 0.47 against 0.47 dB, code 4 0.13 against 0.13 dB).
-   The trim search writes ``trim/codes.toml``, which ``make trim-codes`` rebuilds and the
-   ``[[rebuilt]]`` entry compares. Moving the 24 dB branch to code 7 lowered its loss to
-   24.92 to 25.59 dB over the corners (25.32 to 25.71 dB at code 4), under the row's
-   25.0 dB at ss_hot, so ``branch_loss24`` of the drawn array moved with it by -0.4 dB
-   to 24.6 to 25.7 dB, the same width.
+   The model's step errors track the transistor sweep of the table below within 0.05 dB
+   (12 dB code 0 0.47 against 0.47 dB, code 4 0.13 against 0.13 dB). The codes found are 6,
+   5, 4 and 4 for the 6, 12, 18 and 24 dB branches.
+
+Trim gain
+   The trim-gain row needs the transistor IIP3 at the committed 12 dB code 6 dB above the
+   transistor IIP3 at the code that the model ranks worst (code 0 at every corner). It
+   stays unmet, because the trim span is too narrow. Three trim rules were tried on the
+   extracted array at tt:
+
+   ====================================  ==========  ============================================
+   Rule                                  12 dB code  Result
+   ====================================  ==========  ============================================
+   Nominal code, no search               4           4.7 dB
+   Highest IIP3 with the step error      7           7.2 dB, but with the 18 and 24 dB branches
+   within 0.35 dB at tt (the limit less                 at code 7 their IIP3 readings at tt and
+   the budget's bypass drift and                        ff_hot and every mismatch sample were
+   margin)                                              refused near their IM3 nulls
+   The trim code's 0.1 dB step share,    5           5.76 dB (+40.34 against +34.58 dBm)
+   1 dB tie to the nominal code
+   ====================================  ==========  ============================================
+
+   With the second rule, ``twotone`` at ff_hot refused the 24 dB setting at every level
+   from -24 to -12 dBm at codes 5, 6 and 7 (IM5 margin 12 to 23 dB against 26 dB), with
+   IIP3 bounds of +38 to +40 dBm, so the committed codes keep those branches where their
+   readings hold. Reaching 6 dB with margin needs the wider span that review row L11 asks
+   for (8 dB between the best and worst codes), which means redrawing the array.
 
 Sweeps
 ------
@@ -775,9 +800,10 @@ of each node's, so the check above uses them.
 Planted faults
 --------------
 
-``signoff/ruflex.toml`` plants two faults, and ``signoff/ruflex_branches.toml`` the missing
-shunt unit of the array. ``signoff run signoff/ruflex.toml --only spec,faults -j 2`` caught
-both (working tree, extracted array, the other blocks schematic).
+``signoff/ruflex.toml`` plants three faults, and ``signoff/ruflex_branches.toml`` the
+missing shunt unit of the array. ``signoff run signoff/ruflex.toml --only spec,faults -j 2`` caught
+the first two (working tree, extracted array, the other blocks schematic), and ``make signoff``
+of commit d3f3b8b caught all three.
 
 ``tests/faults/single_edge_step.patch`` lets the decoder finish a change on the edge that
 takes STEP, so the new series path comes on while the old shunts go off. The logic
@@ -799,6 +825,14 @@ Limit   tt       sf_cold   ss_hot   ff_hot
 
 In a ``sparam`` run at tt on a patched copy, S11 of the 0 dB setting also rose to -8.7 dB
 and every step error to more than 3 dB, since the steps are measured from the 0 dB setting.
+
+``tests/faults/seg12_gate_on_base_driver.patch`` feeds the gate resistor of the 12 dB
+weight-4 trim segment from the series base driver DSER12, so that segment is on at every
+code of the 12 dB setting. The model is fitted on the array's own gate pins and does not
+see it, while the transistors read the model's worst code 0 as code 4. In ``make signoff``
+of commit d3f3b8b, ``model_error_worst`` read 4.25 dB at tt and 3.26 dB at ss_hot against
+3 dB (2.05 and 2.14 dB at sf_cold and ff_hot), so the row catches it. The fault reruns the
+model bench at the four corners, 9.0 CPU-minutes.
 
 The faults check compares each fault with a clean run of every spec row. With ``--only
 faults`` alone, signoff makes that clean run itself on one core per fault, so the run above

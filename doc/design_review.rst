@@ -107,7 +107,7 @@ missing check stands in ``signoff/pending``.
    * - R11
      - Committed trim codes go stale after any resizing.
      - moderate
-     - The model bench regenerates the codes at tt. ``make trim-codes`` runs it ahead of
+     - The trim search is a bench of its own at tt. ``make trim-codes`` runs it ahead of
        signoff, which checks rebuilt views before its benches, and a ``[[rebuilt]]``
        entry compares the result with ``trim/codes.toml``.
      - ``rebuilt`` check of ``signoff/ruflex.toml``
@@ -141,8 +141,9 @@ missing check stands in ``signoff/pending``.
      - serious
      - ``trim_gain_db`` is defined as the transistor IIP3 at the committed 12 dB code
        minus the transistor IIP3 at the code that the model ranks worst, both at tt.
-     - ``trim_gain`` row at tt, and the ``seg12_gate_on_base_driver`` fault, which turns
-       the worst code into code 4 on transistors only
+     - ``trim_gain`` row at tt, unmet (pending); the ``seg12_gate_on_base_driver`` fault
+       turns the worst code into code 4 on transistors only and fails
+       ``model_error_worst``
    * - L1
      - The 40 dB IM5 rule refused IIP3 readings that were third order (24 dB at sf_cold,
        18 dB at ff_hot), although a fifth-order term moves the figure by 0.25 dB at most
@@ -234,8 +235,8 @@ missing check stands in ``signoff/pending``.
      - serious
      - The 12 dB code sweep was run again on the transistors at tt with the new gates and
        reading, at 20 and 3.2 MHz spacing, before the span was fixed (design notes).
-     - ``make trim-iip3``; the ``trim_gain`` row. The span was not widened: the trim
-       picks code 7 in every branch, and the 12 dB gain is 7.2 dB (``trim_span`` pending)
+     - ``make trim-iip3``; the ``trim_gain`` row, unmet. The span was not widened, and
+       three trim rules are recorded in the design notes (``trim_span`` pending)
    * - L12
      - The function bench's changes held no falling change between two lossy steps, so
        the L4 row could never fail.

@@ -23,32 +23,35 @@ to the 3.3 V domain.
 
 ## Results
 
-The figures below come from one `signoff run signoff/ruflex.toml` of commit 042acd7 at the
-four locked corners, in the working tree on 2026-12-23 (SIGNOFF OPEN, the three open rows
-being the model and trim rows). Every RF figure simulates the branch array from its
-extracted layout (Magic, capacitance only, the fingers of each switch merged into one
-device) inside the whole core, with the bypass, bias network, return capacitors, level
-shifters and decoder from their schematics (xschem netlists with the kit's junction areas
-and drawn wire-load estimates). signoff's own table says "on the schematic" for these rows
-because the other blocks are not drawn. The decoder rows come from Icarus and the
-OpenROAD flow. The mismatch, quiescent-current and decoder rows run at tt only.
+The figures below come from one `make signoff` of commit d3f3b8b in the working tree on
+2026-12-23 at the four locked corners (SIGNOFF OPEN, with the trim-gain and model-error
+rows open). Every RF figure simulates the branch array from its extracted layout (Magic,
+capacitance only, the fingers of each switch merged into one device) inside the whole
+core, with the bypass, bias network, return capacitors, level shifters and decoder from
+their schematics (xschem netlists with the kit's junction areas and drawn wire-load
+estimates). signoff's own table says "on the schematic" for these rows because the other
+blocks are not drawn. The model rows compare the Verilog-A model, fitted at each corner
+from that extracted array, with the same array on transistors in the 12 dB setting. The
+decoder rows come from Icarus and the OpenROAD flow. The mismatch, quiescent-current,
+trim-gain and decoder rows run at tt only. The trim codes are 6, 5, 4 and 4 for the 6, 12,
+18 and 24 dB branches.
 
 | Figure | Limit | tt | sf_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
 | S11, 0 dB, 50 MHz to 1.2 GHz | at most -12 dB | -12.7 | -12.4 | -13.3 | -12.8 |
-| S11, 6 dB | at most -12 dB | -16.8 | -16.8 | -16.3 | -16.2 |
-| S11, 12 dB | at most -12 dB | -17.4 | -17.3 | -16.0 | -16.7 |
+| S11, 6 dB | at most -12 dB | -16.7 | -16.7 | -16.4 | -16.1 |
+| S11, 12 dB | at most -12 dB | -17.4 | -17.3 | -16.1 | -16.7 |
 | S11, 18 dB | at most -12 dB | -17.4 | -17.3 | -15.1 | -16.8 |
 | S11, 24 dB | at most -12 dB | -16.6 | -16.5 | -14.1 | -16.4 |
-| Step error at 600 MHz, 6 dB | at most 1 dB | 0.19 | 0.31 | 0.19 | 0.17 |
-| Step error, 12 dB | at most 1 dB | 0.13 | 0.34 | 0.34 | 0.06 |
+| Step error at 600 MHz, 6 dB | at most 1 dB | 0.12 | 0.26 | 0.33 | 0.10 |
+| Step error, 12 dB | at most 1 dB | 0.07 | 0.30 | 0.46 | 0.00 |
 | Step error, 18 dB | at most 1 dB | 0.05 | 0.34 | 0.47 | 0.06 |
 | Step error, 24 dB | at most 1 dB | 0.27 | 0.63 | 0.37 | 0.12 |
 | Insertion loss at 1.2 GHz, 0 dB | at most 2.5 dB | 1.72 | 1.57 | 2.40 | 1.78 |
 | IIP3 at 1 GHz, 0 dB | at least +20 dBm | +39.1 | +39.8 | +34.4 | +38.4 |
-| IIP3, 6 dB | at least +20 dBm | +40.3 | +41.4 | +31.7 | +40.7 |
-| IIP3, 12 dB | at least +20 dBm | +39.3 | +41.6 | +28.4 | +41.3 |
-| IIP3, 18 dB | at least +20 dBm | +36.8 | +41.1 | +25.9 | +39.9 |
+| IIP3, 6 dB | at least +20 dBm | +41.0 | +41.7 | +33.3 | +40.9 |
+| IIP3, 12 dB | at least +20 dBm | +40.3 | +42.0 | +29.5 | +41.5 |
+| IIP3, 18 dB | at least +20 dBm | +37.0 | +41.1 | +25.9 | +40.2 |
 | IIP3, 24 dB | at least +20 dBm | +35.1 | +40.1 | +24.5 | +37.6 |
 | IIP3, 12 and 24 dB, 8 mismatch samples | at least +20 dBm | +34.9 worst | | | |
 | Input P1dB, 0 dB | at least +6 dBm | +16.0 | +16.0 | +16.0 | +16.0 |
@@ -58,26 +61,44 @@ OpenROAD flow. The mismatch, quiescent-current and decoder rows run at tt only.
 | Input P1dB, 24 dB | at least +6 dBm | +16.0 | +16.0 | +15.3 | +16.0 |
 | Quiescent current, CLK stopped | at most 10 uA | 0.78 | | | |
 | Settings set by the clocked decoder | 5 of 5 | 5 | | | |
-| Step error of the clocked whole circuit | at most 1 dB | 0.21 | 0.69 | 0.47 | 0.15 |
-| Least loss during a change, less the lower end setting | at least -1 dB | -0.02 | -0.04 | -0.02 | -0.03 |
+| Step error of the clocked whole circuit | at most 1 dB | 0.21 | 0.69 | 0.51 | 0.14 |
+| Least loss during a change, less the lower end setting | at least -1 dB | -0.02 | -0.06 | -0.02 | -0.03 |
 | Step error of the reset setting after power-up | at most 1 dB | 0.27 | 0.63 | 0.37 | 0.12 |
 | Decoder testbench mismatches, unknown outputs | 0, 0 | 0, 0 | | | |
+| Model IIP3 against transistors, 12 dB, committed code (unmet) | at most 3 dB | 0.40 | 3.55 | 0.13 | 2.28 |
+| Model IIP3 against transistors, 12 dB, model's worst code | at most 3 dB | 0.48 | 1.04 | 0.78 | 1.19 |
+| Trim gain, 12 dB (unmet) | at least 6 dB | 5.76 | | | |
 | Flatness of S21 (stretch) | at most 1 dB | 1.21 | 1.20 | 1.30 | 1.28 |
 | IIP3 at 1.2 GHz, 24 dB (stretch) | at least +26 dBm | +35.0 | +39.6 | +24.3 | - (1) |
 
-(1) The reading refused it: at the lower of the two levels IM5 lies 23.9 dB under the
+(1) The reading refused it: at the lower of the two levels IM5 lies 24.0 dB under the
 weaker IM3 product, against the 26 dB that the reading needs.
 
 Input P1dB is +16.0 dBm where no setting compresses by 1 dB up to +16 dBm, the top of the
-sweep. The decoder, routed by the stock OpenROAD flow (`make flow`) and timed with a 5 %
+sweep. With the bias network settled (`make compress-settled`, sf_cold, 0 and 24 dB, every
+branch at trim code 4) the gain at +16 dBm has fallen by 0.040 and 0.035 dB, so input
+P1dB lies above +16 dBm. The decoder, routed by the stock OpenROAD flow (`make flow`) and timed with a 5 %
 derate on the flow's extracted parasitics, has a worst setup slack of 14.56 ns and a worst
 hold slack of 0.14 ns over the slow and fast corners at a 20 ns clock, and no routing
-violation. The model and trim rows are not built yet and stand in `signoff/pending`, with
-the other open items.
+violation.
+
+Two rows are unmet and stand in `signoff/pending` with their attempts. The trim gain
+reads 5.76 dB against 6 dB, because the array's trim span is 7.2 dB on transistors and the
+trim search, held to the trim code's 0.1 dB share of the step budget, picks code 5 (code
+7 gives 7.2 dB but leaves the 18 and 24 dB IIP3 readings refused). At sf_cold the model
+reads 3.55 dB over the transistors at the committed code, against 3 dB, while its worst
+code agrees within 1.2 dB at every corner. The design notes keep the three trim rules
+and four model attempts.
+
+`signoff run signoff/ruflex.toml` also plants three faults. A decoder that completes a
+change on one edge fails `logic_bench`, the bypass shunt's gate resistor moved to the
+series switches' driver fails `insertion_loss` at every corner, and the 12 dB weight-4
+segment's gate resistor fed from the series base driver fails `model_error_worst`.
 
 `signoff run signoff/ruflex_branches.toml` judges the drawn array on its own: DRC in the
 kit's deck, LVS against the schematic, the 24 dB branch's loss at 600 MHz between 50 Ohm
-ports (25.0 to 26.1 dB) and the planted missing-unit fault. The layout is in
+ports (25.0 to 26.1 dB) and the planted missing-unit fault. The datasheet is
+`doc/datasheet.rst`. The layout is in
 `doc/ruflex_branches_layout.png`, rendered by `make layout-png`.
 
 ## Ports
@@ -149,27 +170,29 @@ The datasheet, with the specification table of one signoff run, the main curves,
 figure and the voltages across the hv devices, is `doc/datasheet.rst`; `make datasheet`
 regenerates its table and plots.
 
-The whole signoff run of `signoff/ruflex.toml` above took 120 CPU-minutes (7206 s of user
-time, 1283 s of wall time with 7 jobs on 8 cores), within the 180 CPU-minutes that a
-2-core CI machine allows. `make signoff` prints the CPU of each configuration with
-`/usr/bin/time`. Each bench's ngspice runs, timed from their log files and summed over
-corners and samples, took the minutes below; each run holds one core, so these are close
-to its CPU.
+`make signoff` above took 133 CPU-minutes in all (7999 s of user time, 1789 s of wall time
+with 7 jobs on 8 cores): the trim search at tt ahead of signoff, 13 s for
+`signoff/ruflex_branches.toml` and 128 CPU-minutes (7700 s) for `signoff/ruflex.toml`,
+within the 180 CPU-minutes that a 2-core CI machine allows. `make signoff` prints the CPU
+of each configuration with `/usr/bin/time`. Each bench's ngspice runs, timed from their
+log files and summed over corners and samples, took the minutes below; each run holds one
+core, so these are close to its CPU.
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| function | 4 corners | 38.6 |
-| startup | 4 corners | 32.0 |
-| compress | 4 corners | 17.5 |
-| twotone | 4 corners | 16.9 |
-| mismatch | 8 samples at tt | 11.6 |
-| quiescent | tt | 2.0 |
+| function | 4 corners | 35.2 |
+| startup | 4 corners | 29.1 |
+| twotone | 4 corners | 16.0 |
+| compress | 4 corners | 15.8 |
+| mismatch | 8 samples at tt | 10.8 |
+| model | 4 corners | 9.1 |
+| model, under the segment-gate fault | 4 corners | 9.0 |
+| trim search (`make trim-codes`) | tt | 4.6 |
+| quiescent | tt | 1.7 |
 | sparam | 4 corners | 0.5 |
 
 The decoder on transistors sets the cost of the function and startup benches. Every bench
 uses KLU, because Sparse 1.3 factored the matrix five times slower at sf_cold.
-`signoff run signoff/ruflex_branches.toml` took 13 s of wall time in the clean-clone CI run
-of commit a658ba5 on 8 cores, and `signoff/ruflex.toml` 118 CPU-minutes there.
 
 ## Files
 
