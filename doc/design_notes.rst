@@ -581,6 +581,14 @@ Trim gain
    readings hold. Reaching 6 dB with margin needs the wider span that review row L11 asks
    for (8 dB between the best and worst codes), which means redrawing the array.
 
+   The second rule also moved the 24 dB branch loss of the drawn array to 24.92 to
+   25.59 dB over the corners, under ``branch_loss24``'s 25.0 dB at ss_hot, so the array's
+   missing-unit fault could catch nothing; with the 24 dB branch back at code 4 the row
+   and its fault hold again. Its run also showed a numerical floor: with the default
+   vntol of 1 uV the two-tone records near an IM3 null carried products at the IM5 bins
+   that did not fall with the level, and 18 dB at ff_hot was refused at code 5. The
+   two-tone source now sets vntol to 1 nV, which reads it (+41.6 dBm) at the same CPU.
+
 Sweeps
 ------
 

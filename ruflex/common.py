@@ -1,5 +1,7 @@
 """Pieces shared by the bench measurements."""
 
+import csv
+import io
 import math
 import re
 import sys
@@ -112,6 +114,20 @@ def unique_names(names, what):
         if name in seen:
             raise MeasureError(f"figure name {name} is used by more than one {what}")
         seen.add(name)
+
+
+def csv_rows(path, columns):
+    """(line number, fields) of each data row of a CSV file whose header must be columns."""
+    reader = csv.reader(io.StringIO(read_text(path, encoding="utf-8")))
+    header = next(reader, None)
+    if header != columns:
+        raise MeasureError(f"{path}: header is {header}, expected {','.join(columns)}")
+    for number, fields in enumerate(reader, start=2):
+        if not fields:
+            continue
+        if len(fields) != len(columns):
+            raise MeasureError(f"{path} line {number}: {len(fields)} fields, expected {len(columns)}")
+        yield number, fields
 
 
 def watts_to_dbm(watts):

@@ -1,7 +1,5 @@
 """Plots of the datasheet, each drawn from the output folder of one run."""
 
-import csv
-import io
 import re
 import sys
 from pathlib import Path
@@ -9,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from ruflex import sheet, twotone
-from ruflex.common import MeasureError, parse_number, read_text, run
+from ruflex.common import MeasureError, csv_rows, parse_number, read_text, run
 
 SETTINGS = (0, 6, 12, 18, 24)
 CODES = range(8)
@@ -111,19 +109,9 @@ def level_readings(directory):
 
 def model_codes(path):
     """{code: (model IIP3, transistor IIP3 or None)} of the model bench's model_codes.csv."""
-    text = read_text(path, encoding="utf-8")
-    reader = csv.reader(io.StringIO(text))
-    header = next(reader, None)
-    if header != MODEL_COLUMNS:
-        raise MeasureError(f"{path}: header is {header}, expected {','.join(MODEL_COLUMNS)}")
-
     codes = {}
-    for number, fields in enumerate(reader, start=2):
-        if not fields:
-            continue
+    for number, fields in csv_rows(path, MODEL_COLUMNS):
         where = f"{path} line {number}"
-        if len(fields) != len(MODEL_COLUMNS):
-            raise MeasureError(f"{where}: {len(fields)} fields, expected {len(MODEL_COLUMNS)}")
         code_text, model_text, transistor_text = (field.strip() for field in fields)
         if code_text not in [str(code) for code in CODES]:
             raise MeasureError(f"{where}: code '{code_text}' is not 0 to 7")
@@ -175,6 +163,14 @@ def new_figure(columns=1):
     return figure, axes
 
 
+def label(axes, xlabel, ylabel, title):
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=8)
+    axes.set_title(title, fontsize=10)
+
+
 def save(figure, out):
     """Write the figure to out and close it; with out None, only close it."""
     from matplotlib import pyplot
@@ -217,11 +213,7 @@ def iip3_plot(values_path, out, title):
         axes.plot(list(readings), list(readings.values()), marker="o", label=corner)
     axes.axhline(IIP3_LIMIT_DBM, color="black", linestyle="--", linewidth=1, label="limit")
     axes.set_xticks(SETTINGS)
-    axes.set_xlabel("Setting (dB)")
-    axes.set_ylabel("IIP3 at 1 GHz (dBm)")
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=8)
-    axes.set_title(title, fontsize=10)
+    label(axes, "Setting (dB)", "IIP3 at 1 GHz (dBm)", title)
     return save(figure, out)
 
 
@@ -303,11 +295,7 @@ def trim_plot(codes_path, out, title, sweep_directory=None):
             axes.plot(*zip(*sweep), linestyle="none", marker="^", fillstyle="none", markersize=8,
                       label="transistors, make trim-iip3")
     axes.set_xticks(list(CODES))
-    axes.set_xlabel("Trim code of the 12 dB branch")
-    axes.set_ylabel("IIP3 at 1 GHz (dBm)")
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=8)
-    axes.set_title(title, fontsize=10)
+    label(axes, "Trim code of the 12 dB branch", "IIP3 at 1 GHz (dBm)", title)
     return save(figure, out)
 
 

@@ -1,13 +1,11 @@
 """Specification table of the datasheet, from the rows of the configurations and one signoff run."""
 
-import csv
-import io
 import sys
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from ruflex.common import MeasureError, parse_number, read_text, run
+from ruflex.common import MeasureError, csv_rows, parse_number, read_text, run
 
 VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
 
@@ -93,18 +91,8 @@ def load_configuration(path, root="."):
 
 def read_values(path):
     """Figures of a run's values.csv as {row: [(corner, where, value, netlist), ...]}."""
-    text = read_text(path, encoding="utf-8")
-    reader = csv.reader(io.StringIO(text))
-    header = next(reader, None)
-    if header != VALUE_COLUMNS:
-        raise MeasureError(f"{path}: header is {header}, expected {','.join(VALUE_COLUMNS)}")
-
     values = {}
-    for number, fields in enumerate(reader, start=2):
-        if not fields:
-            continue
-        if len(fields) != len(VALUE_COLUMNS):
-            raise MeasureError(f"{path} line {number}: {len(fields)} fields, expected {len(VALUE_COLUMNS)}")
+    for number, fields in csv_rows(path, VALUE_COLUMNS):
         row, where, value, _, netlist = fields
         if not where.split():
             raise MeasureError(f"{path} line {number}: no corner for row {row}")
