@@ -29,17 +29,26 @@ build/xschem/%.spice: xschem/%.sch
 	  --tcl 'set undo_type memory' -o $(CURDIR)/build/xschem -N $*.spice $*.sch
 	@test -s $@
 
-# Branch array, drawn from the kit's PCells; layout-gds draws it alone, layout extracts it too
+# Branch array and bypass, drawn from the kit's PCells; layout-gds draws them alone, layout
+# extracts them too and merges the fingers of each switch
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+DRAWN := ruflex_branches ruflex_bypass
 layout-gds:
 	$(KLAYOUT) -r layout/ruflex_branches.py
+	$(KLAYOUT) -r layout/ruflex_bypass.py
 
-layout: layout-gds
+layout: layout-gds $(DRAWN:%=build/xschem/%.spice)
 	signoff extract signoff/ruflex_branches.toml ruflex_branches
-	$(PYTHON) layout/merge_fingers.py build/extracted/ruflex_branches.spice build/layout/ruflex_branches_merged.spice
+	signoff extract signoff/ruflex_bypass.toml ruflex_bypass
+	for cell in $(DRAWN); do \
+	  $(PYTHON) layout/merge_fingers.py build/extracted/$$cell.spice build/layout/$${cell}_merged.spice || exit 1; \
+	done
 
+# doc/ruflex_branches_layout.png and doc/ruflex_bypass_layout.png, by layout/snapshot.py
 layout-png: layout
-	$(KLAYOUT) -rd gds=build/layout/ruflex_branches.gds -rd png=doc/ruflex_branches_layout.png -r layout/snapshot.py
+	for cell in $(DRAWN); do \
+	  $(KLAYOUT) -rd gds=build/layout/$$cell.gds -rd png=doc/$${cell}_layout.png -r layout/snapshot.py || exit 1; \
+	done
 
 decoder: $(DECODER)
 
@@ -74,7 +83,7 @@ build/trim/codes.toml: all deps
 	cp build/trim/search/spec/trim/tt/codes.toml $@
 
 # Every configuration in signoff/, each with its CPU, because CI must fit a 2-core machine
-CONFIGS := ruflex_branches ruflex
+CONFIGS := ruflex_branches ruflex_bypass ruflex
 signoff: all build/trim/codes.toml
 	status=0; for config in $(CONFIGS); do \
 	  /usr/bin/time -f "signoff run $$config: %e s wall, %U s user, %S s system" \

@@ -30,16 +30,4 @@ C {lab_pin.sym} -20 300 0 0 {name=l10 lab=GS2}
 C {lab_pin.sym} 20 330 0 1 {name=l11 lab=SRI}
 C {lab_pin.sym} 20 300 0 1 {name=l12 lab=VSS}
 T {small: grounds MID when bypass is off, 0.1 pF on MID} 90 290 0 0 0.2 0.2 {}
-C {capa.sym} 500 0 0 0 {name=CW1 m=1 value=20f}
-C {lab_pin.sym} 500 -30 0 1 {name=l13 lab=RFIN}
-C {lab_pin.sym} 500 30 0 1 {name=l14 lab=VSS}
-T {wire-load estimate} 540 -10 0 0 0.2 0.2 {}
-C {capa.sym} 500 150 0 0 {name=CW2 m=1 value=20f}
-C {lab_pin.sym} 500 120 0 1 {name=l15 lab=RFOUT}
-C {lab_pin.sym} 500 180 0 1 {name=l16 lab=VSS}
-T {wire-load estimate} 540 140 0 0 0.2 0.2 {}
-C {capa.sym} 500 300 0 0 {name=CW3 m=1 value=10f}
-C {lab_pin.sym} 500 270 0 1 {name=l17 lab=MID}
-C {lab_pin.sym} 500 330 0 1 {name=l18 lab=VSS}
-T {wire-load estimate} 540 290 0 0 0.2 0.2 {}
 T {Bypass T: S1 and S3 in series, S2 shunts MID to SRI in the lossy steps.} -500 -600 0 0 0.3 0.3 {}
