@@ -478,6 +478,36 @@ Centring the steps
    (25.32 to 25.71 dB over the corners, extracted), and the missing shunt unit reads
    24.36 to 24.52 dB, outside it at every corner.
 
+Bypass layout
+   ``layout/ruflex_bypass.py`` draws S1 above a metal1 MID bus and S3 as its mirror image
+   below, 90 fingers of 10 um each, so every MID strip of S1 meets the MID strip of S3
+   straight across the bus and the RF current never runs along MID. S2 stands turned at
+   the end of MID. The outer buses are strapped to RFIN and RFOUT in 5 um of TopMetal1,
+   and both rails run the full height at the sides, as in the array. The cell is
+   124.3 by 39.6 um. The finger counts are the ``SWITCHES`` table at the top of the
+   script, and S1 and S3 at 600, 1100 and 1300 um each passed DRC and LVS after a change
+   of that table and the schematic alone.
+
+   Extracted, the bypass carries 353.7 fF of wiring (``ruflex_bypass.wiring_fF``). Of it,
+   22.5, 24.8 and 14.9 fF lie from RFIN, RFOUT and MID to VSS, against the 20, 20 and
+   10 fF that the schematic estimated, and 48 fF across each series switch from strip to
+   strip. Each series gate has 50 fF to VSS and 20 fF to each of its channel nets. The
+   gates sit behind 11.6k, so at 1.2 GHz they follow the channel and this wiring loads the
+   on path as well.
+
+   The bypass's own row holds its on-state loss at 1.2 GHz to 0.4 to 1.2 dB. The four
+   corners read 0.56 (sf_cold) to 0.98 dB (ss_hot). A switch pair drawn at 45 fingers
+   reads 1.39 dB at ss_hot, while one finger missing from each moves the loss by
+   0.002 dB at most, which only LVS sees. The width barely moves the loss at sf_cold (0.58 dB at 60
+   fingers, 0.69 dB at 130), because the junction capacitance grows as the channel
+   resistance falls.
+
+   Inside the whole core (``sparam`` at sf_cold and ss_hot, extracted array), the drawn
+   bypass moves S11 of the 0 dB setting from -12.37 to -11.83 dB at sf_cold, past the
+   -12 dB limit, and from -13.27 to -12.69 dB at ss_hot. The 6 and 12 dB settings lose
+   about 0.5 dB of S11 as well, and the 24 dB setting none. Insertion loss rises by
+   0.04 dB to 2.44 dB at ss_hot, and the flatness at ss_hot goes from 1.30 to 1.54 dB.
+
 Arm model and trim
 ------------------
 

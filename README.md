@@ -97,9 +97,11 @@ segment's gate resistor fed from the series base driver fails `model_error_worst
 
 `signoff run signoff/ruflex_branches.toml` judges the drawn array on its own: DRC in the
 kit's deck, LVS against the schematic, the 24 dB branch's loss at 600 MHz between 50 Ohm
-ports (25.0 to 26.1 dB) and the planted missing-unit fault. The datasheet is
-`doc/datasheet.rst`. The layout is in
-`doc/ruflex_branches_layout.png`, rendered by `make layout-png`.
+ports (25.0 to 26.1 dB) and the planted missing-unit fault. `signoff run
+signoff/ruflex_bypass.toml` does the same for the drawn bypass, whose row is its on-state
+loss at 1.2 GHz between 50 Ohm ports (0.4 to 1.2 dB). The datasheet is
+`doc/datasheet.rst`. The layouts are in `doc/ruflex_branches_layout.png` and
+`doc/ruflex_bypass_layout.png`, rendered by `make layout-png`.
 
 ## Ports
 
@@ -157,9 +159,9 @@ on every row):
 One bench at one corner while designing: `make sim BENCH=twotone CORNER=ss_hot`.
 `make logic` runs the decoder's self-checking testbench in Icarus, and `make flow` takes
 the decoder through the stock OpenROAD flow and times it at the slow and fast corners.
-`make layout` draws the branch array, extracts it and merges each switch's fingers into
-the netlist that every bench simulates, and `make layout-png` renders
-`doc/ruflex_branches_layout.png`. `make trim-sweep`, `make trim-iip3`, `make s11-sweep`,
+`make layout` draws the branch array and the bypass, extracts them and merges each
+switch's fingers into the netlists that every bench simulates, and `make layout-png`
+renders both PNGs. `make trim-sweep`, `make trim-iip3`, `make s11-sweep`,
 `make im3-slope`, `make iip3-band`, `make gate-follow`, `make crossings`, `make im3-levels`,
 `make hv-stress`, `make noise-figure` and `make compress-settled` run the design sweeps
 recorded in `doc/design_notes.rst`; none of them gates CI. `make trim-codes` runs the
@@ -199,7 +201,7 @@ uses KLU, because Sparse 1.3 factored the matrix five times slower at sf_cold.
 | Path | Contents |
 |---|---|
 | `xschem/` | leaf cells: bypass, branch array, bias network, return capacitors, level shifter |
-| `layout/` | KLayout script of the branch array, its PNG renderer and the finger merge |
+| `layout/` | KLayout scripts of the branch array and the bypass, their PNG renderer and the finger merge |
 | `spice/` | top levels `ruflex_core` (analog) and `ruflex` (core and decoder), joined in SPICE |
 | `rtl/`, `synth/`, `tb/` | decoder RTL, Yosys script and SPICE writer, Icarus testbench |
 | `benches/` | ngspice decks, one per bench |
