@@ -2,7 +2,7 @@
 
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS := ruflex_bypass ruflex_branches ruflex_bias ruflex_return ruflex_shifter
+CELLS := ruflex_bypass ruflex_branches ruflex_bias ruflex_return ruflex_shifter ruflex_vref
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 DECODER := build/decoder/ruflex_decoder.spice
 SIGNOFF_JOBS ?= $(shell nproc)

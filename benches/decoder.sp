@@ -63,33 +63,35 @@ xdecoder clk rst_n step_0 step_1 step_2 trim trim trim trim trim trim trim trim 
 * level shifters, as in ruflex_core
 * The route from the decoder to its shifters is not drawn; 50 fF on each output stands
 * for a track across the width of the branch array.
-.subckt drive_load IN OUT VDD VDDH VSS
+.subckt drive_load IN OUT VDD VDDH VSS VCN VCP
 cwire IN VSS 50f
-xshifter IN OUT OUTB VDD VDDH VSS ruflex_shifter
+xshifter IN OUT OUTB VDD VDDH VSS VCN VCP ruflex_shifter
 .ends drive_load
-xload_byp byp d_byp vdd vddh 0 drive_load
-xload_sh_6 sh_6 d_sh_6 vdd vddh 0 drive_load
-xload_ser_6 ser_6 d_ser_6 vdd vddh 0 drive_load
-xload_seg_6_0 seg_6_0 d_seg_6_0 vdd vddh 0 drive_load
-xload_seg_6_1 seg_6_1 d_seg_6_1 vdd vddh 0 drive_load
-xload_seg_6_2 seg_6_2 d_seg_6_2 vdd vddh 0 drive_load
-xload_sh_12 sh_12 d_sh_12 vdd vddh 0 drive_load
-xload_ser_12 ser_12 d_ser_12 vdd vddh 0 drive_load
-xload_seg_12_0 seg_12_0 d_seg_12_0 vdd vddh 0 drive_load
-xload_seg_12_1 seg_12_1 d_seg_12_1 vdd vddh 0 drive_load
-xload_seg_12_2 seg_12_2 d_seg_12_2 vdd vddh 0 drive_load
-xload_sh_18 sh_18 d_sh_18 vdd vddh 0 drive_load
-xload_ser_18 ser_18 d_ser_18 vdd vddh 0 drive_load
-xload_seg_18_0 seg_18_0 d_seg_18_0 vdd vddh 0 drive_load
-xload_seg_18_1 seg_18_1 d_seg_18_1 vdd vddh 0 drive_load
-xload_seg_18_2 seg_18_2 d_seg_18_2 vdd vddh 0 drive_load
-xload_sh_24 sh_24 d_sh_24 vdd vddh 0 drive_load
-xload_ser_24 ser_24 d_ser_24 vdd vddh 0 drive_load
-xload_seg_24_0 seg_24_0 d_seg_24_0 vdd vddh 0 drive_load
-xload_seg_24_1 seg_24_1 d_seg_24_1 vdd vddh 0 drive_load
-xload_seg_24_2 seg_24_2 d_seg_24_2 vdd vddh 0 drive_load
+xvref vddh 0 vcn vcp vb ruflex_vref
+xload_byp byp d_byp vdd vddh 0 vcn vcp drive_load
+xload_sh_6 sh_6 d_sh_6 vdd vddh 0 vcn vcp drive_load
+xload_ser_6 ser_6 d_ser_6 vdd vddh 0 vcn vcp drive_load
+xload_seg_6_0 seg_6_0 d_seg_6_0 vdd vddh 0 vcn vcp drive_load
+xload_seg_6_1 seg_6_1 d_seg_6_1 vdd vddh 0 vcn vcp drive_load
+xload_seg_6_2 seg_6_2 d_seg_6_2 vdd vddh 0 vcn vcp drive_load
+xload_sh_12 sh_12 d_sh_12 vdd vddh 0 vcn vcp drive_load
+xload_ser_12 ser_12 d_ser_12 vdd vddh 0 vcn vcp drive_load
+xload_seg_12_0 seg_12_0 d_seg_12_0 vdd vddh 0 vcn vcp drive_load
+xload_seg_12_1 seg_12_1 d_seg_12_1 vdd vddh 0 vcn vcp drive_load
+xload_seg_12_2 seg_12_2 d_seg_12_2 vdd vddh 0 vcn vcp drive_load
+xload_sh_18 sh_18 d_sh_18 vdd vddh 0 vcn vcp drive_load
+xload_ser_18 ser_18 d_ser_18 vdd vddh 0 vcn vcp drive_load
+xload_seg_18_0 seg_18_0 d_seg_18_0 vdd vddh 0 vcn vcp drive_load
+xload_seg_18_1 seg_18_1 d_seg_18_1 vdd vddh 0 vcn vcp drive_load
+xload_seg_18_2 seg_18_2 d_seg_18_2 vdd vddh 0 vcn vcp drive_load
+xload_sh_24 sh_24 d_sh_24 vdd vddh 0 vcn vcp drive_load
+xload_ser_24 ser_24 d_ser_24 vdd vddh 0 vcn vcp drive_load
+xload_seg_24_0 seg_24_0 d_seg_24_0 vdd vddh 0 vcn vcp drive_load
+xload_seg_24_1 seg_24_1 d_seg_24_1 vdd vddh 0 vcn vcp drive_load
+xload_seg_24_2 seg_24_2 d_seg_24_2 vdd vddh 0 vcn vcp drive_load
 
-.options klu method=gear reltol=1e-4 rshunt=1e12
+* 2000 operating-point iterations, which the cascoded shifters need
+.options klu method=gear reltol=1e-4 rshunt=1e12 itl1=2000
 
 .control
 save clk byp sh_6 ser_6 seg_6_0 seg_6_1 seg_6_2 sh_12 ser_12 seg_12_0 seg_12_1 seg_12_2

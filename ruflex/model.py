@@ -174,12 +174,13 @@ class Bench:
             for bit in range(armfit.SEGMENTS):
                 drives[f"dseg{branch}_{bit}"] = on and bool(code >> bit & 1)
         gates = ["gs1", "gs2", "gs3"] + armfit.all_gates()
-        bias_ports = ["VDD", "VSS", "VB", "RFIN", "RFOUT", "MID", "SRI", "SRO"] + list(drives) + gates
+        bias_ports = ["VSS", "VB", "RFIN", "RFOUT", "MID", "SRI", "SRO"] + list(drives) + gates
         lines = self.branches_model(step, code)
         lines += [".subckt ruflex_core_model RFIN RFOUT VDD VDDH VSS",
                   "xbypass RFIN RFOUT MID SRI GS1 GS2 GS3 VSS ruflex_bypass",
                   "xbranches RFIN RFOUT SRI SRO VSS ruflex_branches_model",
                   "xreturn SRI SRO VSS ruflex_return",
+                  "xvref VDDH VSS VCN VCP VB ruflex_vref",
                   "xbias " + " ".join(port.upper() for port in bias_ports) + " ruflex_bias"]
         lines += [f"v{name} {name.upper()} VSS {{{'vddh' if on else 0}}}" for name, on in drives.items()]
         return lines + [".ends ruflex_core_model"]

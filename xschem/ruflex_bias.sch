@@ -5,9 +5,8 @@ V {}
 S {}
 E {}
 T {rhigh bias network} -700 -900 0 0 0.4 0.4 {}
-C {iopin.sym} -700 -800 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -700 -770 0 0 {name=p2 lab=VSS}
-C {opin.sym} -700 -740 0 0 {name=p3 lab=VB}
+C {ipin.sym} -700 -740 0 0 {name=p3 lab=VB}
 C {iopin.sym} -700 -710 0 0 {name=p4 lab=RFIN}
 C {iopin.sym} -700 -680 0 0 {name=p5 lab=RFOUT}
 C {iopin.sym} -700 -650 0 0 {name=p6 lab=MID}
@@ -62,11 +61,7 @@ C {opin.sym} -700 790 0 0 {name=p54 lab=GSEG24_1}
 C {opin.sym} -700 820 0 0 {name=p55 lab=GSEG24_2}
 C {opin.sym} -700 850 0 0 {name=p56 lab=GSHI24}
 C {opin.sym} -700 880 0 0 {name=p57 lab=GSHO24}
-T {VB low-pass} -20 -180 0 0 0.3 0.3 {}
-C {sg13g2_pr/rhigh.sym} 0 -100 0 0 {name=RVB w=2e-6 l=6.95e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 -130 0 1 {name=l1 lab=VDD}
-C {lab_pin.sym} 0 -70 0 1 {name=l2 lab=VB}
-T {5k: every core capacitor charges through it at power-up} 150 -110 0 0 0.2 0.2 {}
+T {VB capacitor} -20 -180 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 50 0 0 {name=CVB l=10u w=480u ng=48 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 20 0 1 {name=l3 lab=VSS}
 C {lab_pin.sym} -20 50 0 0 {name=l4 lab=VB}

@@ -11,13 +11,10 @@ L 4 -100 -20 100 -20 {}
 L 4 -100 1140 100 1140 {}
 L 4 -100 -20 -100 1140 {}
 L 4 100 -20 100 1140 {}
-B 5 -122.5 -2.5 -117.5 2.5 {name=VDD dir=inout}
-L 4 -120 0 -100 0 {}
-T {VDD} -95 -6 0 0 0.15 0.15 {}
 B 5 -122.5 17.5 -117.5 22.5 {name=VSS dir=inout}
 L 4 -120 20 -100 20 {}
 T {VSS} -95 14 0 0 0.15 0.15 {}
-B 5 -122.5 37.5 -117.5 42.5 {name=VB dir=out}
+B 5 -122.5 37.5 -117.5 42.5 {name=VB dir=in}
 L 4 -120 40 -100 40 {}
 T {VB} -95 34 0 0 0.15 0.15 {}
 B 5 -122.5 57.5 -117.5 62.5 {name=RFIN dir=inout}

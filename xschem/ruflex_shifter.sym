@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -100 -20 100 -20 {}
-L 4 -100 120 100 120 {}
-L 4 -100 -20 -100 120 {}
-L 4 100 -20 100 120 {}
+L 4 -100 160 100 160 {}
+L 4 -100 -20 -100 160 {}
+L 4 100 -20 100 160 {}
 B 5 -122.5 -2.5 -117.5 2.5 {name=IN dir=in}
 L 4 -120 0 -100 0 {}
 T {IN} -95 -6 0 0 0.15 0.15 {}
@@ -29,5 +29,11 @@ T {VDDH} -95 74 0 0 0.15 0.15 {}
 B 5 -122.5 97.5 -117.5 102.5 {name=VSS dir=inout}
 L 4 -120 100 -100 100 {}
 T {VSS} -95 94 0 0 0.15 0.15 {}
-T {@symname} -60 125 0 0 0.25 0.25 {}
+B 5 -122.5 117.5 -117.5 122.5 {name=VCN dir=in}
+L 4 -120 120 -100 120 {}
+T {VCN} -95 114 0 0 0.15 0.15 {}
+B 5 -122.5 137.5 -117.5 142.5 {name=VCP dir=in}
+L 4 -120 140 -100 140 {}
+T {VCP} -95 134 0 0 0.15 0.15 {}
+T {@symname} -60 165 0 0 0.25 0.25 {}
 T {@name} -60 -45 0 0 0.2 0.2 {}

@@ -16,7 +16,7 @@ to the 3.3 V domain.
             |  R2+M2 -> SRI   R1/2+M1+R1/2   R3+M3 -> SRO     branch 6
             |  (same for branches 12, 18 and 24)
  SRI, SRO: shunt return nodes, each a return capacitor to VSS
- VB = VDD through an rhigh low-pass, fed by rhigh to RFIN, RFOUT, MID, SRI and SRO
+ VB = 0.3 VDDH from an rhigh divider and follower, fed by rhigh to RFIN, RFOUT, MID, SRI and SRO
  CLK RST_N STEP[2:0] TRIMn[2:0] -> decoder (1.2 V) -> 21 level shifters (VDDH)
    -> one rhigh gate resistor per switch (27) -> gates
 ```
@@ -198,7 +198,7 @@ uses KLU, because Sparse 1.3 factored the matrix five times slower at sf_cold.
 
 | Path | Contents |
 |---|---|
-| `xschem/` | leaf cells: bypass, branch array, bias network, return capacitors, level shifter |
+| `xschem/` | leaf cells: bypass, branch array, bias network, return capacitors, level shifter, VDDH bias cell |
 | `layout/` | KLayout script of the branch array, its PNG renderer and the finger merge |
 | `spice/` | top levels `ruflex_core` (analog) and `ruflex` (core and decoder), joined in SPICE |
 | `rtl/`, `synth/`, `tb/` | decoder RTL, Yosys script and SPICE writer, Icarus testbench |
