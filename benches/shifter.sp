@@ -1,4 +1,4 @@
-Ruflex bypass level shifter flipped up and down with its gate networks as load
+Ruflex bypass level shifter flipped up and down with its gate networks as load, and its device voltages
 
 .include ../spice/ruflex_core.spice
 .include drive.spice
@@ -64,6 +64,41 @@ let settle[2] = gs1_down - 500n
 let settle[3] = gs2_up - 500n
 let gate_settle_ns = 1e9*vecmax(settle)
 print gate_settle_ns
+
+* cascode biases, and the largest gate-to-source and gate-to-drain voltage of the
+* shifter's hv devices over the whole run
+meas tran vcn_level find v(xdut.vcn) at=50n
+meas tran vcp_level find v(xdut.vcp) at=50n
+let p1 = v(xdut.xshift_byp.p1)
+let p2 = v(xdut.xshift_byp.p2)
+let n1 = v(xdut.xshift_byp.n1)
+let n2 = v(xdut.xshift_byp.n2)
+let inb = v(xdut.xshift_byp.inb)
+let out = v(xdut.dbyp)
+let outb = v(xdut.dbypb)
+let vcn = v(xdut.vcn)
+let vcp = v(xdut.vcp)
+let gate = vector(8)
+let gate[0] = vecmax(abs(p2 - v(vddh)))
+let gate[1] = vecmax(abs(p1 - v(vddh)))
+let gate[2] = vecmax(abs(vcp - p1))
+let gate[3] = vecmax(abs(vcp - p2))
+let gate[4] = vecmax(abs(vcn - n1))
+let gate[5] = vecmax(abs(vcn - n2))
+let gate[6] = vecmax(abs(v(byp)))
+let gate[7] = vecmax(abs(inb))
+let drain = vector(8)
+let drain[0] = vecmax(abs(p2 - p1))
+let drain[1] = drain[0]
+let drain[2] = vecmax(abs(vcp - outb))
+let drain[3] = vecmax(abs(vcp - out))
+let drain[4] = vecmax(abs(vcn - outb))
+let drain[5] = vecmax(abs(vcn - out))
+let drain[6] = vecmax(abs(v(byp) - n1))
+let drain[7] = vecmax(abs(inb - n2))
+let shifter_vgs_max = vecmax(gate)
+let shifter_vgd_max = vecmax(drain)
+print shifter_vgs_max shifter_vgd_max
 .endc
 
 .end

@@ -32,9 +32,14 @@ rload p2 0 50
 set wr_singlescale
 set wr_vecnames
 
-* device terminals that ruflex.stress reads, the bias nodes and one shifter of each load
+* device terminals that ruflex.stress reads, the bias nodes, one shifter of each load and the bias cell
 set nodes = ( rfin rfout vddh xdut.vb xdut.mid xdut.sri xdut.sro xdut.gs1 xdut.gs2 xdut.gs3 )
-set nodes = ( $nodes byp ser_24 xdut.dbyp xdut.dbypb xdut.xshift_byp.inb xdut.dser24 xdut.dser24_b xdut.xshift_ser24.inb )
+set nodes = ( $nodes byp ser_24 xdut.dbyp xdut.dbypb xdut.dser24 xdut.dser24_b xdut.vcn xdut.vcp )
+foreach shifter byp ser24
+  set nodes = ( $nodes xdut.xshift_{$shifter}.inb xdut.xshift_{$shifter}.p1 xdut.xshift_{$shifter}.p2 )
+  set nodes = ( $nodes xdut.xshift_{$shifter}.n1 xdut.xshift_{$shifter}.n2 )
+end
+set nodes = ( $nodes xdut.xvref.vg xdut.xvref.vr )
 foreach n 6 12 18 24
   set nodes = ( $nodes xdut.xbranches.s{$n}a xdut.xbranches.s{$n}b xdut.gser$n xdut.gseg{$n}_0 xdut.gseg{$n}_1 )
   set nodes = ( $nodes xdut.gseg{$n}_2 xdut.xbranches.h{$n}i xdut.xbranches.h{$n}o xdut.gshi$n xdut.gsho$n )

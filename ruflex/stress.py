@@ -48,12 +48,32 @@ def core_devices():
 
     for shifter, data, output, inverse in (("xshift_byp", "byp", "xdut.dbyp", "xdut.dbypb"),
                                            ("xshift_ser24", "ser_24", "xdut.dser24", "xdut.dser24_b")):
+        inner = f"xdut.{shifter}"
+        upper, upper_inverse = f"{inner}.p2", f"{inner}.p1"
+        lower, lower_inverse = f"{inner}.n2", f"{inner}.n1"
         devices += [
-            Device("shifter_nmos", f"{shifter}.XMN1", inverse, data, GROUND, GROUND),
-            Device("shifter_nmos", f"{shifter}.XMN2", output, f"xdut.{shifter}.inb", GROUND, GROUND),
-            Device("shifter_pmos", f"{shifter}.XMP1", inverse, output, "vddh", "vddh", pmos=True),
-            Device("shifter_pmos", f"{shifter}.XMP2", output, inverse, "vddh", "vddh", pmos=True),
+            Device("shifter_nmos", f"{shifter}.XMN1", lower_inverse, data, GROUND, GROUND),
+            Device("shifter_nmos", f"{shifter}.XMN2", lower, f"{inner}.inb", GROUND, GROUND),
+            Device("shifter_nmos", f"{shifter}.XMNC1", inverse, "xdut.vcn", lower_inverse, GROUND),
+            Device("shifter_nmos", f"{shifter}.XMNC2", output, "xdut.vcn", lower, GROUND),
+            Device("shifter_nmos", f"{shifter}.XMCL1", "vddh", "xdut.vcn", upper_inverse, GROUND),
+            Device("shifter_nmos", f"{shifter}.XMCL2", "vddh", "xdut.vcn", upper, GROUND),
+            Device("shifter_pmos", f"{shifter}.XMP1", upper_inverse, upper, "vddh", "vddh", pmos=True),
+            Device("shifter_pmos", f"{shifter}.XMP2", upper, upper_inverse, "vddh", "vddh", pmos=True),
+            Device("shifter_pmos", f"{shifter}.XMPC1", inverse, "xdut.vcp", upper_inverse, "vddh", pmos=True),
+            Device("shifter_pmos", f"{shifter}.XMPC2", output, "xdut.vcp", upper, "vddh", pmos=True),
         ]
+
+    # Bias cell: the two MOS capacitors on each cascode tap, the VB replica and its follower
+    vref = "xdut.xvref"
+    devices += [
+        Device("vref_capacitor", "xvref.XCCNH", "vddh", "xdut.vcn", "vddh", "vddh", pmos=True),
+        Device("vref_capacitor", "xvref.XCCNL", GROUND, "xdut.vcn", GROUND, GROUND),
+        Device("vref_capacitor", "xvref.XCCPH", "vddh", "xdut.vcp", "vddh", "vddh", pmos=True),
+        Device("vref_capacitor", "xvref.XCCPL", GROUND, "xdut.vcp", GROUND, GROUND),
+        Device("vref_nmos", "xvref.XMVR", f"{vref}.vg", f"{vref}.vg", f"{vref}.vr", GROUND),
+        Device("vref_nmos", "xvref.XMVF", "vddh", f"{vref}.vg", "xdut.vb", GROUND),
+    ]
     return devices
 
 

@@ -58,17 +58,22 @@ def test_bypass_series_switch(tmp_path, sign):
 
 
 def test_level_shifter_pmos(tmp_path):
-    nodes = {"vddh": np.full_like(TIME, 3.6), "xdut.dbyp": 3.6 + 0.4 * WAVE}
+    nodes = {"vddh": np.full_like(TIME, 3.6), "xdut.vcp": np.full_like(TIME, 0.9), "xdut.dbyp": 3.6 + 0.4 * WAVE,
+             "xdut.dser24": np.full_like(TIME, 3.6)}
+    for shifter in ("xshift_byp", "xshift_ser24"):
+        nodes[f"xdut.{shifter}.p1"] = np.full_like(TIME, 1.3)
+        nodes[f"xdut.{shifter}.p2"] = np.full_like(TIME, 3.6)
     write_record(tmp_path, "att0_p6_f1000", nodes)
     worst = stress.measure_directory(tmp_path)
 
-    # XMP1: drain at 0, gate at 3.6 + 0.4c; XMP2: drain at 3.6 + 0.4c, gate at 0, its drain 0.4 V into the well
-    expected = {"drain_source": (3.6, "xshift_byp.XMP1"), "gate_bulk": (3.6, "xshift_byp.XMP2"),
-                "junction_reverse": (3.6, "xshift_byp.XMP1"), "junction_forward": (0.4, "xshift_byp.XMP2")}
+    # XMP1: drain P1 at 1.3, gate P2 and source at 3.6; XMPC1: drain OUTB at 0 under the well at 3.6, gate
+    # at VCP; XMPC2: drain OUT at 3.6 + 0.4c, 0.4 V into the well, its gate 3.1 V under the drain at the peak
+    expected = {"gate_channel": (3.1, "xshift_byp.XMPC2"), "drain_source": (2.3, "xshift_byp.XMP1"),
+                "gate_bulk": (2.7, "xshift_byp.XMPC1"), "junction_reverse": (3.6, "xshift_byp.XMPC1"),
+                "junction_forward": (0.4, "xshift_byp.XMPC2")}
     for quantity, (volts, name) in expected.items():
         value, device, _ = worst[("shifter_pmos", quantity, "p6")]
         assert (value, device.name) == (pytest.approx(volts, abs=1e-3), name), quantity
-    assert worst[("shifter_pmos", "gate_channel", "p6")][0] == pytest.approx(4.0, abs=1e-3)
 
 
 def test_return_capacitor_sees_its_node(tmp_path):
