@@ -9,7 +9,7 @@ SIGNOFF_JOBS ?= $(shell nproc)
 
 .PHONY: all model trim-codes deps main netlists decoder logic test pytest signoff sim trim-sweep trim-iip3 s11-sweep im3-slope iip3-band im3-levels hv-stress noise-figure gate-follow crossings flow clean layout layout-gds layout-png \
   datasheet datasheet-table plots plot-sparam plot-iip3 plot-band plot-levels plot-trim \
-  compress-settled compress-settled-check
+  compress-settled compress-settled-check breakdown bypass-vb iip3-vb compress-vb
 
 all: netlists decoder build/trim.spice layout model
 
@@ -180,6 +180,32 @@ compress-settled: all deps
 # The settling method against literal runs of the real circuit from rest and from the settled levels
 compress-settled-check: all deps
 	signoff sim signoff/ruflex.toml compress_settled_check --corner sf_cold --at setting=0,24 -j 2 --out build/sweeps/compress_settled_check
+
+# Loss of the 0 dB setting with one element removed at a time, at the two worst corners and tt
+breakdown: all
+	signoff sim signoff/ruflex.toml breakdown --corner ss_hot,sf_cold,tt -j 2 --out build/sweeps/breakdown
+
+# Bypass width against VB, every corner, one run per width. VB comes from its own source in
+# the deck, so the level shifters and inverters stay on the corner's VDD.
+BYPASS_WIDTHS ?= 600,750,900,1050,1200,1300
+BYPASS_OUT ?= build/sweeps/bypassvb
+bypass-vb: all
+	signoff sim signoff/ruflex.toml bypassvb --corner sf_cold,ss_hot,tt,ff_hot --at bypass_um=$(BYPASS_WIDTHS) -j 2 --out $(BYPASS_OUT)
+
+# IIP3 and P1dB against VB, which follows VDD today. One run per call, each timed, so
+# `make -j2 iip3-vb` runs two at once.
+IIP3_VB := 0.90 1.00 1.10 1.32
+COMPRESS_VB := 0.95 1.08
+iip3-vb: $(IIP3_VB:%=iip3-vb-%)
+compress-vb: $(COMPRESS_VB:%=compress-vb-%)
+
+iip3-vb-%: all deps
+	/usr/bin/time -f "twotone ss_hot vdd=$*: %e s wall, %U s user" \
+	  signoff sim signoff/ruflex.toml twotone --corner ss_hot --at vdd=$* --out build/sweeps/iip3vb_$*
+
+compress-vb-%: all deps
+	/usr/bin/time -f "compress ff_hot vdd=$*: %e s wall, %U s user" \
+	  signoff sim signoff/ruflex.toml compress --corner ff_hot --at vdd=$* --out build/sweeps/compressvb_$*
 
 clean:
 	rm -rf build
