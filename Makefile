@@ -9,7 +9,7 @@ SIGNOFF_JOBS ?= $(shell nproc)
 
 .PHONY: all model trim-codes deps main netlists decoder logic test pytest signoff sim trim-sweep trim-iip3 s11-sweep im3-slope iip3-band im3-levels hv-stress noise-figure gate-follow crossings flow clean layout layout-gds layout-png \
   datasheet datasheet-table plots plot-sparam plot-iip3 plot-band plot-levels plot-trim \
-  compress-settled compress-settled-check breakdown bypass-vb iip3-vb compress-vb
+  compress-settled compress-settled-check breakdown bypass-vb iip3-vb compress-vb bypass-pick
 
 all: netlists decoder build/trim.spice layout model
 
@@ -202,6 +202,15 @@ compress-vb: $(COMPRESS_VB:%=compress-vb-%)
 iip3-vb-%: all deps
 	/usr/bin/time -f "twotone ss_hot vdd=$*: %e s wall, %U s user" \
 	  signoff sim signoff/ruflex.toml twotone --corner ss_hot --at vdd=$* --out build/sweeps/iip3vb_$*
+
+# IIP3 at ss_hot and P1dB at ff_hot with a chosen bypass width and VB = k VDDH
+PICK_WIDTH ?= 500
+PICK_FRACTION ?= 0.30
+bypass-pick: all deps
+	signoff sim signoff/ruflex.toml twotone_bypass --corner ss_hot --at bypass_um=$(PICK_WIDTH) \
+	  --at vb_fraction=$(PICK_FRACTION) --out build/sweeps/twotone_bypass
+	signoff sim signoff/ruflex.toml compress_bypass --corner ff_hot --at bypass_um=$(PICK_WIDTH) \
+	  --at vb_fraction=$(PICK_FRACTION) --out build/sweeps/compress_bypass
 
 compress-vb-%: all deps
 	/usr/bin/time -f "compress ff_hot vdd=$*: %e s wall, %U s user" \

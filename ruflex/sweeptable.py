@@ -87,11 +87,11 @@ def worst_steps(figures, label):
     return max(figures[f"step_error_db_att{step}_{label}"] for step in (6, 12, 18, 24))
 
 
-def fractions(folder, corners):
+def fractions(folder, corners, widths=None):
     runs = read_runs(folder)
-    widths = sorted({width for (_, width) in runs if width})
+    chosen = sorted({width for (_, width) in runs if width and (not widths or width in widths)})
     rows = []
-    for width in widths:
+    for width in chosen:
         for label in FRACTIONS:
             row = [f"{width} um", f"0.{label[1:]}"]
             for corner in corners:
@@ -99,11 +99,20 @@ def fractions(folder, corners):
                 if figures is None:
                     row += ["", "", ""]
                     continue
-                row += [f"{figures[f'il_db_att0_{label}']:.2f}", f"{figures[f's11_db_att0_{label}']:.1f}",
+                row += [f"{figures[f'il_db_att0_{label}']:.2f}", f"{figures[f's11_db_att0_{label}']:.2f}",
                         f"{worst_steps(figures, label):.2f}"]
             rows.append(row)
     header = ["Width", "k"] + [f"{corner} {what}" for corner in corners for what in ("IL", "S11", "step")]
     return table(header, rows)
+
+
+def port_load(folder, label):
+    runs = read_runs(folder)
+    rows = []
+    for (corner, width), figures in sorted(runs.items(), key=lambda item: (item[0][0], item[0][1] or 0)):
+        rows.append([corner, f"{width} um", f"{figures[f'cport_pf_100m_{label}']:.2f}",
+                     f"{figures[f'cport_pf_{label}']:.2f}", f"{figures[f'gport_ms_{label}']:.2f}"])
+    return table(["Corner", "Width", "C 100 MHz pF", "C 1.2 GHz pF", "G 1.2 GHz mS"], rows)
 
 
 def compression(folders, levels=(6.0, 16.0)):
@@ -137,12 +146,14 @@ def compression(folders, levels=(6.0, 16.0)):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m ruflex.sweeptable")
-    parser.add_argument("kind", choices=["breakdown", "grid", "fractions", "compression"])
+    parser.add_argument("kind", choices=["breakdown", "grid", "fractions", "port", "compression"])
     parser.add_argument("folder", nargs="+", help="the bench folder under spec/, one run folder a corner or width; "
                         "for compression, the run folders themselves")
     parser.add_argument("--corners", default="ss_hot,sf_cold,tt")
     parser.add_argument("--figure", default="il_db_att0")
     parser.add_argument("--digits", type=int, default=2)
+    parser.add_argument("--widths", default="", help="widths in um, with commas, for fractions")
+    parser.add_argument("--label", default="k30", help="VB point for port")
     arguments = parser.parse_args(argv)
     corners = arguments.corners.split(",")
     if arguments.kind == "compression":
@@ -156,8 +167,11 @@ def main(argv=None):
             print(f"{corner}\n")
             print(grid(folder, corner, arguments.figure, arguments.digits))
             print()
+    elif arguments.kind == "port":
+        print(port_load(folder, arguments.label))
     else:
-        print(fractions(folder, corners))
+        widths = {int(width) for width in arguments.widths.split(",") if width}
+        print(fractions(folder, corners, widths))
     return 0
 
 
