@@ -68,11 +68,11 @@ foreach index 1 2 3 4 5 6 7 8 9 10
   * bias check, and the bypass gates at VDDH
   op
   let offset = vector(5)
-  let offset[0] = abs(v(rfin) - v(xdut.vb))
-  let offset[1] = abs(v(rfout) - v(xdut.vb))
-  let offset[2] = abs(v(xdut.mid) - v(xdut.vb))
-  let offset[3] = abs(v(xdut.sri) - v(xdut.vb))
-  let offset[4] = abs(v(xdut.sro) - v(xdut.vb))
+  let offset[0] = abs(v(rfin) - v(vdd))
+  let offset[1] = abs(v(rfout) - v(vdd))
+  let offset[2] = abs(v(xdut.mid) - v(vdd))
+  let offset[3] = abs(v(xdut.sri) - v(vdd))
+  let offset[4] = abs(v(xdut.sro) - v(vdd))
   let offset_mv = 1000 * vecmax(offset)
   let drive_low = vecmin(v(xdut.gs1)) - v(vddh)
   echo bias_offset_mv_$case = $&offset_mv

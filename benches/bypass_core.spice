@@ -20,7 +20,7 @@ cw2 RFOUT VSS {wires > 0.5 ? 20f : 1e-21}
 cw3 MID VSS {wires > 0.5 ? 10f : 1e-21}
 .ends bypass_free
 
-* VBIAS feeds the bias cell's VDD pin, so VB can be moved apart from the logic supply
+* VBIAS is VB itself, so VB can be set apart from VDDH
 .subckt bypass_core RFIN RFOUT VDD VDDH VSS VBIAS BYP SH_6 SER_6 SEG_6_0 SEG_6_1 SEG_6_2 SH_12
 + SER_12 SEG_12_0 SEG_12_1 SEG_12_2 SH_18 SER_18 SEG_18_0 SEG_18_1 SEG_18_2 SH_24 SER_24
 + SEG_24_0 SEG_24_1 SEG_24_2
@@ -39,7 +39,7 @@ lrti SRI RTI {link(returns)}
 lrto SRO RTO {link(returns)}
 
 * bias network, its feeds and gate resistors each behind a link
-xbias VBIAS VSS VB FRFIN FRFOUT FMID FSRI FSRO DBYP DBYPB DSH6 DSER6 DSEG6_0 DSEG6_1 DSEG6_2
+xbias VSS VBIAS FRFIN FRFOUT FMID FSRI FSRO DBYP DBYPB DSH6 DSER6 DSEG6_0 DSEG6_1 DSEG6_2
 + DSH12 DSER12 DSEG12_0 DSEG12_1 DSEG12_2 DSH18 DSER18 DSEG18_0 DSEG18_1 DSEG18_2 DSH24
 + DSER24 DSEG24_0 DSEG24_1 DSEG24_2 RGS1 RGS2 RGS3 RGSER6 RGSEG6_0 RGSEG6_1 RGSEG6_2 RGSHI6
 + RGSHO6 RGSER12 RGSEG12_0 RGSEG12_1 RGSEG12_2 RGSHI12 RGSHO12 RGSER18 RGSEG18_0 RGSEG18_1
@@ -79,26 +79,29 @@ lgseg24_2 GSEG24_2 RGSEG24_2 {link(gates)}
 lgshi24 GSHI24 RGSHI24 {link(gates)}
 lgsho24 GSHO24 RGSHO24 {link(gates)}
 
+* cascode biases from VDDH; its own VB output is left to its sink
+xvref VDDH VSS VCN VCP VBFREE ruflex_vref
+
 * level shifters, one per switch group
-xshift_byp BYP DBYP DBYPB VDD VDDH VSS ruflex_shifter
-xshift_sh6 SH_6 DSH6 DSH6_B VDD VDDH VSS ruflex_shifter
-xshift_ser6 SER_6 DSER6 DSER6_B VDD VDDH VSS ruflex_shifter
-xshift_seg60 SEG_6_0 DSEG6_0 DSEG6_0_B VDD VDDH VSS ruflex_shifter
-xshift_seg61 SEG_6_1 DSEG6_1 DSEG6_1_B VDD VDDH VSS ruflex_shifter
-xshift_seg62 SEG_6_2 DSEG6_2 DSEG6_2_B VDD VDDH VSS ruflex_shifter
-xshift_sh12 SH_12 DSH12 DSH12_B VDD VDDH VSS ruflex_shifter
-xshift_ser12 SER_12 DSER12 DSER12_B VDD VDDH VSS ruflex_shifter
-xshift_seg120 SEG_12_0 DSEG12_0 DSEG12_0_B VDD VDDH VSS ruflex_shifter
-xshift_seg121 SEG_12_1 DSEG12_1 DSEG12_1_B VDD VDDH VSS ruflex_shifter
-xshift_seg122 SEG_12_2 DSEG12_2 DSEG12_2_B VDD VDDH VSS ruflex_shifter
-xshift_sh18 SH_18 DSH18 DSH18_B VDD VDDH VSS ruflex_shifter
-xshift_ser18 SER_18 DSER18 DSER18_B VDD VDDH VSS ruflex_shifter
-xshift_seg180 SEG_18_0 DSEG18_0 DSEG18_0_B VDD VDDH VSS ruflex_shifter
-xshift_seg181 SEG_18_1 DSEG18_1 DSEG18_1_B VDD VDDH VSS ruflex_shifter
-xshift_seg182 SEG_18_2 DSEG18_2 DSEG18_2_B VDD VDDH VSS ruflex_shifter
-xshift_sh24 SH_24 DSH24 DSH24_B VDD VDDH VSS ruflex_shifter
-xshift_ser24 SER_24 DSER24 DSER24_B VDD VDDH VSS ruflex_shifter
-xshift_seg240 SEG_24_0 DSEG24_0 DSEG24_0_B VDD VDDH VSS ruflex_shifter
-xshift_seg241 SEG_24_1 DSEG24_1 DSEG24_1_B VDD VDDH VSS ruflex_shifter
-xshift_seg242 SEG_24_2 DSEG24_2 DSEG24_2_B VDD VDDH VSS ruflex_shifter
+xshift_byp BYP DBYP DBYPB VDD VDDH VSS VCN VCP ruflex_shifter
+xshift_sh6 SH_6 DSH6 DSH6_B VDD VDDH VSS VCN VCP ruflex_shifter
+xshift_ser6 SER_6 DSER6 DSER6_B VDD VDDH VSS VCN VCP ruflex_shifter
+xshift_seg60 SEG_6_0 DSEG6_0 DSEG6_0_B VDD VDDH VSS VCN VCP ruflex_shifter
+xshift_seg61 SEG_6_1 DSEG6_1 DSEG6_1_B VDD VDDH VSS VCN VCP ruflex_shifter
+xshift_seg62 SEG_6_2 DSEG6_2 DSEG6_2_B VDD VDDH VSS VCN VCP ruflex_shifter
+xshift_sh12 SH_12 DSH12 DSH12_B VDD VDDH VSS VCN VCP ruflex_shifter
+xshift_ser12 SER_12 DSER12 DSER12_B VDD VDDH VSS VCN VCP ruflex_shifter
+xshift_seg120 SEG_12_0 DSEG12_0 DSEG12_0_B VDD VDDH VSS VCN VCP ruflex_shifter
+xshift_seg121 SEG_12_1 DSEG12_1 DSEG12_1_B VDD VDDH VSS VCN VCP ruflex_shifter
+xshift_seg122 SEG_12_2 DSEG12_2 DSEG12_2_B VDD VDDH VSS VCN VCP ruflex_shifter
+xshift_sh18 SH_18 DSH18 DSH18_B VDD VDDH VSS VCN VCP ruflex_shifter
+xshift_ser18 SER_18 DSER18 DSER18_B VDD VDDH VSS VCN VCP ruflex_shifter
+xshift_seg180 SEG_18_0 DSEG18_0 DSEG18_0_B VDD VDDH VSS VCN VCP ruflex_shifter
+xshift_seg181 SEG_18_1 DSEG18_1 DSEG18_1_B VDD VDDH VSS VCN VCP ruflex_shifter
+xshift_seg182 SEG_18_2 DSEG18_2 DSEG18_2_B VDD VDDH VSS VCN VCP ruflex_shifter
+xshift_sh24 SH_24 DSH24 DSH24_B VDD VDDH VSS VCN VCP ruflex_shifter
+xshift_ser24 SER_24 DSER24 DSER24_B VDD VDDH VSS VCN VCP ruflex_shifter
+xshift_seg240 SEG_24_0 DSEG24_0 DSEG24_0_B VDD VDDH VSS VCN VCP ruflex_shifter
+xshift_seg241 SEG_24_1 DSEG24_1 DSEG24_1_B VDD VDDH VSS VCN VCP ruflex_shifter
+xshift_seg242 SEG_24_2 DSEG24_2 DSEG24_2_B VDD VDDH VSS VCN VCP ruflex_shifter
 .ends bypass_core

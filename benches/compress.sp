@@ -37,6 +37,28 @@ rload p2 0 50
 .control
 set wr_singlescale
 set wr_vecnames
+
+* terminals of every hv device, for ruflex.stress --gate
+set hvnodes = ( rfin rfout vddh xdut.vb xdut.vcn xdut.vcp xdut.mid xdut.sri xdut.sro xdut.gs1 xdut.gs2 xdut.gs3 )
+set hvnodes = ( $hvnodes xdut.xvref.vg xdut.xvref.vr byp xdut.dbyp xdut.dbypb xdut.xshift_byp.inb )
+set hvnodes = ( $hvnodes xdut.xshift_byp.p1 xdut.xshift_byp.p2 xdut.xshift_byp.n1 xdut.xshift_byp.n2 )
+foreach n 6 12 18 24
+  set hvnodes = ( $hvnodes xdut.xbranches.s{$n}a xdut.xbranches.s{$n}b xdut.xbranches.h{$n}i xdut.xbranches.h{$n}o )
+  set hvnodes = ( $hvnodes xdut.gser$n xdut.gseg{$n}_0 xdut.gseg{$n}_1 xdut.gseg{$n}_2 xdut.gshi$n xdut.gsho$n )
+  set hvnodes = ( $hvnodes sh_$n ser_$n seg_{$n}_0 seg_{$n}_1 seg_{$n}_2 xdut.dsh$n xdut.dsh{$n}_b xdut.dser$n xdut.dser{$n}_b )
+  foreach bit 0 1 2
+    set hvnodes = ( $hvnodes xdut.dseg{$n}_$bit xdut.dseg{$n}_{$bit}_b )
+  end
+  foreach kind sh ser
+    set hvnodes = ( $hvnodes xdut.xshift_{$kind}{$n}.inb xdut.xshift_{$kind}{$n}.p1 xdut.xshift_{$kind}{$n}.p2 )
+    set hvnodes = ( $hvnodes xdut.xshift_{$kind}{$n}.n1 xdut.xshift_{$kind}{$n}.n2 )
+  end
+  foreach bit 0 1 2
+    set hvnodes = ( $hvnodes xdut.xshift_seg{$n}{$bit}.inb xdut.xshift_seg{$n}{$bit}.p1 xdut.xshift_seg{$n}{$bit}.p2 )
+    set hvnodes = ( $hvnodes xdut.xshift_seg{$n}{$bit}.n1 xdut.xshift_seg{$n}{$bit}.n2 )
+  end
+end
+save p2 $hvnodes
 foreach step 0 6 12 18 24
   alterparam setting=$step
   reset
@@ -57,6 +79,14 @@ foreach step 0 6 12 18 24
   end
 
   tran 20p 230n 0 20p
+
+  * the +6 dBm step, for the gate-voltage row
+  wrdata hvgate_att{$step}.txt $hvnodes
+  echo "circuit core" > hvgate_att{$step}.cfg
+  echo "start 120e-9" >> hvgate_att{$step}.cfg
+  echo "stop 129.5e-9" >> hvgate_att{$step}.cfg
+  echo "label $step dB, +6 dBm at 1 GHz" >> hvgate_att{$step}.cfg
+
   linearize v(p2)
   wrdata compress_att{$step}.txt v(p2)
   echo "name p1db_dbm_att$step" > compress_att{$step}.cfg

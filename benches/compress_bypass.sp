@@ -46,11 +46,11 @@ foreach step 0 6 12 18 24
   * bias check
   op
   let offset = vector(5)
-  let offset[0] = abs(v(rfin) - v(xdut.vb))
-  let offset[1] = abs(v(rfout) - v(xdut.vb))
-  let offset[2] = abs(v(xdut.mid) - v(xdut.vb))
-  let offset[3] = abs(v(xdut.sri) - v(xdut.vb))
-  let offset[4] = abs(v(xdut.sro) - v(xdut.vb))
+  let offset[0] = abs(v(rfin) - v(vbias))
+  let offset[1] = abs(v(rfout) - v(vbias))
+  let offset[2] = abs(v(xdut.mid) - v(vbias))
+  let offset[3] = abs(v(xdut.sri) - v(vbias))
+  let offset[4] = abs(v(xdut.sro) - v(vbias))
   let offset_mv = 1000 * vecmax(offset)
   echo bias_offset_mv_att$step = $&offset_mv
   if offset_mv > 20

@@ -70,8 +70,46 @@ rload p2 0 50
 .options klu method=gear reltol=1e-4 rshunt=1e12
 
 .control
+set wr_singlescale
+set wr_vecnames
+
+* terminals of every hv device, for ruflex.stress --gate
+set hvnodes = ( rfin rfout vddh xdut.xcore.vb xdut.xcore.vcn xdut.xcore.vcp xdut.xcore.mid xdut.xcore.sri xdut.xcore.sro xdut.xcore.gs1 xdut.xcore.gs2 xdut.xcore.gs3 )
+set hvnodes = ( $hvnodes xdut.xcore.xvref.vg xdut.xcore.xvref.vr xdut.byp xdut.xcore.dbyp xdut.xcore.dbypb xdut.xcore.xshift_byp.inb )
+set hvnodes = ( $hvnodes xdut.xcore.xshift_byp.p1 xdut.xcore.xshift_byp.p2 xdut.xcore.xshift_byp.n1 xdut.xcore.xshift_byp.n2 )
+foreach n 6 12 18 24
+  set hvnodes = ( $hvnodes xdut.xcore.xbranches.s{$n}a xdut.xcore.xbranches.s{$n}b xdut.xcore.xbranches.h{$n}i xdut.xcore.xbranches.h{$n}o )
+  set hvnodes = ( $hvnodes xdut.xcore.gser$n xdut.xcore.gseg{$n}_0 xdut.xcore.gseg{$n}_1 xdut.xcore.gseg{$n}_2 xdut.xcore.gshi$n xdut.xcore.gsho$n )
+  set hvnodes = ( $hvnodes xdut.sh_$n xdut.ser_$n xdut.seg_{$n}_0 xdut.seg_{$n}_1 xdut.seg_{$n}_2 xdut.xcore.dsh$n xdut.xcore.dsh{$n}_b xdut.xcore.dser$n xdut.xcore.dser{$n}_b )
+  foreach bit 0 1 2
+    set hvnodes = ( $hvnodes xdut.xcore.dseg{$n}_$bit xdut.xcore.dseg{$n}_{$bit}_b )
+  end
+  foreach kind sh ser
+    set hvnodes = ( $hvnodes xdut.xcore.xshift_{$kind}{$n}.inb xdut.xcore.xshift_{$kind}{$n}.p1 xdut.xcore.xshift_{$kind}{$n}.p2 )
+    set hvnodes = ( $hvnodes xdut.xcore.xshift_{$kind}{$n}.n1 xdut.xcore.xshift_{$kind}{$n}.n2 )
+  end
+  foreach bit 0 1 2
+    set hvnodes = ( $hvnodes xdut.xcore.xshift_seg{$n}{$bit}.inb xdut.xcore.xshift_seg{$n}{$bit}.p1 xdut.xcore.xshift_seg{$n}{$bit}.p2 )
+    set hvnodes = ( $hvnodes xdut.xcore.xshift_seg{$n}{$bit}.n1 xdut.xcore.xshift_seg{$n}{$bit}.n2 )
+  end
+end
+
+
+* power-up alone first, for the gate-voltage row: the whole record of the run with the
+* tone would take hundreds of megabytes
+save $hvnodes
+tran 50p 200u 0 100n
+wrdata hvgate_powerup.txt $hvnodes
+echo "circuit whole" > hvgate_powerup.cfg
+echo "start 0" >> hvgate_powerup.cfg
+echo "stop 200e-6" >> hvgate_powerup.cfg
+echo "label power-up, VDDH then VDD" >> hvgate_powerup.cfg
+destroy all
+reset
+
 * the core settles through the bias feeds in steps of at most 100 ns; once the tone
 * starts, its truncation error sets the steps
+save all
 tran 50p 250620n 0 100n
 meas tran rfin_settled find v(rfin) at=250000n
 meas tran rfout_settled find v(rfout) at=250000n

@@ -43,11 +43,11 @@ foreach index 1 2 3 4 5 6
   * bias check
   op
   let offset = vector(5)
-  let offset[0] = abs(v(rfin) - v(xdut.vb))
-  let offset[1] = abs(v(rfout) - v(xdut.vb))
-  let offset[2] = abs(v(xdut.mid) - v(xdut.vb))
-  let offset[3] = abs(v(xdut.sri) - v(xdut.vb))
-  let offset[4] = abs(v(xdut.sro) - v(xdut.vb))
+  let offset[0] = abs(v(rfin) - v(vbias))
+  let offset[1] = abs(v(rfout) - v(vbias))
+  let offset[2] = abs(v(xdut.mid) - v(vbias))
+  let offset[3] = abs(v(xdut.sri) - v(vbias))
+  let offset[4] = abs(v(xdut.sro) - v(vbias))
   let offset_mv = 1000 * vecmax(offset)
   echo $bias = $&offset_mv
   if offset_mv > 20

@@ -5,7 +5,7 @@ import pya
 # Switch fingers; edit together with the schematic. S3 is drawn as the mirror image of S1.
 #   switch: (finger w, fingers)
 SWITCHES = {
-    "S1": (10.0, 90),
+    "S1": (10.0, 50),
     "S2": (10.0, 5),
 }
 GATE_LENGTH = "0.45u"

@@ -12,13 +12,13 @@ C {ipin.sym} -500 -380 0 0 {name=p5 lab=GS1}
 C {ipin.sym} -500 -350 0 0 {name=p6 lab=GS2}
 C {ipin.sym} -500 -320 0 0 {name=p7 lab=GS3}
 C {iopin.sym} -500 -290 0 0 {name=p8 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=S1 l=0.45u w=900u ng=90 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=S1 l=0.45u w=500u ng=50 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=RFIN}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=GS1}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=MID}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
-T {900u: 8 ohm at ss_hot, bypass IL 2.0 dB at 1.2 GHz} 90 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 150 0 0 {name=S3 l=0.45u w=900u ng=90 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {500u: its junctions set S11 at sf_cold; VB = 0.3 VDDH buys the loss back at ss_hot} 90 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 150 0 0 {name=S3 l=0.45u w=500u ng=50 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 120 0 1 {name=l5 lab=MID}
 C {lab_pin.sym} -20 150 0 0 {name=l6 lab=GS3}
 C {lab_pin.sym} 20 180 0 1 {name=l7 lab=RFOUT}
