@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 DECODER := build/decoder/ruflex_decoder.spice
 SIGNOFF_JOBS ?= $(shell nproc)
 
-.PHONY: all model trim-codes deps main netlists decoder logic test pytest signoff sim trim-sweep trim-iip3 s11-sweep im3-slope iip3-band im3-levels hv-stress noise-figure gate-follow crossings flow clean layout layout-gds layout-png \
+.PHONY: all model trim-codes deps main netlists decoder logic test pytest signoff sim trim-sweep trim-iip3 s11-sweep im3-slope iip3-band im3-levels hv-stress vddh-alone noise-figure gate-follow crossings flow clean layout layout-gds layout-png \
   datasheet datasheet-table plots plot-sparam plot-iip3 plot-band plot-levels plot-trim \
   compress-settled compress-settled-check breakdown bypass-vb iip3-vb compress-vb bypass-pick
 
@@ -140,6 +140,10 @@ noise-figure: all
 # inner nets of the branch array, which only the schematic names.
 hv-stress: all deps
 	signoff sim signoff/ruflex.toml stress --schematic --corner ff_hot --at vdd=1.08,1.32 -j 2 --out build/sweeps/stress
+
+# VDDH alone, VDD and the logic inputs held at 0 V, at the two VDDH 3.6 V corners
+vddh-alone: all deps
+	signoff sim signoff/ruflex.toml vddh_alone --corner sf_cold,ff_hot -j 2 --out build/sweeps/vddh_alone
 
 # The gate bench probes inner nets of the branch array, which only the schematic names
 gate-follow: all

@@ -13,15 +13,14 @@ vvddh vddh 0 {vddh}
 xdrive byp sh_6 ser_6 seg_6_0 seg_6_1 seg_6_2 sh_12 ser_12 seg_12_0 seg_12_1 seg_12_2
 + sh_18 ser_18 seg_18_0 seg_18_1 seg_18_2 sh_24 ser_24 seg_24_0 seg_24_1 seg_24_2 vdd 0 ruflex_drive
 
-* open-circuit amplitude in 2 dB steps of 20 ns, -4 to +16 dBm available, from zero
-* so that the operating point sees no signal
+* open-circuit amplitude in steps of 20 ns at -4, 0, +4, +6, +8, +12 and +16 dBm available,
+* from zero so that the operating point sees no signal; every setting held to +16 dBm in
+* 2 dB steps, so 4 dB steps save a third of the run
 venvelope envelope 0 pwl(
-+ 0 0 5n {amp(-4)} 29.5n {amp(-4)} 30n {amp(-2)} 49.5n {amp(-2)}
-+ 50n {amp(0)} 69.5n {amp(0)} 70n {amp(2)} 89.5n {amp(2)}
-+ 90n {amp(4)} 109.5n {amp(4)} 110n {amp(6)} 129.5n {amp(6)}
-+ 130n {amp(8)} 149.5n {amp(8)} 150n {amp(10)} 169.5n {amp(10)}
-+ 170n {amp(12)} 189.5n {amp(12)} 190n {amp(14)} 209.5n {amp(14)}
-+ 210n {amp(16)})
++ 0 0 5n {amp(-4)} 29.5n {amp(-4)} 30n {amp(0)} 49.5n {amp(0)}
++ 50n {amp(4)} 69.5n {amp(4)} 70n {amp(6)} 89.5n {amp(6)}
++ 90n {amp(8)} 109.5n {amp(8)} 110n {amp(12)} 129.5n {amp(12)}
++ 130n {amp(16)})
 renvelope envelope 0 1meg
 btone src 0 v = v(envelope) * cos(6.283185307179586e9 * time)
 rsource src p1 50
@@ -78,13 +77,13 @@ foreach step 0 6 12 18 24
     quit
   end
 
-  tran 20p 230n 0 20p
+  tran 20p 150n 0 20p
 
   * the +6 dBm step, for the gate-voltage row
   wrdata hvgate_att{$step}.txt $hvnodes
   echo "circuit core" > hvgate_att{$step}.cfg
-  echo "start 120e-9" >> hvgate_att{$step}.cfg
-  echo "stop 129.5e-9" >> hvgate_att{$step}.cfg
+  echo "start 80e-9" >> hvgate_att{$step}.cfg
+  echo "stop 89.5e-9" >> hvgate_att{$step}.cfg
   echo "label $step dB, +6 dBm at 1 GHz" >> hvgate_att{$step}.cfg
 
   linearize v(p2)
@@ -92,7 +91,7 @@ foreach step 0 6 12 18 24
   echo "name p1db_dbm_att$step" > compress_att{$step}.cfg
   echo "f0 1e9" >> compress_att{$step}.cfg
   echo "rload 50" >> compress_att{$step}.cfg
-  echo "levels_dbm -4 -2 0 2 4 6 8 10 12 14 16" >> compress_att{$step}.cfg
+  echo "levels_dbm -4 0 4 6 8 12 16" >> compress_att{$step}.cfg
   echo "step 20e-9" >> compress_att{$step}.cfg
   echo "start 10e-9" >> compress_att{$step}.cfg
   echo "settle 10e-9" >> compress_att{$step}.cfg

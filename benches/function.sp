@@ -1,4 +1,4 @@
-Ruflex whole circuit: the clocked decoder steps through every setting, 600 MHz tone
+Ruflex whole circuit: the clocked decoder steps through every setting, 200 MHz tone
 
 .include ../spice/ruflex.spice
 .include board.spice
@@ -76,18 +76,21 @@ xdut rfin rfout vdd vddh 0 clk rst_n step_0 step_1 step_2
 + trim6_0 trim6_1 trim6_2 trim12_0 trim12_1 trim12_2 trim18_0 trim18_1 trim18_2
 + trim24_0 trim24_1 trim24_2 ruflex
 
-* -10 dBm available at 600 MHz, ramped up over 20 ns from zero
+* -10 dBm available at 200 MHz, ramped up over 20 ns from zero. The decoder and the level
+* shifters on transistors set the cost of every time point, so the tone is a third of the
+* 600 MHz of the step rows, for a third of the points.
 venvelope envelope 0 pwl(0 0 20n 0.2)
 renvelope envelope 0 1meg
-btone src 0 v = v(envelope) * cos(3.769911184307752e9 * time)
+btone src 0 v = v(envelope) * cos(1.2566370614359172e9 * time)
 rsource src p1 50
 xb1 p1 rfin ruflex_board
 xb2 p2 rfout ruflex_board
 rload p2 0 50
 
 * the decoder makes each time point cost about 20 ms, so we keep the default reltol; the
-* loss is a ratio of two amplitudes taken with the same steps
-.options klu method=gear reltol=1e-3 rshunt=1e12
+* loss is a ratio of two amplitudes taken with the same steps. Sparse, not KLU: with the
+* cascoded shifters KLU found no operating point at sf_cold, and Sparse runs as fast here.
+.options method=gear reltol=1e-3 rshunt=1e12
 
 .control
 * bias check
@@ -106,12 +109,12 @@ if offset_mv > 20
 end
 
 * 16 points a period, so four periods are 64 points of the linearized record
-tran 104.16666666666667p $&finish 0 104.16666666666667p
+tran 312.5p $&finish 0 312.5p
 linearize v(p2)
 
-* amplitude of the 600 MHz tone over each run of four periods, by I/Q demodulation,
+* amplitude of the 200 MHz tone over each run of four periods, by I/Q demodulation,
 * which ignores the slow glitches that the gate edges couple in
-let wt = 3.769911184307752e9 * time
+let wt = 1.2566370614359172e9 * time
 let in_phase = v(p2) * cos(wt)
 let quadrature = v(p2) * sin(wt)
 let windows = floor(length(time) / 64)
@@ -123,16 +126,16 @@ while index < windows
   let amplitude[index] = 2 * sqrt(mean(in_phase[low,high])^2 + mean(quadrature[low,high])^2)
   let index = index + 1
 end
-let window_time = 64 * 104.16666666666667e-12
+let window_time = 64 * 312.5e-12
 
-* settled amplitude of each setting from the six windows that end 10 ns before the next
+* settled amplitude of each setting from the two windows that end 10 ns before the next
 * change (reset, 18, 6, 0, 12 and 24 dB); least loss of each change from its loudest window
 let settled = vector(6)
 let loudest = vector(5)
 let setting = 0
 while setting < 6
   let stop = floor((first + setting * period - 10e-9) / window_time) - 1
-  let start = stop - 5
+  let start = stop - 1
   let settled[setting] = mean(amplitude[start,stop])
   if setting > 0
     let change_start = floor((first + (setting - 1) * period) / window_time)

@@ -6,9 +6,11 @@ Ruflex start-up: VDDH, then VDD, with reset held, then the reset setting against
 
 .param vdd=1.2 vddh=3.3
 
-* VDDH ramps in 1 us, then VDD from 2 to 12 us; reset is held low until 20 us
-vvddh vddh 0 pwl(0 0 1u {vddh})
-vvdd vdd 0 pwl(0 0 2u 0 12u {vdd})
+* VDDH ramps in 100 us, the shortest rise time that the datasheet allows, then VDD from 100 to
+* 110 us; reset is held low until 120 us. A faster VDDH leaves the RF nodes behind VB, which
+* follows VDDH, and puts up to VDDH across the oxide of every switch that is on.
+vvddh vddh 0 pwl(0 0 100u {vddh})
+vvdd vdd 0 pwl(0 0 100u 0 110u {vdd})
 
 * logic inputs: 1.2 V sources through 1 kOhm, 100 ps edges
 * The two edges of the change are 210 ns apart, four of the slowest gate time constants
@@ -18,7 +20,7 @@ vclk clk_src 0 pwl(
 + 250330n {vdd} 250330.1n 0)
 rclk clk_src clk 1k
 vrst_n rst_n_src 0 pwl(
-+ 0 0 20000n 0 20000.1n {vdd})
++ 0 0 120000n 0 120000.1n {vdd})
 rrst_n rst_n_src rst_n 1k
 vstep_0 step_0_src 0 pwl(
 + 0 0)
@@ -58,16 +60,19 @@ xdut rfin rfout vdd vddh 0 clk rst_n step_0 step_1 step_2
 + trim6_0 trim6_1 trim6_2 trim12_0 trim12_1 trim12_2 trim18_0 trim18_1 trim18_2
 + trim24_0 trim24_1 trim24_2 ruflex
 
-* 600 MHz at -10 dBm available, switched on at 250 us at a crest
+* 200 MHz at -10 dBm available, switched on at 250 us at a crest; each 50 ns window holds
+* ten periods
 venvelope envelope 0 pwl(0 0 250000n 0 250000.01n 0.2)
 renvelope envelope 0 1meg
-btone src 0 v = v(envelope) * cos(3.769911184307752e9 * (time - 250000n))
+btone src 0 v = v(envelope) * cos(1.2566370614359172e9 * (time - 250000n))
 rsource src p1 50
 xb1 p1 rfin ruflex_board
 xb2 p2 rfout ruflex_board
 rload p2 0 50
 
-.options klu method=gear reltol=1e-4 rshunt=1e12
+* At sf_cold the reset setting's shifters flip as VDD rises, and runs stopped there with
+* "timestep too small" until the truncation error was held to trtol 1 and gmin raised to 100 pS
+.options klu method=gear maxord=2 trtol=1 reltol=1e-4 rshunt=1e12 gmin=1e-10
 
 .control
 set wr_singlescale
@@ -95,22 +100,20 @@ foreach n 6 12 18 24
 end
 
 
-* power-up alone first, for the gate-voltage row: the whole record of the run with the
-* tone would take hundreds of megabytes
-save $hvnodes
-tran 50p 200u 0 100n
+* The core settles through the bias feeds in steps of at most 100 ns; once the tone
+* starts, its truncation error sets the steps. The run stops once at 240 us to write the
+* power-up record for the gate-voltage row, because the whole record with the tone would
+* take hundreds of megabytes.
+save p2 $hvnodes
+stop when time > 240u
+tran 50p 250620n 0 100n
 wrdata hvgate_powerup.txt $hvnodes
 echo "circuit whole" > hvgate_powerup.cfg
 echo "start 0" >> hvgate_powerup.cfg
-echo "stop 200e-6" >> hvgate_powerup.cfg
+echo "stop 240e-6" >> hvgate_powerup.cfg
 echo "label power-up, VDDH then VDD" >> hvgate_powerup.cfg
-destroy all
-reset
-
-* the core settles through the bias feeds in steps of at most 100 ns; once the tone
-* starts, its truncation error sets the steps
-save all
-tran 50p 250620n 0 100n
+delete all
+resume
 meas tran rfin_settled find v(rfin) at=250000n
 meas tran rfout_settled find v(rfout) at=250000n
 meas tran mid_settled find v(xdut.xcore.mid) at=250000n

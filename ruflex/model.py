@@ -1,13 +1,14 @@
 """Model bench: arm sweeps, fit and the 12 dB two-tone test on model and transistors; with --trim, the trim search."""
 
 import os
+import re
 import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 from ruflex import armfit, trim, twotone, wrdata
-from ruflex.common import MeasureError, figure, run
+from ruflex.common import MeasureError, figure, parse_number, run
 from ruflex.trimcodes import read_codes
 
 SETTING = 12
@@ -23,6 +24,7 @@ BIAS_LIMIT_MV = 20.0
 COUPLING_FLOOR = 1e-16
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 FAILURES = ("error", "aborted", "timestep too small", "singular matrix", "no such")
+VB_LINE = re.compile(r"^v\(xdut\.vb\)\s*=\s*(\S+)", re.MULTILINE)
 
 
 @dataclass
@@ -63,8 +65,8 @@ class Bench:
         self.netlist = netlist
         self.vdd = vdd
         self.vddh = vddh
-        # VB is VDD behind an unloaded rhigh divider leg
-        self.vb = vdd
+        # VB comes from the bias cell as about 0.3 VDDH; follow() reads it from the core
+        self.vb = None
         self.corner = corner
         self.root = Path(root)
 
@@ -106,7 +108,7 @@ class Bench:
                  "+ seg_12_1 seg_12_2 sh_18 ser_18 seg_18_0 seg_18_1 seg_18_2 sh_24 ser_24 seg_24_0 seg_24_1",
                  "+ seg_24_2 ruflex_core",
                  "xb2 p2 rfout ruflex_board", "rload p2 0 50", ".options klu",
-                 ".control", "set wr_singlescale", "set wr_vecnames",
+                 ".control", "set wr_singlescale", "set wr_vecnames", "op", "print v(xdut.vb)",
                  f"ac lin 1 {armfit.FIT_FREQUENCY} {armfit.FIT_FREQUENCY}",
                  f"wrdata follow_att{step}.txt " + " ".join(probes), "quit", ".endc", ".end"]
         return "\n".join(lines) + "\n"
@@ -114,7 +116,11 @@ class Bench:
     def follow(self, steps):
         follow = {}
         for step in steps:
-            self.simulate(f"follow_att{step}", self.follow_deck(step))
+            log = self.simulate(f"follow_att{step}", self.follow_deck(step))
+            match = VB_LINE.search(log)
+            if not match:
+                raise MeasureError(f"follow_att{step}: the operating point printed no VB")
+            self.vb = parse_number(match.group(1), f"follow_att{step} VB")
             follow[step] = armfit.read_follow(wrdata.read(self.directory / f"follow_att{step}.txt"), step)
         return follow
 
@@ -147,7 +153,9 @@ class Bench:
         pairs += [(first, second, None) for first, second in armfit.COUPLINGS]
         for first, second, kind in pairs:
             c0, c1, c2 = self.couplings[state][(first, second)]
-            if c0 < -1e-15:
+            # An on arm's own RC phase reads as a small negative capacitance, which the arm's
+            # conductance dwarfs; anywhere else a negative capacitance is a failed fit.
+            if c0 < -1e-15 and not (kind and step):
                 raise MeasureError(f"{state}: coupling {first}-{second} of {c0:.2e} F is negative")
             terms = [0.0] * armfit.ORDER
             if kind and step:

@@ -142,7 +142,7 @@ def write(path, scale_name, scale, vectors, digits=15):
             columns.append(vector.astype(float))
 
     width = digits + 8
-    lines = [" " + "".join(f"{name:<{width}}" for name in header)]
+    lines = [" " + " ".join(f"{name:<{width - 1}}" for name in header)]
     for row in zip(*columns):
         lines.append(" " + "".join(f"{value: .{digits}e} " for value in row))
     Path(path).write_text("\n".join(lines) + "\n", encoding="ascii")

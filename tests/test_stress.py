@@ -170,3 +170,118 @@ def test_fractional_level(tmp_path):
     write_record(tmp_path, "att0_p6_f1000", bypass_swing(), level_dbm=6.5)
     with pytest.raises(MeasureError, match="not a whole number"):
         stress.measure_directory(tmp_path)
+
+
+# Gate-voltage figure of the rows (ruflex.stress --gate)
+
+ALL_SHIFTERS = [name for name, *_ in stress.shifter_names()]
+
+
+def gate_nodes(circuit):
+    core, inputs = stress.CIRCUITS[circuit]
+    names = {name for device in stress.core_devices(core, inputs, ALL_SHIFTERS)
+             for name in (device.drain, device.gate, device.source, device.bulk)}
+    return sorted(names - {stress.GROUND})
+
+
+def gate_swing(amplitude=2.0):
+    """The bypass swing with every other node, VDDH too, at 0 V, so that S1 carries the most."""
+    nodes = bypass_swing(amplitude)
+    del nodes["vddh"]
+    return nodes
+
+
+def write_gate_record(directory, stem, nodes, circuit="core", start=2e-9, stop=20e-9, skip=()):
+    columns = [(name, nodes.get(name, np.zeros_like(TIME))) for name in gate_nodes(circuit) if name not in skip]
+    wrdata.write(directory / f"hvgate_{stem}.txt", "time", TIME, columns)
+    (directory / f"hvgate_{stem}.cfg").write_text(
+        f"circuit {circuit}\nstart {start:g}\nstop {stop:g}\nlabel {stem} record\n")
+
+
+def test_gate_voltage_of_an_on_switch(tmp_path):
+    # S1: gate at 3.6 + 1.8c against RFIN at 1.2 + 2c and MID at 1.2 + c, so gate-source
+    # peaks at 2.4 + 0.8 = 3.2 V and gate-drain at 2.4 + 0.2 = 2.6 V
+    write_gate_record(tmp_path, "att0", gate_swing())
+    volts, device, record, over = stress.measure_gate(tmp_path)
+    assert volts == pytest.approx(3.2, abs=1e-3)
+    assert device.name == "XS1"
+    assert record.label == "att0 record"
+
+
+def test_gate_voltage_in_the_whole_circuit(tmp_path):
+    # under the ruflex top level the core's nets carry the xdut.xcore prefix
+    write_gate_record(tmp_path, "powerup", {"xdut.xcore.gs2": np.full_like(TIME, 2.7)}, circuit="whole")
+    volts, device, _, _ = stress.measure_gate(tmp_path)
+    assert volts == pytest.approx(2.7, abs=1e-6)
+    assert device.name == "XS2"
+
+
+def test_time_over_the_limit(tmp_path):
+    # a gate that rises linearly from 0 to 4 V over the record spends a quarter of it above 3 V
+    ramp = 4.0 * TIME / TIME[-1]
+    write_gate_record(tmp_path, "ramp", {"xdut.gs2": ramp}, start=0.0, stop=TIME[-1])
+    volts, _, _, over = stress.measure_gate(tmp_path)
+    assert volts == pytest.approx(4.0, abs=1e-6)
+    assert over == pytest.approx(0.25 * TIME[-1] * 1e6, rel=1e-6)
+
+
+def test_time_over_splits_each_crossing():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    assert stress.time_over(time, np.array([2.0, 4.0, 4.0, 2.0]), 3.0) == pytest.approx(2.0)
+    assert stress.time_over(time, np.array([4.0, 2.0, 2.0, 4.0]), 3.0) == pytest.approx(1.0)
+    assert stress.time_over(time, np.array([1.0, 2.0, 2.5, 2.9]), 3.0) == 0.0
+
+
+@pytest.mark.parametrize("louder", ["att0", "att6"])
+def test_gate_worst_record_in_either_order(tmp_path, louder):
+    quieter = "att6" if louder == "att0" else "att0"
+    write_gate_record(tmp_path, louder, gate_swing(2.0))
+    write_gate_record(tmp_path, quieter, gate_swing(1.0))
+    volts, _, record, _ = stress.measure_gate(tmp_path)
+    assert volts == pytest.approx(3.2, abs=1e-3)
+    assert record.label == f"{louder} record"
+
+
+def test_gate_window_leaves_out_later_samples(tmp_path):
+    nodes = gate_swing(1.0)
+    nodes["xdut.gs2"] = np.where(TIME > 15e-9, 9.0, 0.0)
+    write_gate_record(tmp_path, "att0", nodes, stop=14e-9)
+    volts, device, _, _ = stress.measure_gate(tmp_path)
+    assert device.name != "XS2"
+    assert volts < 9.0
+
+
+def test_gate_command_line(tmp_path, capsys):
+    write_gate_record(tmp_path, "att0", gate_swing())
+    assert stress.main(["--gate", str(tmp_path)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert "hv_gate_v = 3.2000" in lines
+
+    # 2.4 + 0.8c lies over 3.0 V where cos > 0.75, for acos(0.75)/pi of each of 18 periods
+    over = float(next(line for line in lines if line.startswith("hv_gate_over_3v_us")).split(" = ")[1])
+    assert over == pytest.approx(18e-9 * np.arccos(0.75) / np.pi * 1e6, abs=2e-4)
+
+
+def test_gate_missing_node(tmp_path):
+    write_gate_record(tmp_path, "att0", gate_swing(), skip=("xdut.xshift_seg121.p1",))
+    with pytest.raises(MeasureError, match="no column for node xdut.xshift_seg121.p1"):
+        stress.measure_gate(tmp_path)
+
+
+def test_gate_unknown_circuit(tmp_path):
+    write_gate_record(tmp_path, "att0", gate_swing())
+    path = tmp_path / "hvgate_att0.cfg"
+    path.write_text(path.read_text().replace("circuit core", "circuit nokit"))
+    with pytest.raises(MeasureError, match="circuit 'nokit'"):
+        stress.measure_gate(tmp_path)
+
+
+def test_gate_record_short_of_its_window(tmp_path):
+    write_gate_record(tmp_path, "att0", gate_swing(), stop=40e-9)
+    with pytest.raises(MeasureError, match="before 4e-08 s"):
+        stress.measure_gate(tmp_path)
+
+
+def test_gate_no_records(tmp_path):
+    with pytest.raises(MeasureError, match="no hvgate_"):
+        stress.measure_gate(tmp_path)

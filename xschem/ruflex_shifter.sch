@@ -58,7 +58,7 @@ Each follower holds its P node above VCN - Vtn and is off otherwise. It only has
 leakage, and it is kept weak (0.3u/10u) because stronger clamps (0.3u/2u, 1u/0.6u, or
 diodes from VCN) left the operating point unsolved at ff_hot in some settings.} 1350 -330 0 0 0.2 0.2 {}
 T {NMOS cascodes} -20 20 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 100 0 0 {name=MNC1 l=0.6u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 100 0 0 {name=MNC1 l=0.6u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 70 0 1 {name=l21 lab=OUTB}
 C {lab_pin.sym} -20 100 0 0 {name=l22 lab=VCN}
 C {lab_pin.sym} 20 130 0 1 {name=l23 lab=N1}
@@ -71,12 +71,13 @@ C {lab_pin.sym} 620 130 0 1 {name=l27 lab=N2}
 C {lab_pin.sym} 620 100 0 1 {name=l28 lab=VSS}
 T {half of MN2} 750 90 0 0 0.2 0.2 {}
 T {Input pair} -20 220 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 300 0 0 {name=MN1 l=0.6u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 300 0 0 {name=MN1 l=0.6u w=80u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 270 0 1 {name=l29 lab=N1}
 C {lab_pin.sym} -20 300 0 0 {name=l30 lab=IN}
 C {lab_pin.sym} 20 330 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 20 300 0 1 {name=l32 lab=VSS}
-T {0.6u: N1 floats up to VCN when off; 20u beats MP1 at ss_cold and sf_cold} 150 290 0 0 0.2 0.2 {}
+T {0.6u: N1 floats up to VCN when off. 80u: at 20u the reset setting flipped so slowly
+as VDD rose at sf_cold that the start-up run stopped there (timestep too small)} 150 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 300 0 0 {name=MN2 l=0.6u w=160u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 270 0 1 {name=l33 lab=N2}
 C {lab_pin.sym} 580 300 0 0 {name=l34 lab=INB}

@@ -68,13 +68,14 @@ C {lab_pin.sym} 1200 0 0 1 {name=l30 lab=VSS}
 T {VB = VR = (VDDH - VGS) RVBB / (RVBT + RVBB), 0.30 VDDH at tt. To move k, keep the two
 lengths at 683.5 um in all and scale RVBB with k (about 230 um for 0.25, 323 um for 0.35).
 The replica VGS leaves 0.29 to 0.32 VDDH over the corners.} 1350 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1800 -150 0 0 {name=MVF l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 -150 0 0 {name=MVF l=1u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 -180 0 1 {name=l31 lab=VDDH}
 C {lab_pin.sym} 1780 -150 0 0 {name=l32 lab=VG}
 C {lab_pin.sym} 1820 -120 0 1 {name=l33 lab=VB}
 C {lab_pin.sym} 1820 -150 0 1 {name=l34 lab=VSS}
-T {sources the core's VB capacitor at power-up, sinks only through RVBS} 1950 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1800 -30 0 0 {name=RVBS w=0.5e-6 l=556e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+T {sources the board capacitors through the feeds as VDDH rises, sinks only through RVBS} 1950 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1800 -30 0 0 {name=RVBS w=0.5e-6 l=61e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 -60 0 1 {name=l35 lab=VB}
 C {lab_pin.sym} 1800 0 0 1 {name=l36 lab=VSS}
-T {2.0M: 0.5 uA, half the divider's, for half of MVR's width} 1950 -40 0 0 0.2 0.2 {}
+T {200k: 5 uA, five times the divider's for five times MVR's width. At 0.5 uA the
+follower's subthreshold gm left VB 80 mV short 140 us after VDDH at sf_cold} 1950 -40 0 0 0.2 0.2 {}

@@ -5,8 +5,9 @@ sits between the antenna input and the LNA and sets 0, 6, 12, 18 or 24 dB of los
 50 Ohm system from 50 MHz to 1.2 GHz. Each lossy step is its own Pi branch of rppd
 resistors and sg13_hv_nmos switches, sized so that the third-order distortion current of
 the series switch cancels that of the two shunt switches. The 0 dB step is a T bypass. A
-small SystemVerilog decoder in sg13g2_stdcell drives the switches through level shifters
-to the 3.3 V domain.
+small SystemVerilog decoder in sg13g2_stdcell drives the switches through cascoded level
+shifters to the 3.3 V domain. The branch array and the bypass are drawn by KLayout scripts
+and every bench simulates them extracted; the other blocks are schematics.
 
 ```
             +---- S1 ---- MID ---- S3 ----+            bypass (0 dB)
@@ -17,7 +18,8 @@ to the 3.3 V domain.
             |  (same for branches 12, 18 and 24)
  SRI, SRO: shunt return nodes, each a return capacitor to VSS
  VB = 0.3 VDDH from an rhigh divider and follower, fed by rhigh to RFIN, RFOUT, MID, SRI and SRO
- CLK RST_N STEP[2:0] TRIMn[2:0] -> decoder (1.2 V) -> 21 level shifters (VDDH)
+ CLK RST_N STEP[2:0] TRIMn[2:0] -> decoder (1.2 V) -> 21 cascoded level shifters (VDDH,
+   cascode gates at 0.55 and 0.25 VDDH)
    -> one rhigh gate resistor per switch (27) -> gates
 ```
 
@@ -108,8 +110,8 @@ loss at 1.2 GHz between 50 Ohm ports (0.4 to 1.2 dB). The datasheet is
 | Port | Direction | Function |
 |---|---|---|
 | RFIN, RFOUT | analog | 50 Ohm ports, AC-coupled on the board (1 nF), biased at VB inside |
-| VDDH | supply | switch drive, 3.0 to 3.6 V |
-| VDD | supply | logic and RF bias, 1.08 to 1.32 V |
+| VDDH | supply | switch drive and RF bias, 3.0 to 3.6 V, rising in 100 us or longer |
+| VDD | supply | logic, 1.08 to 1.32 V |
 | VSS | supply | ground and substrate |
 | CLK | input | STEP and TRIM are taken on the rising edge |
 | RST_N | input | asynchronous, active low: 24 dB with every trim code at 4 |
@@ -122,14 +124,18 @@ A change of step takes two consecutive rising edges of CLK. The first edge takes
 turns the new branch's shunt switches on and the old series path off. The second edge
 turns the old shunt switches off and the new series path on, so the output never passes
 through less loss than both end settings. Each gate sits behind an rhigh resistor sized for
-about 21 ns at ff_hot, and the slowest gate network has 51 ns at sf_cold, so the two edges of
-a change must be at least 210 ns apart. CLK may stop once a change has completed,
+about 21 ns at ff_hot, and the slowest gate reaches within 10 % of its level 92 ns after
+its shifter flips at sf_cold, so the two edges of a change must be at least 210 ns apart. CLK may stop once a change has completed,
 and must be stopped for the quiescent current figure. A STEP that changes between the two
 edges is taken after the change in progress.
 
-VDD must rise before or with VDDH. With VDDH alone the level shifters hold whatever state
-they power up in, and reset takes effect when VDD arrives. The RF nodes settle to VB
-through the bias feeds and the 1 nF board capacitors within about 250 us of power-up.
+VDD must rise before or with VDDH, and VDDH must take 100 us or longer to rise. VB
+(0.3 VDDH) and the cascode biases of the level shifters follow VDDH, but the RF nodes reach
+VB only through the bias feeds and the 1 nF board capacitors, with a time constant of about
+20 us. A faster VDDH would leave an on switch with up to VDDH across its oxide. With VDDH
+alone both inputs of every shifter are low, the shifters hold the state they powered up in,
+and reset takes effect when VDD arrives. The RF nodes settle to VB within about 150 us of
+the end of the VDDH ramp.
 
 The series switch of each branch is a fixed base of 3/4 of its nominal width plus three
 segments of 1/16, 2/16 and 4/16, set by the TRIM pins. Reset sets code 4. The trim codes
