@@ -28,4 +28,7 @@ rload p2 0 50
 * mismatch sample stopped at its first time step on the board inductor; rshunt (3 pA at VDDH)
 * cures that and moves no reading by more than 0.001 dB. Near an IM3 null the default 1 uV
 * vntol left a numerical floor at the IM5 bins (18 dB at ff_hot refused); 1 nV removes it.
-.options klu method=gear reltol=1e-6 trtol=1e7 rshunt=1e12 vntol=1e-9
+* gmin at 100 pS: at reltol 1e-6 the floating inner nodes of the off shifters kept the
+* operating point from converging at ss_hot, and the transient that ngspice then runs in its
+* place stopped too, until gmin was raised (0.4 mV between RFIN and VB after it).
+.options klu method=gear reltol=1e-6 trtol=1e7 rshunt=1e12 vntol=1e-9 gmin=1e-10

@@ -10,15 +10,17 @@ shunt switches, which keeps IIP3 at +20 dBm or more at every corner. The 0 dB se
 of two series switches with a small shunt switch between them.
 
 The series switch of each branch is a fixed base with three trim segments. A decoder in sg13g2
-standard cells takes the step and trim pins, and 21 sg13_hv level shifters drive the switch gates
-from 1.2 V to VDDH, each gate through its own rhigh resistor so that it follows its channel at RF.
-Every RF node sits at the bias VB, which is VDD through an rhigh low-pass, and no DC current flows
-in the RF core.
+standard cells takes the step and trim pins, and 21 cascoded sg13_hv level shifters drive the
+switch gates from 1.2 V to VDDH, each gate through its own rhigh resistor so that it follows its
+channel at RF. Every RF node sits at the bias VB, 0.3 VDDH from an rhigh divider and a source
+follower, and no DC current flows in the RF core.
 
 Every figure on this page names the run that made it. Unless a figure says otherwise, the RF
-figures simulate the branch array from its extracted layout (Magic, capacitance only, each
-switch's fingers merged into one device) inside the whole core, and the bypass, bias network,
-return capacitors, level shifters and decoder from their schematics.
+figures simulate the branch array and the bypass from their extracted layouts (Magic, capacitance
+only, each switch's fingers merged into one device) inside the whole core, and the bias network,
+VDDH bias cell, return capacitors, level shifters and decoder from their schematics. The band,
+level and trim plots and the noise figure come from runs made before the cascoded level
+shifters, VB from VDDH and the drawn bypass, and their captions name those runs.
 
 Ports and supplies
 ------------------
@@ -35,10 +37,10 @@ Ports and supplies
      - 50 Ohm ports, biased at VB inside. Each must be AC-coupled on the board (1 nF).
    * - VDDH
      - supply
-     - switch drive and level shifters, 3.0 to 3.6 V
+     - switch drive, level shifters and RF bias, 3.0 to 3.6 V, rising in 100 us or longer
    * - VDD
      - supply
-     - decoder and RF bias, 1.08 to 1.32 V
+     - decoder and shifter inputs, 1.08 to 1.32 V
    * - VSS
      - supply
      - ground and substrate
@@ -80,8 +82,9 @@ Changing the setting
    A change takes two consecutive rising edges of CLK. The first edge takes STEP, turns the new
    branch's shunt switches on and turns the old series path off. The second edge turns the old
    shunt switches off and the new series path on. The output therefore never sees less loss than
-   the lower of the two settings. Each switch gate sits behind an rhigh resistor with a time
-   constant of up to 51 ns (sf_cold), so the two edges of a change must be at least 210 ns apart.
+   the lower of the two settings. Each switch gate sits behind an rhigh resistor, and the slowest
+   gate reaches within 10 % of its level 92 ns after its shifter flips (sf_cold), so the two edges
+   of a change must be at least 210 ns apart.
    CLK may stop once a change has completed, and must be stopped for the quiescent current. A STEP
    that changes between the two edges of a change is taken one edge after that change completes.
 
@@ -98,19 +101,24 @@ Trim
    model at 1 GHz with the tones 3.2 MHz apart, as a production tester would, and held at every
    corner. The test takes the code of highest IIP3 whose step error at 600 MHz stays within
    0.1 dB of the nominal code's, and of codes within 1 dB of the best the one nearer code 4
-   (``ruflex/trim.py``, design notes). The committed codes in ``trim/codes.toml`` are 6, 5, 4
-   and 4 for the 6, 12, 18 and 24 dB branches. One code moves a step by 0.02 to 0.14 dB
-   (``make trim-sweep`` at tt, extracted array).
+   (``ruflex/trim.py``, design notes). The committed codes in ``trim/codes.toml`` are 5, 4, 4
+   and 4 for the 6, 12, 18 and 24 dB branches. One code moved a step by 0.02 to 0.14 dB
+   (``make trim-sweep`` at tt, extracted array, before the cascoded shifters and the drawn
+   bypass).
 
 Reset
    RST_N low sets 24 dB and trim code 4 at once, without CLK.
 
 Power-up
-   VDD must rise before or with VDDH. With VDDH alone the level shifters hold whatever state they
-   power up in, and reset takes effect when VDD arrives. The RF nodes settle to VB through the
-   bias feeds and the 1 nF board capacitors within about 250 us of power-up, and RF figures hold
-   only after that. The ``startup`` bench ramps VDDH and then VDD with RST_N low and reads the
-   24 dB setting after the core has settled.
+   VDD must rise before or with VDDH, and VDDH must take 100 us or longer to rise. VB and the
+   cascode biases of the level shifters follow VDDH, but the RF nodes reach VB only through the
+   bias feeds and the 1 nF board capacitors, with a time constant of about 20 us, so a faster
+   VDDH would leave every switch that is on with up to VDDH across its oxide (3.59 V for 40 us
+   above 3.0 V with a 1 us ramp at sf_cold). With VDDH alone both inputs of every level shifter
+   are low, the shifters hold the state they powered up in, and reset takes effect when VDD
+   arrives. The RF nodes settle to VB within about 150 us of the end of the VDDH ramp, and RF
+   figures hold only after that. The ``startup`` bench ramps VDDH in 100 us and then VDD with
+   RST_N low, and reads the 24 dB setting after the core has settled.
 
 Specification
 -------------
@@ -172,11 +180,18 @@ Curves
    The branch array as drawn by ``layout/ruflex_branches.py`` from the kit's PCells, 251.7 by
    159.9 um, rendered by ``make layout-png``.
 
+.. figure:: ruflex_bypass_layout.png
+
+   The bypass as drawn by ``layout/ruflex_bypass.py`` from the kit's PCells, S1 and S3 of
+   50 fingers of 10 um mirrored about the MID bus, 91.1 by 39.6 um, rendered by
+   ``make layout-png``.
+
 .. figure:: ruflex_trim.png
 
    IIP3 of the 12 dB setting at tt against the trim code, from the model bench (model, every
    code) and from ``make trim-iip3`` (extracted array, tones 20 MHz apart), drawn by
-   ``make plot-trim``.
+   ``make plot-trim`` from ``make signoff`` of commit d3f3b8b, before the cascoded shifters and
+   the drawn bypass.
 
 Noise figure
 ------------
@@ -251,19 +266,29 @@ limits:
        only when SWSOA is set, and the kit's library sets SWSOA to 0, so no ngspice run reports
        them.
 
-Ruflex's switches and shifter NMOS are 0.45 um long and the shifter PMOS 0.40 um, the least
-lengths of the layout rules. The process specification states its 3.3 V gate-source limit for
-longer gates only and gives none for these.
+The RF switches are 0.45 um long, the least length of the layout rules, and the process
+specification states its 3.3 V gate-source limit for longer gates only, so the design holds
+them to the model cards' 3.0 V from gate to channel at +6 dBm. The level shifters and the VDDH
+bias cell use the rated lengths (0.6 um NMOS, 0.5 um PMOS, 1 um in the bias cell).
+
+Three rows of the signoff configuration hold the largest gate-to-source or gate-to-drain voltage
+of any hv device: at 3.0 V with +6 dBm at 1 GHz in every setting at every corner
+(``hv_gate_1g``), at 3.0 V with +6 dBm at 50 MHz at the two VDDH 3.6 V corners
+(``hv_gate_50m``), and at 3.3 V over power-up (``hv_gate_startup``). Their figures are in the
+specification table. Over power-up the largest is 3.25 V at ff_hot, on the VCP decoupling
+capacitor of the bias cell for 2.4 us when the reset setting's shifters flip together
+(``startup``, commit 5a33d03). With VDDH alone and VDD absent the largest was 2.79 V
+(``make vddh-alone``, sf_cold and ff_hot).
 
 ``make hv-stress`` drives one tone at +6 dBm (the specified P1dB level) and at +16 dBm (the top
 of the compression sweep) into every setting, at 1 GHz and at 50 MHz, and takes the largest
 voltage across each device after the tone has ramped up (``stress`` bench at ff_hot with VDDH at
 3.6 V, VDD at 1.08 and 1.32 V, schematic of every block, because the bench probes inner nets of
-the branch array, commit b05aaac, 6.4 CPU-minutes). Each entry is the worst over the devices of a
-group, the settings, both frequencies and both values of VDD. Gate-channel is the larger of the
-gate-source and gate-drain voltages. Junction is the largest reverse bias of a drain or source to
-the bulk, and forward is the most that a junction is forward biased (a negative value is the
-least reverse bias).
+the branch array and of two level shifters, commit 5a33d03). Each entry is the worst over the
+devices of a group, the settings, both frequencies and both values of VDD. Gate-channel is the
+larger of the gate-source and gate-drain voltages. Junction is the largest reverse bias of a
+drain or source to the bulk, and forward is the most that a junction is forward biased (a
+negative value is the least reverse bias).
 
 .. list-table::
    :header-rows: 1
@@ -278,129 +303,167 @@ least reverse bias).
      - Forward
    * - Bypass series S1, S3
      - +6 dBm
-     - 2.62 V
-     - 0.60 V
-     - 4.22 V
-     - 1.98 V
-     - -0.43 V
-   * -
+     - 2.60 V
+     - 0.59 V
+     - 4.23 V
+     - 1.82 V
+     - -0.45 V
+   * - 
      - +16 dBm
-     - 2.98 V
-     - 1.95 V
-     - 5.55 V
-     - 3.46 V
-     - 0.80 V
+     - 2.83 V
+     - 1.89 V
+     - 5.60 V
+     - 3.43 V
+     - 0.82 V
    * - Bypass shunt S2
      - +6 dBm
-     - 2.55 V
+     - 2.49 V
      - 0.62 V
      - 3.76 V
-     - 1.94 V
-     - -0.46 V
-   * -
+     - 1.76 V
+     - -0.51 V
+   * - 
      - +16 dBm
-     - 2.93 V
-     - 2.11 V
-     - 4.12 V
-     - 3.31 V
-     - 0.72 V
-   * - Branch series bases and trim segments
+     - 2.80 V
+     - 2.10 V
+     - 4.11 V
+     - 3.19 V
+     - 0.68 V
+   * - Branch series switches and segments
      - +6 dBm
-     - 2.84 V
-     - 0.61 V
+     - 2.79 V
+     - 0.60 V
      - 4.03 V
-     - 1.98 V
-     - -0.43 V
-   * -
+     - 1.81 V
+     - -0.45 V
+   * - 
      - +16 dBm
-     - 3.48 V
-     - 2.02 V
-     - 4.97 V
-     - 3.46 V
-     - 0.78 V
+     - 3.45 V
+     - 2.00 V
+     - 4.96 V
+     - 3.43 V
+     - 0.79 V
    * - Branch shunt switches
      - +6 dBm
-     - 2.61 V
-     - 0.66 V
+     - 2.57 V
+     - 0.68 V
      - 3.80 V
-     - 1.98 V
-     - -0.43 V
-   * -
+     - 1.81 V
+     - -0.45 V
+   * - 
      - +16 dBm
-     - 3.09 V
-     - 2.24 V
+     - 3.02 V
+     - 2.34 V
      - 4.23 V
-     - 3.46 V
-     - 0.80 V
-   * - Return capacitors (gate on SRI or SRO)
+     - 3.43 V
+     - 0.81 V
+   * - Return capacitors
      - +6 dBm
-     - 1.49 V
-     - 0
-     - 1.49 V
-     - 0
-     - 0
-   * -
-     - +16 dBm
-     - 1.85 V
-     - 0
-     - 1.85 V
-     - 0
-     - 0
-   * - Level shifter NMOS
-     - +6 dBm
-     - 3.77 V
-     - 3.77 V
-     - 1.32 V
-     - 3.77 V
+     - 1.30 V
      - 0.00 V
-   * -
+     - 1.30 V
+     - 0.00 V
+     - -0.00 V
+   * - 
      - +16 dBm
-     - 4.10 V
-     - 4.10 V
-     - 1.32 V
-     - 4.10 V
-     - 0.01 V
-   * - Level shifter PMOS
+     - 1.71 V
+     - 0.00 V
+     - 1.71 V
+     - 0.00 V
+     - -0.00 V
+   * - VB capacitor
      - +6 dBm
-     - 3.77 V
-     - 3.60 V
-     - 3.60 V
-     - 3.60 V
-     - 0.17 V
-   * -
+     - 1.15 V
+     - 0.00 V
+     - 1.15 V
+     - 0.00 V
+     - -0.00 V
+   * - 
      - +16 dBm
-     - 4.10 V
+     - 1.23 V
+     - 0.00 V
+     - 1.23 V
+     - 0.00 V
+     - -0.00 V
+   * - Shifter NMOS
+     - +6 dBm
+     - 1.98 V
+     - 2.11 V
+     - 1.98 V
+     - 3.66 V
+     - 0.00 V
+   * - 
+     - +16 dBm
+     - 1.99 V
+     - 2.24 V
+     - 1.98 V
+     - 3.79 V
+     - 0.01 V
+   * - Shifter PMOS
+     - +6 dBm
+     - 2.76 V
+     - 2.00 V
+     - 2.70 V
+     - 3.60 V
+     - 0.06 V
+   * - 
+     - +16 dBm
+     - 2.88 V
+     - 2.04 V
+     - 2.71 V
      - 3.61 V
-     - 3.61 V
-     - 3.61 V
-     - 0.50 V
+     - 0.19 V
+   * - Bias cell replica and follower
+     - +6 dBm
+     - 1.65 V
+     - 2.49 V
+     - 1.97 V
+     - 3.60 V
+     - -1.11 V
+   * - 
+     - +16 dBm
+     - 1.67 V
+     - 2.52 V
+     - 1.98 V
+     - 3.60 V
+     - -1.08 V
+   * - Bias cell capacitors
+     - +6 dBm
+     - 2.70 V
+     - 0.00 V
+     - 2.70 V
+     - -0.00 V
+     - 0.00 V
+   * - 
+     - +16 dBm
+     - 2.71 V
+     - 0.00 V
+     - 2.71 V
+     - -0.00 V
+     - 0.00 V
 
-Without RF the levels are set by the supplies alone. An on switch has its gate at VDDH and its
-bulk on VSS, so it sees VDDH from gate to bulk and VDDH - VB from gate to channel. An off switch
-sees VB. The shifter devices see the whole of VDDH between gate and source and between drain and
-source. With RF the gates of the on switches follow their channels, so the gate-bulk voltage grows
-by the swing while the gate-channel voltage stays near VDDH - VB. The worst gate-channel figure of
-the branch switches comes from the 1.8 um trim segment of the 24 dB branch at 50 MHz, whose gate
-follows least. The outputs of the bypass level shifter, which drive the bypass gates, rise 0.17 V
-over VDDH at +6 dBm and 0.50 V at +16 dBm at 50 MHz.
+Without RF an on switch has its gate at VDDH and its bulk on VSS, so it sees VDDH from gate to
+bulk and VDDH - VB (2.52 V at VDDH 3.6 V) from gate to channel. With the channel inverted the
+oxide carries the gate-to-channel voltage, and the gate-to-bulk voltage lies across the
+depletion layer under the channel. An off switch sees VB. With RF the gates of the on switches
+follow their channels, so the gate-bulk voltage grows by the swing while the gate-channel voltage
+stays near VDDH - VB. The worst gate-channel figure of the branch switches comes from the 1.8 um
+trim segment of the 24 dB branch at 50 MHz, whose gate follows least. In the level shifters the
+PMOS cascodes carry the most, VDDH - VCP = 2.7 V plus what the RF couples onto the bypass
+shifter's output (2.76 V at +6 dBm), and the NMOS no more than 2 V from gate to channel.
 
-These devices exceed the kit's limits at VDDH = 3.6 V:
+At +6 dBm every hv device stays within 3.0 V from gate to channel and within 3.0 V from drain to
+source. These exceed the kit's limits:
 
-- The level shifter NMOS and PMOS see 3.6 V between gate and source and between drain and source
-  with no RF, and 3.77 V with +6 dBm at the input. This is over the process specification's 3.3 V
-  and over the model cards' 3.0 V.
-- Every on RF switch sees 3.6 V from gate to bulk with no RF, 4.22 V at +6 dBm and 5.55 V at
-  +16 dBm. This is over the model cards' VGB_MAX of 3.0 V. The process specification states no
-  gate-bulk limit.
-- At +16 dBm the gate-channel voltage of the branch series switches reaches 3.48 V and of the
-  branch shunt switches 3.09 V, over the model cards' 3.0 V, and the first of them over the
-  process specification's 3.3 V. At +6 dBm every RF switch stays at 2.84 V or less.
-- Every RF switch junction reaches 1.98 V of reverse bias at +6 dBm and the shifter NMOS drains
-  3.6 V with no RF, over the model cards' VDB_MAX and VSB_MAX of 1.6 V. These two limits are those
-  of the thin-oxide model cards and lie far under the 12 V junction breakdown of the process
-  specification. We list them because the kit states them.
+- At +16 dBm the gate-channel voltage of the branch series switches reaches 3.45 V and of the
+  branch shunt switches 3.02 V, over the model cards' 3.0 V, and the first of them over the
+  process specification's 3.3 V.
+- Every on RF switch sees 3.6 V from gate to bulk with no RF and more with it, over the model
+  cards' VGB_MAX of 3.0 V. The process specification states no gate-bulk limit.
+- The RF switch junctions and the drains of the shifter devices reach 1.8 V (+6 dBm) to 3.8 V
+  of reverse bias, over the model cards' VDB_MAX and VSB_MAX of 1.6 V. These two limits are
+  those of the thin-oxide model cards and lie far under the 12 V junction breakdown of the
+  process specification. We list them because the kit states them.
 
-Within the limits are the drain-source voltages of the RF switches (2.24 V at most, under 3.0 V
-and the 5.3 V breakdown) and every voltage of the return capacitors (1.85 V at most). At +16 dBm
-the RF junctions are forward biased by up to 0.80 V. At +6 dBm they keep at least 0.43 V of
-reverse bias.
+At +16 dBm the RF junctions are forward biased by up to 0.82 V. At +6 dBm they keep at least
+0.45 V of reverse bias.

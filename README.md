@@ -142,7 +142,7 @@ segments of 1/16, 2/16 and 4/16, set by the TRIM pins. Reset sets code 4. The tr
 are chosen once at tt and 27 C from a two-tone test of the Verilog-A arm model at 1 GHz
 with the tones 3.2 MHz apart, as a production tester would, and held at every corner
 (`ruflex/trim.py`). The chosen codes are in `trim/codes.toml`, which the model bench
-writes and every bench reads: 6 for the 6 dB branch, 5 for 12 dB and 4 for 18 and 24 dB.
+writes and every bench reads: 5 for the 6 dB branch and 4 for the 12, 18 and 24 dB branches.
 
 ## Running it
 
@@ -169,7 +169,8 @@ the decoder through the stock OpenROAD flow and times it at the slow and fast co
 switch's fingers into the netlists that every bench simulates, and `make layout-png`
 renders both PNGs. `make trim-sweep`, `make trim-iip3`, `make s11-sweep`,
 `make im3-slope`, `make iip3-band`, `make gate-follow`, `make crossings`, `make im3-levels`,
-`make hv-stress`, `make noise-figure` and `make compress-settled` run the design sweeps
+`make hv-stress`, `make vddh-alone`, `make breakdown`, `make bypass-vb`, `make iip3-vb`,
+`make compress-vb`, `make bypass-pick`, `make noise-figure` and `make compress-settled` run the design sweeps
 recorded in `doc/design_notes.rst`; none of them gates CI. `make trim-codes` runs the
 trim search on the model at tt and writes `build/trim/codes.toml`, which signoff's
 `[[rebuilt]]` check compares with `trim/codes.toml`.
