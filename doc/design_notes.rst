@@ -982,6 +982,32 @@ CPU with the cascoded shifters
    trtol 1 at second order (see "Slow flip at start-up"), which costs time in its tone
    (790 CPU-seconds for tt and sf_cold together).
 
+Operating point of the RF benches
+   The first full run with the final netlists (``make signoff`` of 5a33d03) lost the twotone
+   and compress benches at ss_hot and seven of the eight mismatch samples: the Newton
+   operating point did not converge, and the transient that ngspice runs in its place
+   lasted 10 us, too short for the RF nodes to reach VB through the bias feeds (up to
+   0.47 V short, so the bias check stopped the deck). A 300 us fallback (``init`` in
+   ``signoff/ruflex.toml``) and gmin at 100 pS rescued ss_hot, but the clean-clone run of
+   f5ff8db still lost seven mismatch samples, with "singular matrix" on a gate resistor
+   and then "timestep too small". The cause is the fallback itself: it is a transient on
+   its own time axis, so the two tones, which ramp up over the first 20 ns, run through all
+   300 us of it at 1 us steps. Without the tones the same fallback converged in sample 2
+   but gave NaN in sample 8.
+
+   So the RF benches no longer lean on the fallback: a node shunt (``rshunt``) lets Newton
+   converge. The shunt that works differs by deck. In the two-tone deck (twotone, mismatch,
+   model) 1 TOhm, 10 GOhm and 3 GOhm each failed in some mismatch sample, and 1 GOhm
+   converged in all eight samples at 12 and 24 dB and in every setting at tt, sf_cold,
+   ss_hot and ff_hot, at 2 s an operating point against 18 to 36 s by the fallback. In the
+   compress and 50 MHz decks 1 GOhm fell back at sf_cold, and 100 GOhm converged at every
+   corner that they run. The 1 GOhm shunts load VB, which moves RFIN 2.3 mV from VB (the
+   bias check allows 20 mV) and, at tt, IIP3 of the 12 and 24 dB settings by -0.01 and
+   -0.05 dB (+40.81 to +40.80 and +37.37 to +37.32 dBm, twotone deck at tt, extracted array,
+   the two settings alone). Newton's success here depends on the shunt in a way that no
+   trend explains, so a change of netlist may need the shunt checked again; the signoff
+   notes say when an operating point came from the fallback.
+
 Loss of the 0 dB setting, bypass width and VB
 ---------------------------------------------
 

@@ -368,8 +368,11 @@ missing check stands in ``signoff/pending``.
      - The fewest devices that hold the rating, the 1 GHz gate-voltage row on the compress
        bench's own +6 dBm step, and the static drive of the RF benches through 1 kOhm in
        place of 21 kit inverters. One twotone corner was timed first (tt: 303 s of CPU
-       before, 462 s after).
-     - the README's CPU table from the recorded full run
+       before, 462 s after). The function and start-up benches carry a 200 MHz tone with the
+       same points a period (a third of the time points), the compress bench holds seven
+       levels in place of eleven, and the start-up bench simulates its power-up once. No
+       locked row left CI.
+     - the README's CPU table from the recorded clean-clone run
    * - L24
      - At power-up the on switches' channels reach VB only through the bias feeds and
        the board capacitors, so for tens of microseconds gate-to-channel approaches VDDH,
