@@ -31,10 +31,8 @@ xdut rfin rfout vdd vddh 0 byp sh_6 ser_6 seg_6_0 seg_6_1 seg_6_2 sh_12 ser_12 s
 xb2 p2 rfout ruflex_board
 rload p2 0 50
 
-* gmin at 100 pS and a 100 GOhm node shunt, with which the operating point converges by
-* Newton at every corner (1 TOhm failed at ss_hot, 1 GOhm at sf_cold; doc/design_notes.rst,
-* Operating point of the RF benches)
-.options klu method=gear reltol=1e-6 trtol=1e7 rshunt=1e11 gmin=1e-10
+* gmin at 100 pS for the operating point, as in the two-tone source
+.options klu method=gear reltol=1e-6 trtol=1e7 rshunt=1e12 gmin=1e-10
 
 .control
 set wr_singlescale

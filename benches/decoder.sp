@@ -92,8 +92,9 @@ xload_seg_24_0 seg_24_0 d_seg_24_0 vdd vddh 0 vcn vcp drive_load
 xload_seg_24_1 seg_24_1 d_seg_24_1 vdd vddh 0 vcn vcp drive_load
 xload_seg_24_2 seg_24_2 d_seg_24_2 vdd vddh 0 vcn vcp drive_load
 
-* 2000 operating-point iterations, which the cascoded shifters need
-.options klu method=gear reltol=1e-4 rshunt=1e12 itl1=2000
+* 2000 operating-point iterations, which the cascoded shifters need, and a 1 GOhm node
+* shunt: with 1 TOhm to 10 GOhm the operating point at fs and 125 C did not converge
+.options klu method=gear reltol=1e-4 rshunt=1e9 itl1=2000
 
 .control
 save clk byp sh_6 ser_6 seg_6_0 seg_6_1 seg_6_2 sh_12 ser_12 seg_12_0 seg_12_1 seg_12_2
@@ -102,6 +103,12 @@ save clk byp sh_6 ser_6 seg_6_0 seg_6_1 seg_6_2 sh_12 ser_12 seg_12_0 seg_12_1 s
 + d_seg_12_2 d_sh_18 d_ser_18 d_seg_18_0 d_seg_18_1 d_seg_18_2 d_sh_24 d_ser_24 d_seg_24_0
 + d_seg_24_1 d_seg_24_2
 tran 50p $&finish 0 100p
+
+* A transient that stops short, or never starts because its operating point failed, leaves
+* no waveform to judge; the checks below would then find no sample outside its band, so the
+* run counts every window as failed instead.
+let ran = 0
+let ran = vecmax(time) ge (0.999*finish)
 
 * Windows
 * Window 0 runs from reset release to the first edge, then one window follows each of the
@@ -187,6 +194,11 @@ foreach name byp sh_6 ser_6 seg_6_0 seg_6_1 seg_6_2 sh_12 ser_12 seg_12_0 seg_12
     let window = window + 1
   end
   let output = output + 1
+end
+
+if ran < 0.5
+  echo transient stopped before the last window: every setting counts as failed
+  let window_bad = 0*vector(11) + 1
 end
 
 * Results for each setting, from the two windows of the change that ends in it

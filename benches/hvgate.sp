@@ -26,10 +26,7 @@ xdut rfin rfout vdd vddh 0 byp sh_6 ser_6 seg_6_0 seg_6_1 seg_6_2 sh_12 ser_12 s
 xb2 p2 rfout ruflex_board
 rload p2 0 50
 
-* gmin at 100 pS and a 100 GOhm node shunt, as in the compress bench: with 1 GOhm the
-* operating point at sf_cold fell back to ngspice's transient (doc/design_notes.rst,
-* Operating point of the RF benches)
-.options klu method=gear reltol=1e-4 rshunt=1e11 gmin=1e-10
+.options klu method=gear reltol=1e-4 rshunt=1e12 gmin=1e-10
 
 .control
 set wr_singlescale

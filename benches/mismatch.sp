@@ -2,6 +2,13 @@ Ruflex two-tone IIP3 of the 12 and 24 dB settings at 1 GHz, one mismatch sample
 
 .include twotone_circuit.spice
 
+* A 1 GOhm node shunt in place of the two-tone source's 1 TOhm: with 1 TOhm the Newton
+* operating point failed in seven of the eight samples, and ngspice's transient fallback,
+* which runs on its own time axis with the tones on, stopped too. With 1 GOhm Newton
+* converged in all eight samples at 12 and 24 dB. It moves RFIN 2.3 mV from VB and IIP3 at
+* tt by 0.05 dB at most (doc/design_notes.rst, Operating point of the RF benches).
+.options rshunt=1e9
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -24,12 +24,11 @@ xb2 p2 rfout ruflex_board
 rload p2 0 50
 
 * trtol keeps every step at the fixed maximum step, so the record is uniform. KLU, because
-* Sparse 1.3 pivots on values and at sf_cold factored five times slower. Near an IM3 null
-* the default 1 uV vntol left a numerical floor at the IM5 bins (18 dB at ff_hot refused);
-* 1 nV removes it. rshunt at 1 GOhm on every node: with the cascoded shifters the Newton
-* operating point failed at ss_hot and in seven of the eight mismatch samples at 1 TOhm
-* and 10 GOhm, and the transient that ngspice runs in its place sees the tones on its own
-* time axis, so it stopped too. With 1 GOhm every sample and corner converges by Newton;
-* it moves RFIN 2.3 mV from VB and the tt readings by 0.05 dB at most (doc/design_notes.rst,
-* Operating point of the RF benches).
-.options klu method=gear reltol=1e-6 trtol=1e7 rshunt=1e9 vntol=1e-9 gmin=1e-10
+* Sparse 1.3 pivots on values and at sf_cold factored five times slower. With KLU alone one
+* mismatch sample stopped at its first time step on the board inductor; rshunt (3 pA at VDDH)
+* cures that and moves no reading by more than 0.001 dB. Near an IM3 null the default 1 uV
+* vntol left a numerical floor at the IM5 bins (18 dB at ff_hot refused); 1 nV removes it.
+* gmin at 100 pS: at reltol 1e-6 the floating inner nodes of the off shifters kept the
+* operating point from converging at ss_hot, and the transient that ngspice then runs in its
+* place stopped too, until gmin was raised (0.4 mV between RFIN and VB after it).
+.options klu method=gear reltol=1e-6 trtol=1e7 rshunt=1e12 vntol=1e-9 gmin=1e-10

@@ -990,23 +990,30 @@ Operating point of the RF benches
    0.47 V short, so the bias check stopped the deck). A 300 us fallback (``init`` in
    ``signoff/ruflex.toml``) and gmin at 100 pS rescued ss_hot, but the clean-clone run of
    f5ff8db still lost seven mismatch samples, with "singular matrix" on a gate resistor
-   and then "timestep too small". The cause is the fallback itself: it is a transient on
-   its own time axis, so the two tones, which ramp up over the first 20 ns, run through all
-   300 us of it at 1 us steps. Without the tones the same fallback converged in sample 2
-   but gave NaN in sample 8.
+   and then "timestep too small". The fallback is a transient on its own time axis, so the
+   two tones, which ramp up over its first 20 ns, run through all 300 us of it at 1 us
+   steps. Without the tones the same fallback converged in sample 2 but gave NaN in
+   sample 8, and with gmin and source stepping skipped it still gave NaN in four samples.
 
-   So the RF benches no longer lean on the fallback: a node shunt (``rshunt``) lets Newton
-   converge. The shunt that works differs by deck. In the two-tone deck (twotone, mismatch,
-   model) 1 TOhm, 10 GOhm and 3 GOhm each failed in some mismatch sample, and 1 GOhm
-   converged in all eight samples at 12 and 24 dB and in every setting at tt, sf_cold,
-   ss_hot and ff_hot, at 2 s an operating point against 18 to 36 s by the fallback. In the
-   compress and 50 MHz decks 1 GOhm fell back at sf_cold, and 100 GOhm converged at every
-   corner that they run. The 1 GOhm shunts load VB, which moves RFIN 2.3 mV from VB (the
-   bias check allows 20 mV) and, at tt, IIP3 of the 12 and 24 dB settings by -0.01 and
-   -0.05 dB (+40.81 to +40.80 and +37.37 to +37.32 dBm, twotone deck at tt, extracted array,
-   the two settings alone). Newton's success here depends on the shunt in a way that no
-   trend explains, so a change of netlist may need the shunt checked again; the signoff
-   notes say when an operating point came from the fallback.
+   Whether Newton converges depends on the node shunt (``rshunt``) in no orderly way. In
+   the mismatch samples (tt) 1 TOhm, 10 GOhm and 3 GOhm each failed in some sample and
+   1 GOhm converged in all eight at 12 and 24 dB; the mismatch deck now sets 1 GOhm
+   (clean-clone run of 9eab1e2: all eight samples read, worst +36.99 dBm). At ss_hot the
+   twotone and compress decks converge in four settings of five at 1 TOhm, and every other
+   shunt tried, from 1 GOhm to 2 TOhm, did as well or worse in the compress deck (op-only runs of the two decks at ss_hot with the corner's supplies; a first set
+   of trials at the typical supplies had hidden this). A search over a list of shunts in
+   each deck's control section found a shunt for every setting, but each failed try prints
+   an ngspice error, and signoff voids any run that prints one, so it was dropped. The
+   twotone, compress and 50 MHz decks keep 1 TOhm; at ss_hot one operating point of each
+   of the twotone and compress benches (the 0 dB setting) and of the tone levels that
+   follow it comes from the fallback, with the tones running through it. Those runs read
+   IIP3 and P1dB in line with the corner's trend (clean-clone run of f5ff8db: 0 dB IIP3
+   +33.8 dBm at ss_hot), and signoff notes each such run; the fallback's tones are an open
+   item in ``signoff/pending`` (``op_fallback_tones``).
+
+   A 1 GOhm shunt moves RFIN 2.3 mV from VB (the bias check allows 20 mV) and, at tt, IIP3
+   of the 12 and 24 dB settings by -0.01 and -0.05 dB (+40.81 to +40.80 and +37.37 to
+   +37.32 dBm, twotone deck at tt, extracted array, the two settings alone).
 
 Loss of the 0 dB setting, bypass width and VB
 ---------------------------------------------

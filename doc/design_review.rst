@@ -6,7 +6,8 @@ requirements and the plan. A second reading of the plan added cases C1 and C2. T
 whole circuit was reviewed again (L1 to L12), the layout of the branch array added
 cases D1 to D5, and the model, faults and datasheet added M1, M2 and H1. A review of the
 drawn array added L13 to L25, of which L17 to L19, L21, L22, L24 and L25 are closed by
-the cascoded level shifter, VB from VDDH and the drawn bypass. Each row
+the cascoded level shifter, VB from VDDH and the drawn bypass. The full runs with those
+changes added S1 and S2. Each row
 below is a failing case that was found, how serious it is, what the design does about
 it, and where it is checked. Rows whose check is not built yet say so, and the
 missing check stands in ``signoff/pending``.
@@ -393,3 +394,25 @@ missing check stands in ``signoff/pending``.
        VDDH 3.6 V do not move.
      - ``iip3_att*`` and ``p1db_att*`` rows at every corner; the IIP3 against VB sweep in
        the design notes
+   * - S1
+     - With the cascoded shifters the Newton operating point failed at ss_hot and in
+       seven of the eight mismatch samples, and the transient that ngspice runs in its
+       place sees the two tones on its own time axis, so the mismatch runs stopped and the
+       mismatch row had no figure.
+     - serious
+     - The mismatch deck sets a 1 GOhm node shunt, with which Newton converges in all
+       eight samples; it moves IIP3 at tt by 0.05 dB at most. At ss_hot the 0 dB
+       operating points of the twotone and compress benches still come from the fallback,
+       with the tones on; no shunt tried converged in every setting there, and a search
+       over shunts prints errors that void the run (design notes, Operating point of the
+       RF benches).
+     - ``iip3_mismatch`` on all eight samples; signoff notes every run whose operating
+       point came from the fallback; ``op_fallback_tones`` in ``signoff/pending``
+   * - S2
+     - The decoder bench of ``make crossings`` changed step on edges 30 ns apart, under
+       the 210 ns that the README asks, and at ss_cold with the cascoded shifters it read
+       1 of 5 settings.
+     - moderate
+     - The bench keeps the README's rule: edges 210 ns apart and each setting judged after
+       at least 210 ns.
+     - the decoder line of ``make crossings`` at all eight crossings
