@@ -42,12 +42,12 @@ C {lab_pin.sym} 620 -130 0 1 {name=l15 lab=P2}
 C {lab_pin.sym} 620 -100 0 1 {name=l16 lab=VDDH}
 T {4 x MP2, as MPC1} 750 -110 0 0 0.2 0.2 {}
 T {P clamps} 1180 -380 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 -300 0 0 {name=MCL1 l=10u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 -300 0 0 {name=MCL1 l=30u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -330 0 1 {name=l17 lab=VDDH}
 C {lab_pin.sym} 1180 -300 0 0 {name=l18 lab=VCN}
 C {lab_pin.sym} 1220 -270 0 1 {name=l45 lab=P1}
 C {lab_pin.sym} 1220 -300 0 1 {name=l46 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 -150 0 0 {name=MCL2 l=10u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 -150 0 0 {name=MCL2 l=30u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -180 0 1 {name=l19 lab=VDDH}
 C {lab_pin.sym} 1180 -150 0 0 {name=l20 lab=VCN}
 C {lab_pin.sym} 1220 -120 0 1 {name=l47 lab=P2}
@@ -55,8 +55,8 @@ C {lab_pin.sym} 1220 -150 0 1 {name=l48 lab=VSS}
 T {An off cascode leaves the low P node on leakage alone, and at -40 C a pA pull-down (or the
 benches' 1 TOhm node shunt) takes it towards VSS and puts VDDH across the other latch PMOS.
 Each follower holds its P node above VCN - Vtn and is off otherwise. It only has to beat
-leakage, and it is kept weak (0.3u/10u) because stronger clamps (0.3u/2u, 1u/0.6u, or
-diodes from VCN) left the operating point unsolved at ff_hot in some settings.} 1350 -330 0 0 0.2 0.2 {}
+leakage, so it is kept at 0.3u/30u: at 0.3u/10u and stronger the 21 clamps kept Newton from
+converging at ss_hot, and at 20u to 50u every corner and setting converges.} 1350 -330 0 0 0.2 0.2 {}
 T {NMOS cascodes} -20 20 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 100 0 0 {name=MNC1 l=0.6u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 70 0 1 {name=l21 lab=OUTB}
