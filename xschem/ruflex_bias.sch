@@ -90,18 +90,18 @@ C {lab_pin.sym} 600 350 0 1 {name=l15 lab=VB}
 C {lab_pin.sym} 600 410 0 1 {name=l16 lab=SRO}
 T {100k: as RBSRI} 750 370 0 0 0.2 0.2 {}
 T {Gate resistors} 1280 -180 0 0 0.3 0.3 {}
-C {sg13g2_pr/rhigh.sym} 1300 -100 0 0 {name=RGS1 w=0.5e-6 l=6.34e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1300 -100 0 0 {name=RGS1 w=0.5e-6 l=9e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 -130 0 1 {name=l17 lab=DBYP}
 C {lab_pin.sym} 1300 -70 0 1 {name=l18 lab=GS1}
-T {20.9k: 21 ns at ff_hot with S1 and S3 on one shifter} 1450 -110 0 0 0.2 0.2 {}
+T {17.6k at ff_hot: a gate time constant of 21 ns on the drawn 500 um switch, 49 ns at sf_cold} 1450 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1300 20 0 0 {name=RGS2 w=0.5e-6 l=83.87e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 -10 0 1 {name=l19 lab=DBYPB}
 C {lab_pin.sym} 1300 50 0 1 {name=l20 lab=GS2}
 T {272k: 21 ns at ff_hot through the weak OUTB side of the shifter} 1450 10 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1300 140 0 0 {name=RGS3 w=0.5e-6 l=6.34e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1300 140 0 0 {name=RGS3 w=0.5e-6 l=9e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 110 0 1 {name=l21 lab=DBYP}
 C {lab_pin.sym} 1300 170 0 1 {name=l22 lab=GS3}
-T {20.9k: 21 ns at ff_hot with S1 and S3 on one shifter} 1450 130 0 0 0.2 0.2 {}
+T {17.6k at ff_hot: a gate time constant of 21 ns on the drawn 500 um switch, 49 ns at sf_cold} 1450 130 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1300 260 0 0 {name=RGSER6 w=0.5e-6 l=20.11e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 230 0 1 {name=l23 lab=DSER6}
 C {lab_pin.sym} 1300 290 0 1 {name=l24 lab=GSER6}
