@@ -24,9 +24,9 @@ C {lab_pin.sym} 0 -90 0 1 {name=l5 lab=VCP}
 C {lab_pin.sym} 0 -30 0 1 {name=l6 lab=VSS}
 T {VCP = 0.25 VDDH: 2.7 V on the PMOS cascodes at VDDH 3.6 V, and as much drive as that allows at 3.0 V} 150 -70 0 0 0.2 0.2 {}
 T {Cascode decoupling} -20 40 0 0 0.3 0.3 {}
-T {Each tap has a MOS capacitor to either rail, split in the divider's ratio, so the tap follows a 1 us
-VDDH ramp and no shifter device sees 3 V while the divider catches up. The total holds the
-kick of a shifter flip to about 20 mV.} -20 70 0 0 0.2 0.2 {}
+T {Each tap has a MOS capacitor to either rail, split in the divider's ratio, so the tap follows the
+VDDH ramp while the divider catches up. VCP carries 16 pF because reset flips the shifters together
+as VDD rises, and with 4 pF their PMOS cascodes pulled VCP from 0.90 to 0.35 V at ff_hot.} -20 70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 220 0 0 {name=CCNH l=25u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 250 0 1 {name=l7 lab=VDDH}
 C {lab_pin.sym} -20 220 0 0 {name=l8 lab=VCN}
@@ -39,18 +39,18 @@ C {lab_pin.sym} -20 350 0 0 {name=l12 lab=VCN}
 C {lab_pin.sym} 20 380 0 1 {name=l13 lab=VSS}
 C {lab_pin.sym} 20 350 0 1 {name=l14 lab=VSS}
 T {3.4 pF} 150 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 220 0 0 {name=CCPH l=12u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 220 0 0 {name=CCPH l=12u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 250 0 1 {name=l15 lab=VDDH}
 C {lab_pin.sym} 580 220 0 0 {name=l16 lab=VCP}
 C {lab_pin.sym} 620 190 0 1 {name=l17 lab=VDDH}
 C {lab_pin.sym} 620 220 0 1 {name=l18 lab=VDDH}
-T {1.0 pF, 0.25 of the VCP pair} 750 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 350 0 0 {name=CCPL l=18u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {4.0 pF, 0.25 of the VCP pair} 750 210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 350 0 0 {name=CCPL l=18u w=160u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 320 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 580 350 0 0 {name=l20 lab=VCP}
 C {lab_pin.sym} 620 380 0 1 {name=l21 lab=VSS}
 C {lab_pin.sym} 620 350 0 1 {name=l22 lab=VSS}
-T {3.0 pF} 750 340 0 0 0.2 0.2 {}
+T {12 pF} 750 340 0 0 0.2 0.2 {}
 T {VB divider and follower} 1180 -380 0 0 0.3 0.3 {}
 C {sg13g2_pr/rhigh.sym} 1200 -300 0 0 {name=RVBT w=0.5e-6 l=407e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 -330 0 1 {name=l23 lab=VDDH}
