@@ -186,9 +186,12 @@ plots: plot-sparam plot-iip3 plot-band plot-levels plot-trim layout-png
 
 datasheet: datasheet-table plots
 
-# Compression of 0 and 24 dB at sf_cold, each level held until the bias network has settled
+# Compression of 0 and 24 dB, each level held until the bias network has settled: at ss_hot,
+# and at the two crossings with VDDH 3.0 V, where VB and so the off-state margin are least
 compress-settled: all deps
-	signoff sim signoff/ruflex.toml compress_settled --corner sf_cold --out build/sweeps/compress_settled
+	signoff sim signoff/ruflex.toml compress_settled --corner ss_hot --out build/sweeps/compress_settled
+	signoff sim sweeps/crossings.toml compress_settled --corner ff_hot_low,ss_cold -j 2 --out build/sweeps/compress_settled_low
+	signoff sim sweeps/crossings.toml compress --corner ff_hot_low --out build/sweeps/compress_ff_hot_low
 
 # The settling method against literal runs of the real circuit from rest and from the settled levels
 compress-settled-check: all deps
