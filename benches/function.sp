@@ -93,6 +93,31 @@ rload p2 0 50
 .options method=gear reltol=1e-3 rshunt=1e12
 
 .control
+set wr_singlescale
+set wr_vecnames
+
+* terminals of every hv device, for ruflex.stress --gate
+set hvnodes = ( rfin rfout vddh xdut.xcore.vb xdut.xcore.vcn xdut.xcore.vcp xdut.xcore.mid xdut.xcore.sri xdut.xcore.sro xdut.xcore.gs1 xdut.xcore.gs2 xdut.xcore.gs3 )
+set hvnodes = ( $hvnodes xdut.xcore.xvref.vg xdut.xcore.xvref.vr xdut.byp xdut.xcore.dbyp xdut.xcore.dbypb xdut.xcore.xshift_byp.inb )
+set hvnodes = ( $hvnodes xdut.xcore.xshift_byp.p1 xdut.xcore.xshift_byp.p2 xdut.xcore.xshift_byp.n1 xdut.xcore.xshift_byp.n2 )
+foreach n 6 12 18 24
+  set hvnodes = ( $hvnodes xdut.xcore.xbranches.s{$n}a xdut.xcore.xbranches.s{$n}b xdut.xcore.xbranches.h{$n}i xdut.xcore.xbranches.h{$n}o )
+  set hvnodes = ( $hvnodes xdut.xcore.gser$n xdut.xcore.gseg{$n}_0 xdut.xcore.gseg{$n}_1 xdut.xcore.gseg{$n}_2 xdut.xcore.gshi$n xdut.xcore.gsho$n )
+  set hvnodes = ( $hvnodes xdut.sh_$n xdut.ser_$n xdut.seg_{$n}_0 xdut.seg_{$n}_1 xdut.seg_{$n}_2 xdut.xcore.dsh$n xdut.xcore.dsh{$n}_b xdut.xcore.dser$n xdut.xcore.dser{$n}_b )
+  foreach bit 0 1 2
+    set hvnodes = ( $hvnodes xdut.xcore.dseg{$n}_$bit xdut.xcore.dseg{$n}_{$bit}_b )
+  end
+  foreach kind sh ser
+    set hvnodes = ( $hvnodes xdut.xcore.xshift_{$kind}{$n}.inb xdut.xcore.xshift_{$kind}{$n}.p1 xdut.xcore.xshift_{$kind}{$n}.p2 )
+    set hvnodes = ( $hvnodes xdut.xcore.xshift_{$kind}{$n}.n1 xdut.xcore.xshift_{$kind}{$n}.n2 )
+  end
+  foreach bit 0 1 2
+    set hvnodes = ( $hvnodes xdut.xcore.xshift_seg{$n}{$bit}.inb xdut.xcore.xshift_seg{$n}{$bit}.p1 xdut.xcore.xshift_seg{$n}{$bit}.p2 )
+    set hvnodes = ( $hvnodes xdut.xcore.xshift_seg{$n}{$bit}.n1 xdut.xcore.xshift_seg{$n}{$bit}.n2 )
+  end
+end
+save p2 $hvnodes
+
 * bias check
 op
 let offset = vector(5)
@@ -110,6 +135,14 @@ end
 
 * 16 points a period, so four periods are 64 points of the linearized record
 tran 312.5p $&finish 0 312.5p
+
+* every change of step, for the gate-voltage row
+wrdata hvgate_steps.txt $hvnodes
+echo "circuit whole" > hvgate_steps.cfg
+echo "start 0" >> hvgate_steps.cfg
+echo "stop $&finish" >> hvgate_steps.cfg
+echo "label changes from 24 dB at reset through 18, 6, 0, 12 and 24 dB" >> hvgate_steps.cfg
+
 linearize v(p2)
 
 * amplitude of the 200 MHz tone over each run of four periods, by I/Q demodulation,

@@ -32,17 +32,25 @@ rload p2 0 50
 set wr_singlescale
 set wr_vecnames
 
-* device terminals that ruflex.stress reads, the bias nodes, one shifter of each load and the bias cell
-set nodes = ( rfin rfout vddh xdut.vb xdut.mid xdut.sri xdut.sro xdut.gs1 xdut.gs2 xdut.gs3 )
-set nodes = ( $nodes byp ser_24 xdut.dbyp xdut.dbypb xdut.dser24 xdut.dser24_b xdut.vcn xdut.vcp )
-foreach shifter byp ser24
-  set nodes = ( $nodes xdut.xshift_{$shifter}.inb xdut.xshift_{$shifter}.p1 xdut.xshift_{$shifter}.p2 )
-  set nodes = ( $nodes xdut.xshift_{$shifter}.n1 xdut.xshift_{$shifter}.n2 )
-end
-set nodes = ( $nodes xdut.xvref.vg xdut.xvref.vr )
+* device terminals that ruflex.stress reads: the RF core, every level shifter and the bias cell
+set nodes = ( rfin rfout vddh xdut.vb xdut.vcn xdut.vcp xdut.mid xdut.sri xdut.sro xdut.gs1 xdut.gs2 xdut.gs3 )
+set nodes = ( $nodes xdut.xvref.vg xdut.xvref.vr byp xdut.dbyp xdut.dbypb xdut.xshift_byp.inb )
+set nodes = ( $nodes xdut.xshift_byp.p1 xdut.xshift_byp.p2 xdut.xshift_byp.n1 xdut.xshift_byp.n2 )
 foreach n 6 12 18 24
-  set nodes = ( $nodes xdut.xbranches.s{$n}a xdut.xbranches.s{$n}b xdut.gser$n xdut.gseg{$n}_0 xdut.gseg{$n}_1 )
-  set nodes = ( $nodes xdut.gseg{$n}_2 xdut.xbranches.h{$n}i xdut.xbranches.h{$n}o xdut.gshi$n xdut.gsho$n )
+  set nodes = ( $nodes xdut.xbranches.s{$n}a xdut.xbranches.s{$n}b xdut.xbranches.h{$n}i xdut.xbranches.h{$n}o )
+  set nodes = ( $nodes xdut.gser$n xdut.gseg{$n}_0 xdut.gseg{$n}_1 xdut.gseg{$n}_2 xdut.gshi$n xdut.gsho$n )
+  set nodes = ( $nodes sh_$n ser_$n seg_{$n}_0 seg_{$n}_1 seg_{$n}_2 xdut.dsh$n xdut.dsh{$n}_b xdut.dser$n xdut.dser{$n}_b )
+  foreach bit 0 1 2
+    set nodes = ( $nodes xdut.dseg{$n}_$bit xdut.dseg{$n}_{$bit}_b )
+  end
+  foreach kind sh ser
+    set nodes = ( $nodes xdut.xshift_{$kind}{$n}.inb xdut.xshift_{$kind}{$n}.p1 xdut.xshift_{$kind}{$n}.p2 )
+    set nodes = ( $nodes xdut.xshift_{$kind}{$n}.n1 xdut.xshift_{$kind}{$n}.n2 )
+  end
+  foreach bit 0 1 2
+    set nodes = ( $nodes xdut.xshift_seg{$n}{$bit}.inb xdut.xshift_seg{$n}{$bit}.p1 xdut.xshift_seg{$n}{$bit}.p2 )
+    set nodes = ( $nodes xdut.xshift_seg{$n}{$bit}.n1 xdut.xshift_seg{$n}{$bit}.n2 )
+  end
 end
 save $nodes
 

@@ -41,10 +41,49 @@ def shifter_names():
     return shifters
 
 
-PROBED_SHIFTERS = ("byp", "ser24")
+# ruflex_vref's hv devices, copied from the cell's netlist (d g s b model). VDDH, VSS, VCN, VCP and
+# VB are its ports, and every other net is read inside the cell, so the benches must save it.
+VREF_PORTS = ("VDDH", "VSS", "VCN", "VCP", "VB")
+VREF_NETLIST = """
+XCCNH VDDH VCN VDDH VDDH sg13_hv_pmos
+XCCNL VSS VCN VSS VSS sg13_hv_nmos
+XCCPH VDDH VCP VDDH VDDH sg13_hv_pmos
+XCCPL VSS VCP VSS VSS sg13_hv_nmos
+XMVR VG VG VR VSS sg13_hv_nmos
+XMVF VDDH VG VB VSS sg13_hv_nmos
+"""
 
 
-def core_devices(core="xdut", inputs="", shifters=PROBED_SHIFTERS):
+def vref_table():
+    """(instance, drain, gate, source, bulk, pmos) of every line of VREF_NETLIST."""
+    table = []
+    for line in VREF_NETLIST.strip().splitlines():
+        name, drain, gate, source, bulk, model = line.split()
+        if model not in ("sg13_hv_nmos", "sg13_hv_pmos"):
+            raise ValueError(f"ruflex_vref device {name}: model {model} is not an hv MOS")
+        table.append((name, drain, gate, source, bulk, model == "sg13_hv_pmos"))
+    return table
+
+
+def vref_internal_nets():
+    return sorted({net for _, *nets, _ in vref_table() for net in nets} - set(VREF_PORTS))
+
+
+def vref_devices(core):
+    ports = {"VDDH": "vddh", "VSS": GROUND, "VCN": f"{core}.vcn", "VCP": f"{core}.vcp", "VB": f"{core}.vb"}
+    devices = []
+    for name, drain, gate, source, bulk, pmos in vref_table():
+        drain, gate, source, bulk = (ports.get(net, f"{core}.xvref.{net.lower()}")
+                                     for net in (drain, gate, source, bulk))
+        if drain == source == bulk:
+            group = "vref_capacitor"
+        else:
+            group = "vref_pmos" if pmos else "vref_nmos"
+        devices.append(Device(group, f"xvref.{name}", drain, gate, source, bulk, pmos))
+    return devices
+
+
+def core_devices(core="xdut", inputs=""):
     """Every distinct terminal set of the sg13_hv devices, named as in the schematics.
 
     core is the path of ruflex_core in the bench and inputs the prefix of the shifter inputs
@@ -73,8 +112,6 @@ def core_devices(core="xdut", inputs="", shifters=PROBED_SHIFTERS):
 
     vcn, vcp = f"{core}.vcn", f"{core}.vcp"
     for name, data, output, inverse in shifter_names():
-        if name not in shifters:
-            continue
         shifter = f"xshift_{name}"
         inner = f"{core}.{shifter}"
         output, inverse, data = f"{core}.{output}", f"{core}.{inverse}", f"{inputs}{data}"
@@ -93,17 +130,7 @@ def core_devices(core="xdut", inputs="", shifters=PROBED_SHIFTERS):
             Device("shifter_pmos", f"{shifter}.XMPC2", output, vcp, upper, "vddh", pmos=True),
         ]
 
-    # Bias cell: the two MOS capacitors on each cascode tap, the VB replica and its follower
-    vref = f"{core}.xvref"
-    devices += [
-        Device("vref_capacitor", "xvref.XCCNH", "vddh", vcn, "vddh", "vddh", pmos=True),
-        Device("vref_capacitor", "xvref.XCCNL", GROUND, vcn, GROUND, GROUND),
-        Device("vref_capacitor", "xvref.XCCPH", "vddh", vcp, "vddh", "vddh", pmos=True),
-        Device("vref_capacitor", "xvref.XCCPL", GROUND, vcp, GROUND, GROUND),
-        Device("vref_nmos", "xvref.XMVR", f"{vref}.vg", f"{vref}.vg", f"{vref}.vr", GROUND),
-        Device("vref_nmos", "xvref.XMVF", "vddh", f"{vref}.vg", f"{core}.vb", GROUND),
-    ]
-    return devices
+    return devices + vref_devices(core)
 
 
 @dataclass
@@ -217,7 +244,7 @@ def read_gate_record(record_path, cfg_path):
     start, stop = cfg.number("start"), cfg.number("stop")
     if stop <= start:
         raise MeasureError(f"{cfg_path}: stop {stop:g} s is not after start {start:g} s")
-    devices = core_devices(*CIRCUITS[circuit], shifters=[name for name, *_ in shifter_names()])
+    devices = core_devices(*CIRCUITS[circuit])
 
     table = wrdata.read(record_path)
     table.expect("time", ["real"] * len(table.vectors))
@@ -237,28 +264,69 @@ def read_gate_record(record_path, cfg_path):
     return GateRecord(record_path, label, table.scale[kept], nodes), devices
 
 
-def measure_gate(directory):
-    """(volts, device, record, microseconds over GATE_LIMIT) of the worst hv device over every record."""
-    worst = None
+@dataclass
+class GatePeak:
+    volts: float
+    device: Device
+    record: GateRecord
+    time: float
+    terminal: str
+
+    def describe(self):
+        return (f"{self.device.name}, gate to {self.terminal}, {self.volts:.3f} V at {self.time * 1e9:.1f} ns, "
+                f"{self.record.label} ({self.record.path.name})")
+
+
+def peak_of(device, record):
+    gate = record.nodes[device.gate]
+    to_source = np.abs(gate - record.nodes[device.source])
+    to_drain = np.abs(gate - record.nodes[device.drain])
+    index_source, index_drain = int(np.argmax(to_source)), int(np.argmax(to_drain))
+    if to_drain[index_drain] > to_source[index_source]:
+        return GatePeak(float(to_drain[index_drain]), device, record, float(record.time[index_drain]), "drain")
+    return GatePeak(float(to_source[index_source]), device, record, float(record.time[index_source]), "source")
+
+
+def scan_gate(directory):
+    """({group: GatePeak}, microseconds over GATE_LIMIT) over every hvgate record in directory."""
+    groups = {}
     longest = 0.0
     for record_path, cfg_path in paired_files(directory, "hvgate"):
         record, devices = read_gate_record(record_path, cfg_path)
         envelope = np.zeros_like(record.time)
         for device in devices:
-            volts = gate_voltage(device, record.nodes)
-            envelope = np.maximum(envelope, volts)
-            peak = float(np.max(volts))
-            if worst is None or peak > worst[0]:
-                worst = (peak, device, record)
+            envelope = np.maximum(envelope, gate_voltage(device, record.nodes))
+            peak = peak_of(device, record)
+            if device.group not in groups or peak.volts > groups[device.group].volts:
+                groups[device.group] = peak
         longest = max(longest, time_over(record.time, envelope, GATE_LIMIT))
-    return worst + (longest * 1e6,)
+    return groups, longest * 1e6
+
+
+def worst_peak(groups):
+    """The highest peak; groups keep the order of core_devices, so a tie goes to the first."""
+    worst = None
+    for peak in groups.values():
+        if worst is None or peak.volts > worst.volts:
+            worst = peak
+    return worst
+
+
+def measure_gate(directory):
+    """(volts, device, record, microseconds over GATE_LIMIT) of the worst hv device over every record."""
+    groups, over = scan_gate(directory)
+    worst = worst_peak(groups)
+    return worst.volts, worst.device, worst.record, over
 
 
 def measure(argv):
     if len(argv) == 2 and argv[0] == "--gate":
-        volts, device, record, over = measure_gate(argv[1])
-        return [figure("hv_gate_v", volts), figure("hv_gate_over_3v_us", over),
-                f"worst: hv_gate_v {device.name}, {record.label} ({record.path.name})"]
+        groups, over = scan_gate(argv[1])
+        worst = worst_peak(groups)
+        lines = [figure("hv_gate_v", worst.volts), figure("hv_gate_over_3v_us", over),
+                 f"worst: hv_gate_v {worst.describe()}"]
+        lines += [f"group {group}: {peak.describe()}" for group, peak in groups.items()]
+        return lines
     if len(argv) != 1:
         raise MeasureError("usage: python3 -m ruflex.stress [--gate] DIR")
     worst = measure_directory(argv[0])

@@ -1,10 +1,14 @@
 """Device voltages of the stress bench from node records with known swings."""
 
+import re
+import shutil
+
 import numpy as np
 import pytest
 
 from ruflex import stress, wrdata
 from ruflex.common import MeasureError
+from conftest import CASES
 
 FREQUENCY = 1e9
 TIME = np.arange(0, 20e-9 + 1e-15, 10e-12)
@@ -58,11 +62,12 @@ def test_bypass_series_switch(tmp_path, sign):
 
 
 def test_level_shifter_pmos(tmp_path):
-    nodes = {"vddh": np.full_like(TIME, 3.6), "xdut.vcp": np.full_like(TIME, 0.9), "xdut.dbyp": 3.6 + 0.4 * WAVE,
-             "xdut.dser24": np.full_like(TIME, 3.6)}
-    for shifter in ("xshift_byp", "xshift_ser24"):
-        nodes[f"xdut.{shifter}.p1"] = np.full_like(TIME, 1.3)
-        nodes[f"xdut.{shifter}.p2"] = np.full_like(TIME, 3.6)
+    nodes = {"vddh": np.full_like(TIME, 3.6), "xdut.vcp": np.full_like(TIME, 0.9)}
+    for name, _, output, _ in stress.shifter_names():
+        nodes[f"xdut.xshift_{name}.p1"] = np.full_like(TIME, 1.3)
+        nodes[f"xdut.xshift_{name}.p2"] = np.full_like(TIME, 3.6)
+        nodes[f"xdut.{output}"] = np.full_like(TIME, 3.6)
+    nodes["xdut.dbyp"] = 3.6 + 0.4 * WAVE
     write_record(tmp_path, "att0_p6_f1000", nodes)
     worst = stress.measure_directory(tmp_path)
 
@@ -174,12 +179,9 @@ def test_fractional_level(tmp_path):
 
 # Gate-voltage figure of the rows (ruflex.stress --gate)
 
-ALL_SHIFTERS = [name for name, *_ in stress.shifter_names()]
-
-
 def gate_nodes(circuit):
     core, inputs = stress.CIRCUITS[circuit]
-    names = {name for device in stress.core_devices(core, inputs, ALL_SHIFTERS)
+    names = {name for device in stress.core_devices(core, inputs)
              for name in (device.drain, device.gate, device.source, device.bulk)}
     return sorted(names - {stress.GROUND})
 
@@ -285,3 +287,110 @@ def test_gate_record_short_of_its_window(tmp_path):
 def test_gate_no_records(tmp_path):
     with pytest.raises(MeasureError, match="no hvgate_"):
         stress.measure_gate(tmp_path)
+
+
+# Recorded gate records (tests/cases/hvgate) and the bias cell's device table
+
+RECORDED = CASES / "hvgate"
+ROOT = CASES.parents[1]
+
+
+def copy_record(case, directory, stem=None):
+    stem = stem or case
+    for suffix in (".txt", ".cfg"):
+        shutil.copy(RECORDED / f"hvgate_{case}{suffix}", directory / f"hvgate_{stem}{suffix}")
+
+
+def test_recorded_worst_device_in_its_window(tmp_path):
+    # the pulse on the output bar of xshift_seg121 puts 2.9 V from VCP (0 V) to the drain of XMPC1; the
+    # 3.5 V pulse on the output of xshift_byp at 80 ns lies after the window
+    copy_record("first", tmp_path)
+    groups, over = stress.scan_gate(tmp_path)
+    worst = stress.worst_peak(groups)
+    assert (worst.device.name, worst.terminal) == ("xshift_seg121.XMPC1", "drain")
+    assert worst.volts == pytest.approx(2.9, abs=1e-6)
+    assert 41e-9 <= worst.time <= 59e-9
+    assert groups["bypass_series"].volts == pytest.approx(2.6, abs=1e-6)
+    assert over == 0.0
+
+
+@pytest.mark.parametrize("case, name, volts", [("first", "xshift_seg121.XMPC1", 2.9), ("second", "XS1", 2.8)])
+def test_recorded_worst_device_in_either_order(tmp_path, case, name, volts):
+    # XS1 comes ahead of the shifters in the device list, and each record makes the other one worse
+    copy_record(case, tmp_path)
+    found, device, record, _ = stress.measure_gate(tmp_path)
+    assert (found, device.name) == (pytest.approx(volts, abs=1e-6), name)
+    assert record.label == f"{case} record"
+
+
+@pytest.mark.parametrize("order", [("first", "second"), ("second", "first")])
+def test_recorded_worst_record_in_either_order(tmp_path, order):
+    for position, case in enumerate(order):
+        copy_record(case, tmp_path, stem=f"{position}")
+    volts, device, record, _ = stress.measure_gate(tmp_path)
+    assert (volts, device.name) == (pytest.approx(2.9, abs=1e-6), "xshift_seg121.XMPC1")
+    assert record.label == "first record"
+
+
+def test_recorded_command_line(tmp_path, capsys):
+    copy_record("first", tmp_path)
+    assert stress.main(["--gate", str(tmp_path)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert "hv_gate_v = 2.9000" in lines
+    assert any(line.startswith("worst: hv_gate_v xshift_seg121.XMPC1, gate to drain, 2.900 V at 41.") for line in lines)
+
+
+def test_recorded_missing_column(tmp_path):
+    copy_record("first", tmp_path)
+    path = tmp_path / "hvgate_first.txt"
+    rows = [line.split() for line in path.read_text().splitlines()]
+    column = rows[0].index("xdut.xvref.vg")
+    path.write_text("\n".join(" ".join(row[:column] + row[column + 1:]) for row in rows) + "\n")
+    with pytest.raises(MeasureError, match="no column for node xdut.xvref.vg"):
+        stress.measure_gate(tmp_path)
+
+
+def test_recorded_garbled_value(tmp_path):
+    copy_record("first", tmp_path)
+    path = tmp_path / "hvgate_first.txt"
+    lines = path.read_text().splitlines()
+    lines[5] = lines[5].replace("e", "#", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError, match="line 6"):
+        stress.measure_gate(tmp_path)
+
+
+def test_recorded_record_without_its_data(tmp_path):
+    copy_record("first", tmp_path)
+    (tmp_path / "hvgate_first.txt").unlink()
+    with pytest.raises(MeasureError, match="hvgate_first.cfg has no .txt"):
+        stress.measure_gate(tmp_path)
+
+
+def test_recorded_cut_short(tmp_path):
+    copy_record("first", tmp_path)
+    path = tmp_path / "hvgate_first.txt"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:len(lines) // 2]) + "\n")
+    with pytest.raises(MeasureError, match="before 7e-08 s"):
+        stress.measure_gate(tmp_path)
+
+
+def test_vref_table_matches_the_schematic():
+    # instance names and models of every hv MOS in the schematic; the nets are copied by hand
+    text = (ROOT / "xschem" / "ruflex_vref.sch").read_text()
+    drawn = set(re.findall(r"^C \{sg13g2_pr/(sg13_hv_[np]mos)\.sym\}.*?\{name=(\S+)", text, re.MULTILINE))
+    listed = {(("sg13_hv_pmos" if pmos else "sg13_hv_nmos"), name[1:]) for name, *_, pmos in stress.vref_table()}
+    assert drawn and listed == drawn
+
+
+@pytest.mark.parametrize("deck", ["compress", "hvgate", "startup", "function", "stress"])
+def test_decks_save_the_vref_nets(deck):
+    text = (ROOT / "benches" / f"{deck}.sp").read_text()
+    for net in stress.vref_internal_nets():
+        assert f"xvref.{net.lower()} " in text, net
+
+
+def test_every_shifter_is_probed():
+    names = {device.name.split(".")[0] for device in stress.core_devices() if device.group.startswith("shifter")}
+    assert len(names) == 21
