@@ -63,22 +63,21 @@ foreach step 0 6 12 18 24
   alterparam setting=$step
   reset
 
-  * bias check
-  op
+  tran 20p 150n 0 20p
+
+  * bias check on the first point, which is the operating point of this run
   let offset = vector(5)
-  let offset[0] = abs(v(rfin) - v(xdut.vb))
-  let offset[1] = abs(v(rfout) - v(xdut.vb))
-  let offset[2] = abs(v(xdut.mid) - v(xdut.vb))
-  let offset[3] = abs(v(xdut.sri) - v(xdut.vb))
-  let offset[4] = abs(v(xdut.sro) - v(xdut.vb))
+  let offset[0] = abs(v(rfin)[0] - v(xdut.vb)[0])
+  let offset[1] = abs(v(rfout)[0] - v(xdut.vb)[0])
+  let offset[2] = abs(v(xdut.mid)[0] - v(xdut.vb)[0])
+  let offset[3] = abs(v(xdut.sri)[0] - v(xdut.vb)[0])
+  let offset[4] = abs(v(xdut.sro)[0] - v(xdut.vb)[0])
   let offset_mv = 1000 * vecmax(offset)
   echo bias_offset_mv_att$step = $&offset_mv
   if offset_mv > 20
     echo bias check failed at $step dB: a core node is more than 20 mV from VB
     quit
   end
-
-  tran 20p 150n 0 20p
 
   * the +6 dBm step, for the gate-voltage row
   wrdata hvgate_att{$step}.txt $hvnodes

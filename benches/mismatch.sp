@@ -12,31 +12,32 @@ Ruflex two-tone IIP3 of the 12 and 24 dB settings at 1 GHz, one mismatch sample
 .control
 set wr_singlescale
 set wr_vecnames
+save p2 envelope rfin rfout xdut.vb xdut.mid xdut.sri xdut.sro
 foreach step 12 24
   alterparam setting=$step
-  alterparam backoff=0
-  reset
-
-  * bias check
-  op
-  let offset = vector(5)
-  let offset[0] = abs(v(rfin) - v(xdut.vb))
-  let offset[1] = abs(v(rfout) - v(xdut.vb))
-  let offset[2] = abs(v(xdut.mid) - v(xdut.vb))
-  let offset[3] = abs(v(xdut.sri) - v(xdut.vb))
-  let offset[4] = abs(v(xdut.sro) - v(xdut.vb))
-  let offset_mv = 1000 * vecmax(offset)
-  echo bias_offset_mv_att$step = $&offset_mv
-  if offset_mv > 20
-    echo bias check failed at $step dB: a core node is more than 20 mV from VB
-    quit
-  end
 
   * at the bench's level and 6 dB lower, as in the twotone bench
   foreach backoff 0 6
     alterparam backoff=$backoff
     reset
-    tran 50p 260n 0 50p
+    tran 50p 250.5n 0 50p
+
+    * bias check on the first point, which is the operating point of this run
+    let offset = vector(5)
+    let offset[0] = abs(v(rfin)[0] - v(xdut.vb)[0])
+    let offset[1] = abs(v(rfout)[0] - v(xdut.vb)[0])
+    let offset[2] = abs(v(xdut.mid)[0] - v(xdut.vb)[0])
+    let offset[3] = abs(v(xdut.sri)[0] - v(xdut.vb)[0])
+    let offset[4] = abs(v(xdut.sro)[0] - v(xdut.vb)[0])
+    let offset_mv = 1000 * vecmax(offset)
+    if $backoff = 0
+      echo bias_offset_mv_att$step = $&offset_mv
+    end
+    if offset_mv > 20
+      echo bias check failed at $step dB, $backoff dB under the level: a core node is more than 20 mV from VB
+      quit
+    end
+
     meas tran tone_amplitude find v(envelope) at=30n
     let tone_level = 10*log10(tone_amplitude^2/400*1000)
     if $backoff = 0

@@ -212,6 +212,7 @@ class Bench:
         window = 2.0 / spacing
         stop = SETTLE + window
         lines += [".control", "set wr_singlescale", "set wr_vecnames",
+                  "save p2 envelope rfin rfout xdut.vb xdut.mid xdut.sri xdut.sro",
                   f"alterparam setting={step}", f"alterparam fspacing={spacing}"]
         if not model:
             lines.append(f"alterparam trim{step}={code}")
@@ -219,15 +220,17 @@ class Bench:
             lines.append(f"alterparam level{step}={level}")
         for backoff in backoffs:
             record = f"twotone_{name}" + ("_lower" if backoff else "")
-            lines += [f"alterparam backoff={backoff}", "reset", "op",
+            # The bias check reads the run's first point, its operating point, so that no
+            # separate op is solved. The stop lies ten steps past the window.
+            lines += [f"alterparam backoff={backoff}", "reset",
+                      f"tran 50p {stop + 0.5e-9:.6e} 0 50p",
                       "let offset = vector(5)"]
             for index, node in enumerate(("rfin", "rfout", "xdut.mid", "xdut.sri", "xdut.sro")):
-                lines.append(f"let offset[{index}] = abs(v({node}) - v(xdut.vb))")
+                lines.append(f"let offset[{index}] = abs(v({node})[0] - v(xdut.vb)[0])")
             lines += ["let offset_mv = 1000 * vecmax(offset)",
                       f"if offset_mv > {BIAS_LIMIT_MV}",
                       f"  echo bias check failed: a core node is more than {BIAS_LIMIT_MV:g} mV from VB",
                       "  quit 1", "end",
-                      f"tran 50p {stop + 10e-9:.6e} 0 50p",
                       "meas tran tone_amplitude find v(envelope) at=30n",
                       "let tone_level = 10*log10(tone_amplitude^2/400*1000)",
                       f"echo \"name {name}\" > {record}.cfg",
