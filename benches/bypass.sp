@@ -10,9 +10,9 @@ von on 0 {vddh}
 xdut rfin rfout mid sri gs1 gs2 gs3 0 ruflex_bypass
 
 * gate resistors as in ruflex_bias
-xrgs1 on gs1 0 rhigh w=0.5e-6 l=6.34e-6 m=1 b=0
+xrgs1 on gs1 0 rhigh w=0.5e-6 l=9.00e-6 m=1 b=0
 xrgs2 0 gs2 0 rhigh w=0.5e-6 l=83.87e-6 m=1 b=0
-xrgs3 on gs3 0 rhigh w=0.5e-6 l=6.34e-6 m=1 b=0
+xrgs3 on gs3 0 rhigh w=0.5e-6 l=9.00e-6 m=1 b=0
 
 * bias feeds as in ruflex_bias, SRI returned as in ruflex_return
 xrbin vb rfin 0 rhigh w=0.5e-6 l=6.08e-6 m=1 b=0
