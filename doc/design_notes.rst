@@ -348,14 +348,18 @@ Crossings
    cells from Yosys, no routing parasitics) at all eight crossings. Every clocked input
    comes from a kit buffer fed through 1 kOhm, and every output carries 50 fF for its
    route and the level shifter it drives. From reset the decoder steps to 18, 6, 0, 12
-   and 24 dB, each change on two edges 30 ns apart, with every trim code at 7 so that
+   and 24 dB, each change on two edges 210 ns apart (the README's least), with every trim code at 7 so that
    every output switches at least once. After each edge, every output must stay within
    10 % of VDD over the last 10 ns before the next edge, and its shifter's output within
    10 % of VDDH. The settling time runs from the clock edge at the decoder's pin to the
    last sample of any output outside its band. The decoder rows below come from the
-   decoder line of ``make crossings``, run on its own in the working tree. One run costs about 2 CPU-minutes (16 for
-   the eight crossings), because each time point carries the 79 cells and 21 shifters on
-   transistors.
+   decoder line of ``make crossings``, run on its own in the working tree with the cascoded
+   shifters: seven crossings from the deck of 9eab1e2 (1 TOhm node shunt), and fs at
+   125 C, whose operating point needs a 1 GOhm shunt, from the deck of 31f4e7c. One run costs about 10 CPU-minutes,
+   because each time point carries the 79 cells and 21 shifters on transistors. With the
+   earlier edges 30 ns apart the bench read 1 of 5 settings at ss and -40 C, under the
+   README's own 210 ns rule. The deck now counts every window as failed when its
+   transient stops short, where it had read empty windows as met.
 
    ==========================================  ========================================  ======
    Crossing                                    Figures                                   Result
@@ -370,14 +374,14 @@ Crossings
    shifter, sf, 125 C, 1.08 V, 3.6 V           settles in 60 ns                          pass
    shifter, fs, -40 C, 1.08 V, 3.0 V           settles in 50 ns                          pass
    shifter, fs, 125 C, 1.08 V, 3.0 V           settles in 41 ns                          pass
-   decoder, ss, -40 C, 1.08 V, 3.0 V           every level met, settles in 3.0 ns        pass
-   decoder, ff, 125 C, 1.08 V, 3.0 V           every level met, settles in 1.9 ns        pass
-   decoder, sf, -40 C, 1.08 V, 3.6 V           every level met, settles in 2.3 ns        pass
-   decoder, sf, 125 C, 1.08 V, 3.6 V           every level met, settles in 2.3 ns        pass
-   decoder, fs, -40 C, 1.08 V, 3.0 V           every level met, settles in 2.6 ns        pass
-   decoder, fs, 125 C, 1.08 V, 3.0 V           every level met, settles in 2.6 ns        pass
-   decoder, ff MOS, res and cap wcs, 27 C      every level met, settles in 1.5 ns        pass
-   decoder, ss MOS, res and cap bcs, 27 C      every level met, settles in 2.4 ns        pass
+   decoder, ss, -40 C, 1.08 V, 3.0 V           every level met, settles in 5.7 ns        pass
+   decoder, ff, 125 C, 1.08 V, 3.0 V           every level met, settles in 4.0 ns        pass
+   decoder, sf, -40 C, 1.08 V, 3.6 V           every level met, settles in 4.3 ns        pass
+   decoder, sf, 125 C, 1.08 V, 3.6 V           every level met, settles in 4.6 ns        pass
+   decoder, fs, -40 C, 1.08 V, 3.0 V           every level met, settles in 5.2 ns        pass
+   decoder, fs, 125 C, 1.08 V, 3.0 V           every level met, settles in 5.6 ns        pass
+   decoder, ff MOS, res and cap wcs, 27 C      every level met, settles in 3.4 ns        pass
+   decoder, ss MOS, res and cap bcs, 27 C      every level met, settles in 4.9 ns        pass
    ==========================================  ========================================  ======
 
    The shifter bench stopped at its first time point at ss and -40 C with "timestep too
@@ -983,37 +987,100 @@ CPU with the cascoded shifters
    (790 CPU-seconds for tt and sf_cold together).
 
 Operating point of the RF benches
-   The first full run with the final netlists (``make signoff`` of 5a33d03) lost the twotone
-   and compress benches at ss_hot and seven of the eight mismatch samples: the Newton
-   operating point did not converge, and the transient that ngspice runs in its place
-   lasted 10 us, too short for the RF nodes to reach VB through the bias feeds (up to
-   0.47 V short, so the bias check stopped the deck). A 300 us fallback (``init`` in
-   ``signoff/ruflex.toml``) and gmin at 100 pS rescued ss_hot, but the clean-clone run of
-   f5ff8db still lost seven mismatch samples, with "singular matrix" on a gate resistor
-   and then "timestep too small". The fallback is a transient on its own time axis, so the
-   two tones, which ramp up over its first 20 ns, run through all 300 us of it at 1 us
-   steps. Without the tones the same fallback converged in sample 2 but gave NaN in
-   sample 8, and with gmin and source stepping skipped it still gave NaN in four samples.
+   The first full run with the cascoded shifters (``make signoff`` of 5a33d03) lost the
+   twotone and compress benches at ss_hot and seven of the eight mismatch samples, because
+   the Newton operating point did not converge and the transient that ngspice runs in its
+   place lasted only 10 us. A 300 us fallback (``init`` in ``signoff/ruflex.toml``), gmin at
+   100 pS and a 1 GOhm node shunt in the mismatch deck kept every row measured (clean-clone
+   runs of f5ff8db and 9eab1e2), but at ss_hot the 0 dB point of the twotone and compress
+   benches still came from the fallback, which runs with the tones on its own time axis.
 
-   Whether Newton converges depends on the node shunt (``rshunt``) in no orderly way. In
-   the mismatch samples (tt) 1 TOhm, 10 GOhm and 3 GOhm each failed in some sample and
-   1 GOhm converged in all eight at 12 and 24 dB; the mismatch deck now sets 1 GOhm
-   (clean-clone run of 9eab1e2: all eight samples read, worst +36.99 dBm). At ss_hot the
-   twotone and compress decks converge in four settings of five at 1 TOhm, and every other
-   shunt tried, from 1 GOhm to 2 TOhm, did as well or worse in the compress deck (op-only runs of the two decks at ss_hot with the corner's supplies; a first set
-   of trials at the typical supplies had hidden this). A search over a list of shunts in
-   each deck's control section found a shunt for every setting, but each failed try prints
-   an ngspice error, and signoff voids any run that prints one, so it was dropped. The
-   twotone, compress and 50 MHz decks keep 1 TOhm; at ss_hot one operating point of each
-   of the twotone and compress benches (the 0 dB setting) and of the tone levels that
-   follow it comes from the fallback, with the tones running through it. Those runs read
-   IIP3 and P1dB in line with the corner's trend (clean-clone run of f5ff8db: 0 dB IIP3
-   +33.8 dBm at ss_hot), and signoff notes each such run; the fallback's tones are an open
-   item in ``signoff/pending`` (``op_fallback_tones``).
+   We then looked for the element that breaks Newton. The deck was an op-only copy of the
+   twotone circuit (extracted array and bypass, the twotone options, KLU, rshunt 1 TOhm,
+   gmin 100 pS, itl1 2000), run at the four corners in all five settings, with one element
+   changed at a time:
 
-   A 1 GOhm shunt moves RFIN 2.3 mV from VB (the bias check allows 20 mV) and, at tt, IIP3
-   of the 12 and 24 dB settings by -0.01 and -0.05 dB (+40.81 to +40.80 and +37.37 to
-   +37.32 dBm, twotone deck at tt, extracted array, the two settings alone).
+   ========================================  ==================================================
+   Change                                    Operating point
+   ========================================  ==================================================
+   none (latch clamps 0.3u/10u)              ss_hot 0 dB fails after gmin and source stepping,
+                                             the other ss_hot settings need gmin stepping
+   tolerances and solver                     ss_hot 0 dB still fails with reltol 1e-4, vntol
+                                             1e-6, gmin 1 pS to 10 nS, itl1 30000 or Sparse
+   VCN/VCP divider of plain resistors        ss_hot 0 dB fails (all three at the corner's
+                                             values)
+   one divider resistor plain                converges (any one of the three)
+   divider decoupling removed                ss_hot 0 dB fails
+   divider rhigh bodies on a terminal        ss_hot 0 dB fails
+   bias network rhigh all plain              ss_hot 0 dB fails
+   bypass as schematic                       ss_hot 0 dB fails
+   shifters as ideal drivers                 converges in 0.02 s (diagnostic only)
+   VCN from an ideal source                  converges, and through 300 kOhm or 1 MOhm too,
+                                             but fails through 10 kOhm or 100 kOhm
+   latch clamps removed                      all 20 converge (tt by gmin stepping), but the
+                                             low latch node falls to 0.16 V at tt
+   only MCL1 removed                         ss_hot 0 dB converges
+   clamps 0.3u/2u, 4u or 6u                  fail at ss_hot or ff_hot
+   clamps 0.3u/20u, 30u or 50u               all 20 converge, tt by dynamic gmin stepping
+   VCN and VCP from NMOS followers           fail at ss_hot with 10u clamps and at sf_cold
+                                             with 30u clamps (0.6 uA for both)
+   ========================================  ==================================================
+
+   The clamps are the cause. Each is a 0.3u NMOS follower from VDDH with its gate on VCN,
+   which holds a latch node above VCN - Vtn against the benches' node shunt and is off
+   otherwise. At 10u and stronger the 42 of them keep Newton from converging at ss_hot. The
+   divider was not the cause in these decks: replacing all three rhigh resistors with plain
+   ones failed too, while single swaps converged, so the earlier finding that plain
+   resistors cure it holds only for that one change. Without clamps every point converges,
+   but then the 1 TOhm shunt pulls the low latch node to 0.16 V at tt and 0.21 V at sf_cold,
+   which would put 3.4 V across the other latch PMOS, so the clamps stay, at 0.3u/30u. They
+   hold the low latch node at 1.18 V at sf_cold (1.21 V with 10u), and every corner and
+   setting converges by Newton, at tt after dynamic gmin stepping. With the
+   mismatch deck's 1 GOhm shunt all 20 points converge too. The transient-fallback init has
+   left ``signoff/ruflex.toml``. itl1 stays at 2000, because at 300 the ss_hot points failed.
+   Weak-inversion followers for VCN and VCP were built as a second fix and dropped, since
+   they broke Newton again (last row).
+
+Cascode bias under reset
+   VCN and VCP come from one rhigh divider (0.5 uA at tt) with a MOS capacitor to either rail
+   on each tap. When VDD arrives and reset flips the shifters together, their PMOS cascodes
+   pull VCP down through their gate capacitance. With 1.0 and 3.0 pF on VCP it fell from 0.90
+   to 0.35 V at ff_hot, and the startup bench read 3.25 V on the VCP capacitor and the PMOS
+   cascodes, above 3.0 V for 2.4 us. A step change pulled it to 0.78 V (2.82 V, function
+   bench at ff_hot). VCP now carries 4 and 12 pF, in the divider's ratio as before, so it
+   still tracks the VDDH ramp. The startup bench at ff_hot reads 2.86 V with no time above
+   3.0 V, and the function bench 2.74 V over its five changes. The capacitors draw no DC
+   current, so VCN and VCP still take the divider's 0.5 uA at tt. Followers in weak
+   inversion would hold VCP harder, but they broke Newton (Operating point of the RF
+   benches), so we kept the divider and sized the decoupling instead.
+
+Bypass gate time constant
+   RGS1 and RGS3 were sized when the bypass was 900 um and gave the drawn 500 um switches
+   15.0 ns at ff_hot. An AC run of the gate node (extracted bypass, switch on, channel at
+   VB) reads 1.20 pF of gate at ff_hot and 1.15 pF at sf_cold, wiring included. At 9 um
+   (17.6 kOhm at ff_hot, 29.5 kOhm at tt) the gate settles with 21.2 ns at ff_hot, 23.0 ns
+   with the shifter's output, and 49 ns at sf_cold. RGS2 gives S2 20.6 ns and is unchanged.
+   The 0 dB loss and S11 moved by under 0.01 dB (sparam at every corner) and the 50 MHz
+   gate stress stayed at 2.77 V (hvgate at ff_hot).
+
+Edge spacing of a step change
+   A core deck at sf_cold that follows the decoder's sequence with every trim code at 7
+   times each gate from its shifter's output crossing VDDH/2 to within 10 % of its level.
+   The bypass gates settle in 89 ns (on) and 60 ns (off) with the 9 um resistors, and the
+   slowest gate is the 24 dB series base, 122 ns with a time constant of 58 ns, against the
+   92 ns that the README gave. Four time constants make 232 ns,
+   over the 210 ns spacing that the benches and the README use. The function bench still
+   passes at 210 ns at sf_cold and ff_hot, but the spacing has not been moved to 240 ns yet,
+   and ``step_spacing`` in ``signoff/pending`` holds it.
+
+Stress probes
+   The gate-voltage reader (``ruflex.stress --gate``) probes every sg13_hv device: the 21
+   level shifters, the bias cell, the switches and the MOS capacitors. Devices that share
+   all their nets are one entry. The function bench writes the hv nodes over its five step
+   changes from its own run, and ``hv_gate_step`` holds that figure at 3.0 V at every
+   corner. In every bench the worst device during a step change or at power-up is the VCP
+   capacitor together with the PMOS cascodes of the shifters whose output sits at VDDH,
+   because they all see VDDH - VCP.
 
 Loss of the 0 dB setting, bypass width and VB
 ---------------------------------------------

@@ -7,8 +7,9 @@ whole circuit was reviewed again (L1 to L12), the layout of the branch array add
 cases D1 to D5, and the model, faults and datasheet added M1, M2 and H1. A review of the
 drawn array added L13 to L25, of which L17 to L19, L21, L22, L24 and L25 are closed by
 the cascoded level shifter, VB from VDDH and the drawn bypass. The full runs with those
-changes added S1 and S2. Each row
-below is a failing case that was found, how serious it is, what the design does about
+changes added S1 and S2. A review of the drawn bypass and the cascoded shifter added L26 to
+L36, of which this page holds the repairs (L26 to L30, L32, L33 and L36), and the repairs
+added S3. Each row below is a failing case that was found, how serious it is, what the design does about
 it, and where it is checked. Rows whose check is not built yet say so, and the
 missing check stands in ``signoff/pending``.
 
@@ -406,8 +407,7 @@ missing check stands in ``signoff/pending``.
        with the tones on; no shunt tried converged in every setting there, and a search
        over shunts prints errors that void the run (design notes, Operating point of the
        RF benches).
-     - ``iip3_mismatch`` on all eight samples; signoff notes every run whose operating
-       point came from the fallback; ``op_fallback_tones`` in ``signoff/pending``
+     - ``iip3_mismatch`` on all eight samples; the rest is closed by L26
    * - S2
      - The decoder bench of ``make crossings`` changed step on edges 30 ns apart, under
        the 210 ns that the README asks, and at ss_cold with the cascoded shifters it read
@@ -416,3 +416,82 @@ missing check stands in ``signoff/pending``.
      - The bench keeps the README's rule: edges 210 ns apart and each setting judged after
        at least 210 ns.
      - the decoder line of ``make crossings`` at all eight crossings
+   * - L26
+     - At ss_hot the Newton operating point of the 0 dB setting failed, gmin and source
+       stepping included, so the twotone and compress benches started from ngspice's
+       transient fallback with the tones running.
+     - serious
+     - Swapping one element at a time in op-only copies of the twotone deck found the
+       cause in the shifters' latch clamps (0.3u/10u followers from VDDH with the gate on
+       VCN), not in the rhigh divider. At 0.3u/30u every corner and setting converges by
+       Newton, at tt after dynamic gmin stepping, and the low latch node still stays at
+       1.18 V at sf_cold. The fallback init left the configuration.
+     - no transient-fallback note in the clean-clone signoff run; the swap table in the
+       design notes (Operating point of the RF benches)
+   * - L27
+     - When reset flipped the shifters at ff_hot, VCP fell from 0.90 to 0.35 V and the
+       PMOS cascodes saw 3.25 V at power-up, above 3.0 V for 2.4 us. No row read the
+       device voltages during a step change.
+     - moderate
+     - VCP carries 16 pF (4 pF to VDDH, 12 pF to VSS) in place of 4 pF. The function
+       bench writes the hv nodes over its step changes and a project row holds them at
+       3.0 V. At ff_hot the start-up figure is 2.86 V and the step-change figure 2.74 V.
+     - ``hv_gate_step`` and ``hv_gate_startup`` at every corner
+   * - L28
+     - RGS1 and RGS3 gave the 500 um bypass switches a gate time constant of 15.0 ns at
+       ff_hot on 1.20 pF of extracted gate, under the 20 ns rule.
+     - moderate
+     - RGS1 and RGS3 are 9 um long, for 21.2 ns at ff_hot (23.0 ns with the shifter's
+       output). RGS2 already gives S2 20.6 ns. The 0 dB loss and S11 moved by under
+       0.01 dB, and the shunt-driver fault was rebased on the new schematic.
+     - ``hv_gate_50m``, ``insertion_loss``, ``s11_att0``, ``function_corners``,
+       ``step_sequence``, ``bypass_loss``
+   * - L29
+     - The stress reader probed 2 of the 21 shifters while the rows said "any hv device".
+     - minor
+     - Every sg13_hv device is probed, every shifter and the bias cell included. The bias
+       cell's devices stand in one table that a test compares with the schematic.
+     - ``tests/test_stress.py``; the hv gate rows
+   * - L30
+     - The signoff run took 299 CPU-minutes on a clean clone against 180.
+     - serious
+     - The operating points now converge by Newton, so no run spends 300 us in the
+       fallback. The RF decks take the bias check from the transient's first point in
+       place of a separate operating point, stop ten steps after the window and save only
+       what they read, and the function bench saves only its probed nodes. No locked row
+       left CI.
+     - the README's CPU table from the clean-clone run under ``/usr/bin/time``
+   * - L32
+     - The growth of the RF benches was not explained: twotone 16 to 62, compress 15.8 to
+       44, mismatch 10.8 to 39 and the model bench 9.1 to 30 CPU-minutes.
+     - serious
+     - Measured per analysis at tt and ss_hot: every transient takes 3.0 Newton iterations
+       a time point whatever the tolerance, device evaluation is 80 to 85 % of it, and the
+       21 shifters are about three quarters of that. At ss_hot the 0 dB fallback cost 16 to
+       27 s a run, repeated in each analysis. Run alone two at a time, the RF benches took
+       about half of the reported minutes, so part of the growth was the load of 7 jobs on
+       8 cores.
+     - the README's per-bench table
+   * - L33
+     - Followers for VCN and VCP as strong as VB's would take about 5 uA each.
+     - serious
+     - VCN and VCP keep the divider's 0.5 uA at tt, held by decoupling. Weak-inversion
+       followers of 0.6 uA for both were built and dropped, because they broke Newton at
+       ss_hot or sf_cold.
+     - ``quiescent_current``; ``hv_gate_step``
+   * - L36
+     - The settled-bias compression was run only at sf_cold, while VB now follows VDDH,
+       so the least off-state margin lies at VDDH 3.0 V (ff_hot_low, ss_cold).
+     - moderate
+     - ``make compress-settled`` runs ss_hot and the two VDDH 3.0 V crossings, and the
+       compress bench at ff_hot_low.
+     - the settled-compression tables in the design notes
+   * - S3
+     - The slowest gate at sf_cold, the 24 dB series base, settles with 58 ns, so four
+       time constants make 232 ns against the 210 ns between the edges of a step change.
+     - moderate
+     - Not mended yet: the function bench passes at 210 ns at sf_cold and ff_hot, and the
+       spacing is listed in ``signoff/pending`` (``step_spacing``) until the benches and
+       the README move to 240 ns.
+     - ``function_corners`` and ``step_sequence``; ``step_spacing`` in
+       ``signoff/pending``
