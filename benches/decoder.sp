@@ -8,9 +8,9 @@ vvddh vddh 0 {vddh}
 * impedance follow the corner. Reset is released at 20 ns. Five changes follow, to 18, 6,
 * 0, 12 and 24 dB, each on two edges `spacing` apart with the clock stopped between
 * changes, and each STEP code is set up 15 ns before the first edge of its change.
-* The edges of a change lie 210 ns apart, the least that the README allows, and each
+* The edges of a change lie 240 ns apart, the least that the README allows, and each
 * window gives the cascoded shifters at least that long before it is judged.
-.param first=250n spacing=210n period=500n release=20n
+.param first=250n spacing=240n period=500n release=20n
 .param c0={first} c1={first + period} c2={first + 2*period} c3={first + 3*period} c4={first + 4*period}
 .param finish={first + 5*period}
 .csparam first={first}

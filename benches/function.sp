@@ -12,8 +12,8 @@ vvddh vddh 0 {vddh}
 * Five changes from reset (24 dB): 18, 6, 0, 12 and 24 dB, three of them falling. A change
 * takes two edges `spacing` apart, and the clock stops between changes. The new setting
 * settles for another `spacing` and is measured over the 40 ns before the next change.
-* 210 ns is four gate time constants of the slowest gate network at sf_cold.
-.param spacing=210n first=300n
+* 240 ns is four time constants of the slowest gate network at sf_cold (58 ns).
+.param spacing=240n first=300n
 .param period={2*spacing + 60n}
 .param c0={first} c1={first + period} c2={first + 2*period} c3={first + 3*period} c4={first + 4*period}
 .param finish={first + 5*period}

@@ -10,12 +10,12 @@ vvddh vddh 0 {vddh}
 
 * logic inputs: 1.2 V sources through 1 kOhm, 100 ps edges
 * reset gives 24 dB, then 0, 6, 12 and 18 dB in turn
-* each change takes two edges 210 ns apart, four of the slowest gate time constants at sf_cold
+* each change takes two edges 240 ns apart, four of the slowest gate time constants at sf_cold
 vclk clk_src 0 pwl(
-+ 0 0 300n 0 300.1n {vdd} 320n {vdd} 320.1n 0 510n 0 510.1n {vdd} 530n {vdd} 530.1n 0 1190n
-+ 0 1190.1n {vdd} 1210n {vdd} 1210.1n 0 1400n 0 1400.1n {vdd} 1420n {vdd} 1420.1n 0 2080n 0
-+ 2080.1n {vdd} 2100n {vdd} 2100.1n 0 2290n 0 2290.1n {vdd} 2310n {vdd} 2310.1n 0 2970n 0
-+ 2970.1n {vdd} 2990n {vdd} 2990.1n 0 3180n 0 3180.1n {vdd} 3200n {vdd} 3200.1n 0)
++ 0 0 300n 0 300.1n {vdd} 320n {vdd} 320.1n 0 540n 0 540.1n {vdd} 560n {vdd} 560.1n 0 1190n
++ 0 1190.1n {vdd} 1210n {vdd} 1210.1n 0 1430n 0 1430.1n {vdd} 1450n {vdd} 1450.1n 0 2080n 0
++ 2080.1n {vdd} 2100n {vdd} 2100.1n 0 2320n 0 2320.1n {vdd} 2340n {vdd} 2340.1n 0 2970n 0
++ 2970.1n {vdd} 2990n {vdd} 2990.1n 0 3210n 0 3210.1n {vdd} 3230n {vdd} 3230.1n 0)
 rclk clk_src clk 1k
 vrst_n rst_n_src 0 pwl(
 + 0 0 50n 0 50.1n {vdd})
@@ -83,17 +83,17 @@ if offset_mv > 20
 end
 
 * each window starts 430 ns after the second edge of its change and lasts 200 ns
-tran 1n 3810n 0 1n
+tran 1n 3840n 0 1n
 meas tran vdd_reset avg i(vvdd) from=150n to=300n
 meas tran vddh_reset avg i(vvddh) from=150n to=300n
-meas tran vdd_att0 avg i(vvdd) from=940n to=1140n
-meas tran vddh_att0 avg i(vvddh) from=940n to=1140n
-meas tran vdd_att6 avg i(vvdd) from=1830n to=2030n
-meas tran vddh_att6 avg i(vvddh) from=1830n to=2030n
-meas tran vdd_att12 avg i(vvdd) from=2720n to=2920n
-meas tran vddh_att12 avg i(vvddh) from=2720n to=2920n
-meas tran vdd_att18 avg i(vvdd) from=3610n to=3810n
-meas tran vddh_att18 avg i(vvddh) from=3610n to=3810n
+meas tran vdd_att0 avg i(vvdd) from=970n to=1170n
+meas tran vddh_att0 avg i(vvddh) from=970n to=1170n
+meas tran vdd_att6 avg i(vvdd) from=1860n to=2060n
+meas tran vddh_att6 avg i(vvddh) from=1860n to=2060n
+meas tran vdd_att12 avg i(vvdd) from=2750n to=2950n
+meas tran vddh_att12 avg i(vvddh) from=2750n to=2950n
+meas tran vdd_att18 avg i(vvdd) from=3640n to=3840n
+meas tran vddh_att18 avg i(vvddh) from=3640n to=3840n
 let supply = vector(5)
 let supply[0] = -(vdd_reset + vddh_reset)
 let supply[1] = -(vdd_att0 + vddh_att0)

@@ -13,11 +13,11 @@ vvddh vddh 0 pwl(0 0 100u {vddh})
 vvdd vdd 0 pwl(0 0 100u 0 110u {vdd})
 
 * logic inputs: 1.2 V sources through 1 kOhm, 100 ps edges
-* The two edges of the change are 210 ns apart, four of the slowest gate time constants
-* at sf_cold (51 ns), and the 0 dB window opens 250 ns after the second.
+* The two edges of the change are 240 ns apart, four of the slowest gate time constants
+* at sf_cold (58 ns), and the 0 dB window opens 250 ns after the second.
 vclk clk_src 0 pwl(
-+ 0 0 250100n 0 250100.1n {vdd} 250120n {vdd} 250120.1n 0 250310n 0 250310.1n {vdd}
-+ 250330n {vdd} 250330.1n 0)
++ 0 0 250100n 0 250100.1n {vdd} 250120n {vdd} 250120.1n 0 250340n 0 250340.1n {vdd}
++ 250360n {vdd} 250360.1n 0)
 rclk clk_src clk 1k
 vrst_n rst_n_src 0 pwl(
 + 0 0 120000n 0 120000.1n {vdd})
@@ -106,7 +106,7 @@ end
 * take hundreds of megabytes.
 save p2 $hvnodes
 stop when time > 240u
-tran 50p 250620n 0 100n
+tran 50p 250650n 0 100n
 wrdata hvgate_powerup.txt $hvnodes
 echo "circuit whole" > hvgate_powerup.cfg
 echo "start 0" >> hvgate_powerup.cfg
@@ -135,7 +135,7 @@ end
 
 * reset setting (24 dB), then 0 dB after a clocked change
 meas tran out_reset rms v(p2) from=250040n to=250090n
-meas tran out0 rms v(p2) from=250560n to=250610n
+meas tran out0 rms v(p2) from=250590n to=250640n
 let reset_error_db = abs(20*log10(out0/out_reset) - 24)
 print reset_error_db
 .endc

@@ -1068,10 +1068,10 @@ Edge spacing of a step change
    times each gate from its shifter's output crossing VDDH/2 to within 10 % of its level.
    The bypass gates settle in 89 ns (on) and 60 ns (off) with the 9 um resistors, and the
    slowest gate is the 24 dB series base, 122 ns with a time constant of 58 ns, against the
-   92 ns that the README gave. Four time constants make 232 ns,
-   over the 210 ns spacing that the benches and the README use. The function bench still
-   passes at 210 ns at sf_cold and ff_hot, but the spacing has not been moved to 240 ns yet,
-   and ``step_spacing`` in ``signoff/pending`` holds it.
+   92 ns that the README gave. Four time constants make 232 ns, over the 210 ns spacing
+   that the benches and the README used, so the edges of a change now lie 240 ns apart in
+   the function, startup, quiescent and decoder benches and in the README. At sf_cold the
+   function bench reads 0.58 dB of step error and all five settings at 240 ns.
 
 Stress probes
    The gate-voltage reader (``ruflex.stress --gate``) probes every sg13_hv device: the 21

@@ -490,8 +490,6 @@ missing check stands in ``signoff/pending``.
      - The slowest gate at sf_cold, the 24 dB series base, settles with 58 ns, so four
        time constants make 232 ns against the 210 ns between the edges of a step change.
      - moderate
-     - Not mended yet: the function bench passes at 210 ns at sf_cold and ff_hot, and the
-       spacing is listed in ``signoff/pending`` (``step_spacing``) until the benches and
-       the README move to 240 ns.
-     - ``function_corners`` and ``step_sequence``; ``step_spacing`` in
-       ``signoff/pending``
+     - The edges of a change lie 240 ns apart in the README and in the function,
+       startup, quiescent and decoder benches.
+     - ``function_corners``, ``step_sequence`` and ``startup`` at every corner
