@@ -6,7 +6,8 @@ Ruflex compression at 1 GHz with the bias network settled, 0 and 24 dB
 .include ../build/trim.spice
 
 .param vdd=1.2 vddh=3.3 setting=0 level=-4
-.param start_rfin=0 start_rfout=0 start_sri=0 start_sro=0
+* starting levels of the slow nodes from VB, which the control section reads from the operating point
+.param vb=0 start_rfin=0 start_rfout=0 start_sri=0 start_sro=0
 .func amp(level) {2*sqrt(0.1*pow(10, level/10))}
 
 vvdd vdd 0 {vdd}
@@ -35,7 +36,7 @@ iprobe_sro 0 xdut.sro dc 0 ac 0
 
 * Each run starts with the large capacitors charged to the levels that the previous run
 * predicts. The initial conditions hold only in the operating point.
-.ic v(rfin)={vdd+start_rfin} v(rfout)={vdd+start_rfout} v(xdut.sri)={vdd+start_sri} v(xdut.sro)={vdd+start_sro}
+.ic v(rfin)={vb+start_rfin} v(rfout)={vb+start_rfout} v(xdut.sri)={vb+start_sri} v(xdut.sro)={vb+start_sro}
 
 .options klu method=gear reltol=1e-6 trtol=1e7 rshunt=1e12
 

@@ -6,7 +6,8 @@ Ruflex settled bias at +16 dBm held for microseconds by literal runs, 0 or 24 dB
 .include ../build/trim.spice
 
 .param vdd=1.2 vddh=3.3 setting=0 level=-4
-.param start_rfin=0 start_rfout=0 start_sri=0 start_sro=0
+* starting levels of the slow nodes from VB, which the control section reads from the operating point
+.param vb=0 start_rfin=0 start_rfout=0 start_sri=0 start_sro=0
 .func amp(level) {2*sqrt(0.1*pow(10, level/10))}
 
 vvdd vdd 0 {vdd}
@@ -35,7 +36,7 @@ iprobe_sro 0 xdut.sro dc 0 ac 0
 
 * Each run starts with the large capacitors charged to the levels that the previous run
 * predicts. The initial conditions hold only in the operating point.
-.ic v(rfin)={vdd+start_rfin} v(rfout)={vdd+start_rfout} v(xdut.sri)={vdd+start_sri} v(xdut.sro)={vdd+start_sro}
+.ic v(rfin)={vb+start_rfin} v(rfout)={vb+start_rfout} v(xdut.sri)={vb+start_sri} v(xdut.sro)={vb+start_sro}
 
 * the setting under test, read back as a node voltage
 vsetting setting_node 0 {setting}
@@ -60,6 +61,10 @@ setplot const
 * record carries a first window at 160 to 200 ns.
 .control
 setplot const
+if settled < 0.5
+  echo literal: att$setting_name 16 dBm did not settle, so no literal run starts from it
+  quit
+end
 let literal_start = vector(4) * 0
 let literal_runs = 1
 if settings < 0.5
@@ -84,17 +89,32 @@ while literal_run < literal_runs
   end
   alterparam setting = $setting_name
   alterparam level = 16
-  let value = literal_start[0] - vdd_level
+  let value = literal_start[0] - vb_level
   alterparam start_rfin = $&value
-  let value = literal_start[1] - vdd_level
+  let value = literal_start[1] - vb_level
   alterparam start_rfout = $&value
-  let value = literal_start[2] - vdd_level
+  let value = literal_start[2] - vb_level
   alterparam start_sri = $&value
-  let value = literal_start[3] - vdd_level
+  let value = literal_start[3] - vb_level
   alterparam start_sro = $&value
   reset
   save v(p2) v(rfin) v(rfout) v(xdut.sri) v(xdut.sro) i(l.xb1.lesl) i(l.xb2.lesl)
   tran 20p $&literal_end 0 20p
+
+  * an aborted transient is marked for the post and ends the deck
+  let value = 0
+  let value = time[length(time) - 1]
+  if value < literal_end - 1e-12
+    echo literal: att$setting_name from $origin aborted at $&value s
+    set stem = "unsettled_literal_att{$setting_name}_16_{$origin}"
+    echo "setting $setting_name" > {$stem}.cfg
+    echo "level_dbm 16" >> {$stem}.cfg
+    echo "runs 1" >> {$stem}.cfg
+    echo "cause aborted" >> {$stem}.cfg
+    let value = 1e3 * (literal_start - quiet)
+    echo start_mv $&value >> {$stem}.cfg
+    quit
+  end
   linearize v(p2) v(rfin) v(rfout) v(xdut.sri) v(xdut.sro) i(l.xb1.lesl) i(l.xb2.lesl)
   let mark = 1
   while mark * 250e-9 < literal_end + 1e-12
@@ -125,9 +145,9 @@ while literal_run < literal_runs
   echo limit_mv $&value >> {$stem}.cfg
   echo "runs 1" >> {$stem}.cfg
   echo "board_capacitance 1e-9" >> {$stem}.cfg
-  echo "vdd $&vdd_level" >> {$stem}.cfg
-  let value = quiet - vdd_level
-  echo quiet_from_vdd $&value >> {$stem}.cfg
+  echo "vb $&vb_level" >> {$stem}.cfg
+  let value = quiet - vb_level
+  echo quiet_from_vb $&value >> {$stem}.cfg
   echo impedance $&impedance >> {$stem}.cfg
   echo return_capacitance $&return_c >> {$stem}.cfg
   destroy all

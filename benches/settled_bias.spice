@@ -27,7 +27,9 @@ let runs = 0
 let settled = 0
 let worst = 0
 let value = 0
-let vdd_level = 0
+let vb_level = 0
+let run_end = 200e-9
+let aborted = 0
 
 * Return capacitance from a 1 MHz AC run at 0 dB, where SRI and SRO hang on their own feeds.
 alterparam setting = 0
@@ -61,18 +63,19 @@ while setting_index < length(settings)
   alterparam start_sro = 0
   reset
 
-  * levels with no signal
+  * levels with no signal, and VB, which the starting levels count from
   op
-  let vdd_level = v(vdd)
+  let vb_level = v(xdut.vb)
   let quiet[0] = v(rfin)
   let quiet[1] = v(rfout)
   let quiet[2] = v(xdut.sri)
   let quiet[3] = v(xdut.sro)
-  let worst = vecmax(abs(quiet - v(xdut.vb)))
+  let worst = vecmax(abs(quiet - vb_level))
   if worst > 20e-3
     echo settle: bias check failed at $setting_name dB, a slow node is more than 20 mV from VB
     quit
   end
+  alterparam vb = $&vb_level
 
   * DC impedance between the slow nodes
   let column = 0
@@ -123,21 +126,36 @@ while setting_index < length(settings)
     set level_name = "$&value"
     let runs = 0
     let settled = 0
+    let aborted = 0
     while runs < max_runs
       let runs = runs + 1
+      let start_mv = 1e3 * (start - quiet)
       alterparam setting = $setting_name
       alterparam level = $level_name
-      let value = start[0] - vdd_level
+      let value = start[0] - vb_level
       alterparam start_rfin = $&value
-      let value = start[1] - vdd_level
+      let value = start[1] - vb_level
       alterparam start_rfout = $&value
-      let value = start[2] - vdd_level
+      let value = start[2] - vb_level
       alterparam start_sri = $&value
-      let value = start[3] - vdd_level
+      let value = start[3] - vb_level
       alterparam start_sro = $&value
       reset
       save v(p2) v(rfin) v(rfout) v(xdut.sri) v(xdut.sro) i(l.xb1.lesl) i(l.xb2.lesl)
       tran 20p 200n 0 20p
+
+      * An aborted transient leaves a short plot that linearize pads with zeros, which would
+      * read as no movement, so it ends the level instead.
+      let value = 0
+      let value = time[length(time) - 1]
+      if value < run_end - 1e-12
+        echo settle: att$setting_name $level_name dBm run $&runs aborted at $&value s
+        echo settle:   start RFIN RFOUT SRI SRO from quiet, mV: $&start_mv
+        let aborted = 1
+        destroy all
+        setplot const
+        break
+      end
       linearize v(p2) v(rfin) v(rfout) v(xdut.sri) v(xdut.sro) i(l.xb1.lesl) i(l.xb2.lesl)
 
       * window levels and capacitor currents
@@ -165,7 +183,6 @@ while setting_index < length(settings)
       end
       let worst = vecmax(abs(move))
       let level_mv = 1e3 * (dc_level - quiet)
-      let start_mv = 1e3 * (start - quiet)
       let current_ua = 1e6 * into_cap
       let move_mv = 1e3 * move
       echo settle: att$setting_name $level_name dBm run $&runs
@@ -187,9 +204,9 @@ while setting_index < length(settings)
         let value = 1e3 * limit
         echo limit_mv $&value >> {$stem}.cfg
         echo "runs $&runs" >> {$stem}.cfg
-        let value = quiet - vdd_level
-        echo "vdd $&vdd_level" >> {$stem}.cfg
-        echo quiet_from_vdd $&value >> {$stem}.cfg
+        let value = quiet - vb_level
+        echo "vb $&vb_level" >> {$stem}.cfg
+        echo quiet_from_vb $&value >> {$stem}.cfg
         echo impedance $&impedance >> {$stem}.cfg
         echo return_capacitance $&return_c >> {$stem}.cfg
       end
@@ -200,8 +217,22 @@ while setting_index < length(settings)
       end
       let start = dc_level + move
     end
+
+    * Each level starts from the one below, so the setting stops at the first that fails.
     if settled < 0.5
-      echo settle: att$setting_name $level_name dBm did not settle in $&max_runs runs
+      set stem = "unsettled_att{$setting_name}_{$level_name}"
+      echo "setting $setting_name" > {$stem}.cfg
+      echo "level_dbm $level_name" >> {$stem}.cfg
+      echo "runs $&runs" >> {$stem}.cfg
+      if aborted > 0.5
+        echo settle: att$setting_name $level_name dBm aborted in run $&runs
+        echo "cause aborted" >> {$stem}.cfg
+      else
+        echo settle: att$setting_name $level_name dBm did not settle in $&max_runs runs
+        echo "cause unsettled" >> {$stem}.cfg
+      end
+      echo start_mv $&start_mv >> {$stem}.cfg
+      break
     end
     let level_index = level_index + 1
   end
