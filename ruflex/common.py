@@ -151,6 +151,9 @@ def run(measure, argv=None):
     try:
         lines = measure(argv)
     except MeasureError as exc:
+        # figures measured before the failure, such as the settled levels below one that never settled
+        for line in getattr(exc, "lines", ()):
+            print(line)
         print(f"error: {exc}")
         return 1
     except Exception as exc:

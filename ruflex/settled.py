@@ -3,6 +3,7 @@
 import argparse
 import sys
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
@@ -10,10 +11,12 @@ from ruflex import wrdata
 from ruflex.common import MeasureError, figure, paired_files, peak_to_dbm, read_cfg, run, unique_names
 from ruflex.compress import level_amplitude
 
-KEYS = ("setting", "level_dbm", "f0", "rload", "start", "stop", "limit_mv", "runs", "vdd",
-        "quiet_from_vdd", "impedance", "return_capacitance")
+KEYS = ("setting", "level_dbm", "f0", "rload", "start", "stop", "limit_mv", "runs", "vb",
+        "quiet_from_vb", "impedance", "return_capacitance")
 LITERAL_KEYS = KEYS + ("origin", "early_start", "early_stop", "board_capacitance")
+UNSETTLED_KEYS = ("setting", "level_dbm", "runs", "cause", "start_mv")
 ORIGINS = ("settled", "quiet")
+CAUSES = ("aborted", "unsettled")
 NODES = ("rfin", "rfout", "sri", "sro")
 COLUMNS = ("v(p2)", "v(rfin)", "v(rfout)", "v(xdut.sri)", "v(xdut.sro)", "i(l.xb1.lesl)", "i(l.xb2.lesl)")
 COMPRESSION_DB = 1.0
@@ -137,8 +140,8 @@ def analyse(record_path, cfg_path, literal=False):
     stop = cfg.number("stop")
     limit_mv = cfg.number("limit_mv", positive=True)
     runs = cfg.number("runs", positive=True)
-    vdd = cfg.number("vdd", positive=True)
-    quiet = vdd + count(cfg, "quiet_from_vdd", 4)
+    vb = cfg.number("vb", positive=True)
+    quiet = vb + count(cfg, "quiet_from_vb", 4)
     impedance = count(cfg, "impedance", 16).reshape(4, 4)
     return_capacitance = count(cfg, "return_capacitance", 2)
     if stop <= start:
@@ -180,6 +183,30 @@ def analyse(record_path, cfg_path, literal=False):
     return reading
 
 
+@dataclass
+class Failure:
+    setting: int
+    message: str
+
+
+def unsettled(path):
+    """A level that the bench gave up on: its transient aborted, or it ran out of runs."""
+    cfg = read_cfg(path, UNSETTLED_KEYS)
+    setting = cfg.number("setting")
+    level = cfg.number("level_dbm")
+    runs = cfg.number("runs", positive=True)
+    cause = cfg.name("cause")
+    if cause not in CAUSES:
+        raise MeasureError(f"{path}: cause '{cause}' is not one of {', '.join(CAUSES)}")
+    start_mv = worst(count(cfg, "start_mv", 4))
+    if cause == "aborted":
+        what = f"run {runs:g} aborted"
+    else:
+        what = f"did not settle in {runs:g} runs"
+    return Failure(int(setting), f"{Path(path).name}: {setting:g} dB at {level:+g} dBm {what}, "
+                                 f"the last run starting {start_mv:+.4g} mV from the levels with no signal")
+
+
 def p1db(levels, compression):
     """Input level where the compression first reaches 1 dB, or the top level if it never does."""
     for number in range(1, len(levels)):
@@ -218,13 +245,22 @@ def measure(argv):
     except SystemExit:
         raise MeasureError("usage: python3 -m ruflex.settled [--literal] DIR") from None
 
-    readings = [analyse(record, sidecar) for record, sidecar in paired_files(options.directory, "settled")]
+    # Levels that never settled void their setting's P1dB, and the post fails after the
+    # figures of the levels that did.
+    directory = Path(options.directory)
+    failures = sorted(directory.glob("unsettled_*.cfg")) if directory.is_dir() else []
+    failures = [unsettled(path) for path in failures]
+    failed = {failure.setting for failure in failures}
+    if failures and not any(directory.glob("settled_*.txt")):
+        raise MeasureError(f"{directory}: no settled record; " + "; ".join(failure.message for failure in failures))
+
+    readings = [analyse(record, sidecar) for record, sidecar in paired_files(directory, "settled")]
     unique_names([reading.tag for reading in readings], "settled record")
     groups = by_setting(readings)
 
     lines = []
     for setting, group in groups.items():
-        if len(group) < 2:
+        if len(group) < 2 and setting not in failed:
             raise MeasureError(f"settled records at {setting} dB need a small-signal level and at least one more")
         reference = group[0].gain_db
         compression = [reference - reading.gain_db for reading in group]
@@ -232,6 +268,8 @@ def measure(argv):
             lines += reading_lines("settled", reading)
             if reading is not group[0]:
                 lines.append(figure(f"settled_compression_db_{reading.tag}", value))
+        if setting in failed:
+            continue
         deviation = [abs(value) for value in compression]
         lines.append(figure(f"settled_p1db_dbm_att{setting}", p1db([reading.level for reading in group], deviation)))
 
@@ -256,6 +294,11 @@ def measure(argv):
             match = settled[reading.case]
             lines.append(figure(f"check_gap_mv_{reading.tag}", worst(match.shift_mv - reading.shift_mv)))
             lines.append(figure(f"check_gap_db_{reading.tag}", match.gain_db - reading.gain_db))
+
+    if failures:
+        error = MeasureError("; ".join(failure.message for failure in failures))
+        error.lines = lines
+        raise error
     return lines
 
 

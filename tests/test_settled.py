@@ -16,7 +16,7 @@ STEP = 20e-12
 START = 160e-9
 STOP = 200e-9
 END = 200e-9
-VDD = 1.08
+VB = 0.9
 QUIET = np.array([-6.5e-6, -6.5e-6, -4.5e-6, -4.5e-6])
 RETURN_C = 226e-12
 BOARD_C = 1e-9
@@ -49,7 +49,7 @@ def write_case(directory, stem, level=16.0, gain_db=-25.0, setting=24, shift_mv=
     capacitance = [BOARD_C if prefix == "literal" else math.inf] * 2 + [RETURN_C] * 2
     levels = []
     for node in range(4):
-        base = VDD + QUIET[node] + 1e-3 * shift_mv[node] + 0.8 * np.cos(phase + node)
+        base = VB + QUIET[node] + 1e-3 * shift_mv[node] + 0.8 * np.cos(phase + node)
         levels.append(base + current[node] / capacitance[node] * (time - centre))
     vectors = [np.asarray(amplitude * np.cos(phase + 0.4))] + levels
     vectors.append(-current[0] + 0.04 * np.sin(phase))
@@ -58,7 +58,7 @@ def write_case(directory, stem, level=16.0, gain_db=-25.0, setting=24, shift_mv=
     wrdata.write(directory / f"{prefix}_{stem}.txt", "time", time, list(zip(names, vectors)))
 
     cfg = {"setting": setting, "level_dbm": f"{level:g}", "f0": F0, "rload": 50, "start": start, "stop": stop,
-           "limit_mv": 1, "runs": 2, "vdd": VDD, "quiet_from_vdd": " ".join(f"{value:g}" for value in QUIET),
+           "limit_mv": 1, "runs": 2, "vb": VB, "quiet_from_vb": " ".join(f"{value:g}" for value in QUIET),
            "impedance": " ".join(f"{value:g}" for value in IMPEDANCE.flatten()),
            "return_capacitance": f"{RETURN_C:g} {RETURN_C:g}"}
     if prefix == "literal":
@@ -180,7 +180,7 @@ def test_recorded_pad(measure):
     for tag in ("att6_m4", "att6_p6"):
         assert outcome.figures[f"settled_gain_db_{tag}"] == pytest.approx(expected, abs=2e-3)
 
-        # Linear feeds bring every node back to VDD, so the movement undoes the shift
+        # Linear feeds bring every node back to VB, so the movement undoes the shift
         shift = outcome.figures[f"settled_shift_mv_rfin_{tag}"]
         assert 0.5 < shift < 0.6
         assert outcome.figures[f"settled_move_mv_{tag}"] == pytest.approx(-shift, rel=0.03)
@@ -193,6 +193,51 @@ def test_command_line():
                             capture_output=True, text=True, cwd=CASES.parents[1], timeout=60)
     assert result.returncode == 0
     assert result.stdout.splitlines()[-1] == "settled_p1db_dbm_att6 = 6.0000"
+
+
+# Levels that the bench gave up on
+
+def write_unsettled(directory, setting=0, level=16, runs=5, cause="aborted", start_mv="2.3e8 2.3e8 1.7e8 1.7e8"):
+    (directory / f"unsettled_att{setting}_{level}.cfg").write_text(
+        f"setting {setting}\nlevel_dbm {level}\nruns {runs}\ncause {cause}\nstart_mv {start_mv}\n")
+
+
+def test_aborted_level_fails_after_the_settled_figures(tmp_path, measure):
+    write_setting(tmp_path, [-1.30, -1.31, -1.33], levels=(-4, 6, 10), setting=0)
+    write_setting(tmp_path, [-25.80, -25.87], levels=(-4, 16))
+    write_unsettled(tmp_path)
+    outcome = measure(settled.main, tmp_path)
+    assert outcome.code != 0
+    assert len(outcome.errors) == 1
+    assert "0 dB at +16 dBm run 5 aborted" in outcome.errors[0]
+    assert outcome.figures["settled_compression_db_att0_p10"] == pytest.approx(0.03, abs=1e-4)
+    assert "settled_p1db_dbm_att0" not in outcome.figures
+    assert outcome.figures["settled_p1db_dbm_att24"] == 16.0
+
+
+def test_unsettled_small_signal_level(tmp_path, measure):
+    write_setting(tmp_path, [-25.80, -25.87], levels=(-4, 16))
+    write_unsettled(tmp_path, level=-4, runs=6, cause="unsettled", start_mv="0.1 -0.9 0.2 0")
+    outcome = measure(settled.main, tmp_path)
+    assert outcome.code != 0
+    assert "0 dB at -4 dBm did not settle in 6 runs" in outcome.errors[0]
+    assert "-0.9 mV" in outcome.errors[0]
+    assert "settled_p1db_dbm_att24" in outcome.figures
+
+
+def test_nothing_settled(tmp_path, measure):
+    write_unsettled(tmp_path, level=-4)
+    measure(settled.main, tmp_path).assert_error("no settled record", "-4 dBm run 5 aborted")
+
+
+@pytest.mark.parametrize("text, fragment", [
+    ("setting 0\nlevel_dbm 16\nruns 5\ncause crashed\nstart_mv 0 0 0 0\n", "cause 'crashed' is not one of"),
+    ("setting 0\nlevel_dbm 16\nruns 5\ncause aborted\nstart_mv 0 0\n", "'start_mv' takes 4 values, got 2"),
+    ("setting 0\nlevel_dbm 16\ncause aborted\nstart_mv 0 0 0 0\n", "missing key runs"),
+])
+def test_bad_unsettled_marker(good_case, measure, text, fragment):
+    (good_case / "unsettled_att24_10.cfg").write_text(text)
+    measure(settled.main, good_case).assert_error(fragment)
 
 
 # Inputs that must be refused
@@ -214,7 +259,7 @@ def test_not_settled(tmp_path, measure):
 
 @pytest.mark.parametrize("settings, fragment", [
     ({"impedance": "1 2 3"}, "'impedance' takes 16 values, got 3"),
-    ({"quiet_from_vdd": "0 0 0"}, "'quiet_from_vdd' takes 4 values, got 3"),
+    ({"quiet_from_vb": "0 0 0"}, "'quiet_from_vb' takes 4 values, got 3"),
     ({"return_capacitance": "226e-12 0"}, "return capacitance must be positive"),
     ({"stop": 150e-9}, "must lie after start"),
     ({"stop": 201e-9}, "not an even whole number"),

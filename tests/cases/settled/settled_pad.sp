@@ -1,5 +1,5 @@
 * Linear 6 dB Pi pad behind the board's coupling capacitors, with resistive bias feeds, for ruflex.settled
-* The slow nodes start 0.6 mV (ports) and 0.2 mV (returns) above VDD, where they settle with no signal.
+* The slow nodes start 0.6 mV (ports) and 0.2 mV (returns) above VB, where they settle with no signal.
 
 .param vdd=1.2 level=-4
 .func amp(level) {2*sqrt(0.1*pow(10, level/10))}
@@ -44,10 +44,10 @@ setplot const
 let quiet = vector(4) * 0
 let impedance = vector(16) * 0
 let probe = 1e-6
-let vdd_level = 0
+let vb_level = 0
 
 op
-let vdd_level = v(vdd)
+let vb_level = v(xdut.vb)
 let quiet[0] = v(rfin)
 let quiet[1] = v(rfout)
 let quiet[2] = v(xdut.sri)
@@ -101,9 +101,9 @@ foreach level -4 6
   echo "stop 80e-9" >> settled_pad_{$level}.cfg
   echo "limit_mv 1" >> settled_pad_{$level}.cfg
   echo "runs 1" >> settled_pad_{$level}.cfg
-  echo vdd $&vdd_level >> settled_pad_{$level}.cfg
-  let value = quiet - vdd_level
-  echo quiet_from_vdd $&value >> settled_pad_{$level}.cfg
+  echo vb $&vb_level >> settled_pad_{$level}.cfg
+  let value = quiet - vb_level
+  echo quiet_from_vb $&value >> settled_pad_{$level}.cfg
   echo impedance $&impedance >> settled_pad_{$level}.cfg
   echo return_capacitance 20e-12 20e-12 >> settled_pad_{$level}.cfg
   destroy all
