@@ -187,11 +187,14 @@ plots: plot-sparam plot-iip3 plot-band plot-levels plot-trim layout-png
 datasheet: datasheet-table plots
 
 # Compression of 0 and 24 dB, each level held until the bias network has settled: at ss_hot,
-# and at the two crossings with VDDH 3.0 V, where VB and so the off-state margin are least
+# and at the two crossings with VDDH 3.0 V, where VB and so the off-state margin are least.
+# Every call runs even when one before it fails, and the target fails afterwards.
 compress-settled: all deps
-	signoff sim signoff/ruflex.toml compress_settled --corner ss_hot --out build/sweeps/compress_settled
-	signoff sim sweeps/crossings.toml compress_settled --corner ff_hot_low,ss_cold -j 2 --out build/sweeps/compress_settled_low
-	signoff sim sweeps/crossings.toml compress --corner ff_hot_low --out build/sweeps/compress_ff_hot_low
+	status=0; \
+	signoff sim signoff/ruflex.toml compress_settled --corner ss_hot --out build/sweeps/compress_settled || status=1; \
+	signoff sim sweeps/crossings.toml compress_settled --corner ff_hot_low,ss_cold -j 2 --out build/sweeps/compress_settled_low || status=1; \
+	signoff sim sweeps/crossings.toml compress --corner ff_hot_low --out build/sweeps/compress_ff_hot_low || status=1; \
+	exit $$status
 
 # The settling method against literal runs of the real circuit from rest and from the settled levels
 compress-settled-check: all deps

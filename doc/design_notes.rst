@@ -716,18 +716,17 @@ notes give at tt. Under a large tone the switches and their junctions rectify, a
 current that they leave moves these levels over that time, which the compress bench never
 sees.
 
-``make compress-settled`` runs the 0 and 24 dB settings at sf_cold (VB = 1.08 V) with one
-tone at 1 GHz at -4 dBm, which is the small-signal reference, and at +6, +10 and +16 dBm
-available power (``compress_settled``, extracted array with merged fingers, other blocks
-schematic, board and 50 Ohm source and load as in ``compress``). It ran with every branch
-at trim code 4, before the trim search moved the committed codes to 7; the 0 dB setting
-does not depend on them. Every level is held until
-the levels of RFIN, RFOUT, SRI and SRO stop moving, which takes far longer than a transient
-can afford: the bench costs about 4.5 ms of CPU per 20 ps step at sf_cold, so five time
-constants would take hours per level. We therefore treat the DC levels of the four
-large-capacitor nodes as the slow state and let the circuit find them as follows.
+The ``compress_settled`` bench runs the 0 and 24 dB settings with one tone at 1 GHz at
+-4 dBm, which is the small-signal reference, and at +6, +10 and +16 dBm available power
+(extracted array with merged fingers, other blocks schematic, board and 50 Ohm source and
+load as in ``compress``). Every level is held until the levels of RFIN, RFOUT, SRI and SRO
+stop moving, which takes far longer than a transient can afford: the bench costs about
+4.5 ms of CPU per 20 ps step at sf_cold, so five time constants would take hours per level.
+We therefore treat the DC levels of the four large-capacitor nodes as the slow state and
+let the circuit find them as follows.
 
-1. Each run starts from chosen levels. ``.ic`` on the four nodes holds them in the
+1. Each run starts from chosen levels, given as offsets from VB (``xdut.vb``, read from
+   the operating point with no signal). ``.ic`` on the four nodes holds them in the
    operating point and releases them at t = 0, so the capacitors start charged while
    every other node starts from its own operating point. The tone ramps up over ten whole
    periods and the run lasts 200 ns at a 20 ps step, with the options of ``compress``.
@@ -745,6 +744,17 @@ large-capacitor nodes as the slow state and let the circuit find them as follows
    drift all come from its own record. ``ruflex.settled`` recomputes Z I from the record
    and refuses the record at 0.5 mV or more. Each level starts from the levels that the
    one below settled at.
+
+A level that has not settled after six runs, or whose transient aborts, ends its setting,
+since the next level would have to start from its levels. The bench then writes an
+``unsettled_*.cfg`` record in place of the level's record, and ``ruflex.settled`` prints the
+figures of the levels that did settle and fails. An aborted transient must be caught in
+the deck, because ``linearize`` pads the short plot with zeros, which would otherwise read
+as a run with no movement left.
+
+The first run, in the table below, was made at sf_cold (VB = 1.08 V) on the netlists
+before VB followed VDDH, when VB was taken from VDD. It ran with every branch at trim code 4,
+before the trim search moved the committed codes; the 0 dB setting does not depend on them.
 
 The step leaves out how the rectified current changes with the levels, so at +16 dBm it
 overshoots by about 10 % and the level takes three runs. The limit is 0.5 mV because each
