@@ -43,9 +43,10 @@ iprobe_sro 0 xdut.sro dc 0 ac 0
 .control
 setplot const
 compose settings values 0 24
-compose levels values -4 6 10 16
+* +12 and +14 dBm resolve the 0 dB compression, which rises within 6 dB at ss_hot
+compose levels values -4 6 10 12 14 16
 let limit = 0.5e-3
-let max_runs = 6
+let max_runs = 12
 .endc
 .include settled_bias.spice
 

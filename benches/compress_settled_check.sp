@@ -48,7 +48,7 @@ setplot const
 let settings = 0
 compose levels values -4 16
 let limit = 0.5e-3
-let max_runs = 6
+let max_runs = 12
 op
 let settings = v(setting_node)
 destroy all

@@ -31,6 +31,19 @@ let vb_level = 0
 let run_end = 200e-9
 let aborted = 0
 
+* Damped secant step on the slow levels. The plain step assumes that the rectified current
+* stays as it is when the levels move, which holds at small levels. At +16 dBm it falls
+* steeply as the levels rise (the junctions leave forward bias), and the plain step overshot
+* by volts and diverged. Each run's residual is where the levels would go less where they
+* started; the secant along the last step gives the stiffness (1 where the current stays),
+* and no node moves by more than max_step in one run.
+let max_step = 0.25
+let residual = vector(4) * 0
+let last_residual = vector(4) * 0
+let last_step = vector(4) * 0
+let step = vector(4) * 0
+let stiffness = 1
+
 * Return capacitance from a 1 MHz AC run at 0 dB, where SRI and SRO hang on their own feeds.
 alterparam setting = 0
 reset
@@ -127,6 +140,7 @@ while setting_index < length(settings)
     let runs = 0
     let settled = 0
     let aborted = 0
+    let stiffness = 1
     while runs < max_runs
       let runs = runs + 1
       let start_mv = 1e3 * (start - quiet)
@@ -215,7 +229,26 @@ while setting_index < length(settings)
       if settled > 0.5
         break
       end
-      let start = dc_level + move
+      * residual, stiffness from the secant of the last step, then the capped step
+      let residual = dc_level + move - start
+      if runs > 1.5
+        let value = mean(last_step * last_step)
+        if value > 0
+          let stiffness = -mean((residual - last_residual) * last_step) / value
+        end
+        if stiffness < 1
+          let stiffness = 1
+        end
+      end
+      let step = residual / stiffness
+      let value = vecmax(abs(step))
+      if value > max_step
+        let step = step * (max_step / value)
+      end
+      echo settle:   stiffness $&stiffness
+      let last_residual = residual
+      let last_step = step
+      let start = start + step
     end
 
     * Each level starts from the one below, so the setting stops at the first that fails.

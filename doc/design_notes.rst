@@ -721,7 +721,7 @@ current that they leave moves these levels over that time, which the compress be
 sees.
 
 The ``compress_settled`` bench runs the 0 and 24 dB settings with one tone at 1 GHz at
--4 dBm, which is the small-signal reference, and at +6, +10 and +16 dBm available power
+-4 dBm, which is the small-signal reference, and at +6, +10, +12, +14 and +16 dBm available power
 (extracted array with merged fingers, other blocks schematic, board and 50 Ohm source and
 load as in ``compress``). Every level is held until the levels of RFIN, RFOUT, SRI and SRO
 stop moving, which takes far longer than a transient can afford: the bench costs about
@@ -743,13 +743,14 @@ let the circuit find them as follows.
    operating points with a 0.1 uA probe current into one node at a time, and the return
    capacitance from an AC run at 1 MHz in the 0 dB setting, where SRI and SRO hang on
    their own feeds. The probe sources carry no current in any transient.
-4. The next run starts from the window's levels plus Z I. A run whose predicted movement
-   is under 0.5 mV at every node is accepted, and it is the measurement: gain, levels and
-   drift all come from its own record. ``ruflex.settled`` recomputes Z I from the record
-   and refuses the record at 0.5 mV or more. Each level starts from the levels that the
-   one below settled at.
+4. A run whose predicted movement is under 0.5 mV at every node is accepted, and it is
+   the measurement: gain, levels and drift all come from its own record.
+   ``ruflex.settled`` recomputes Z I from the record and refuses the record at 0.5 mV or
+   more. Otherwise the residual r, the window's levels plus Z I less the run's starting
+   levels, sets the next start by a damped secant step (below). Each level starts from the
+   levels that the one below settled at.
 
-A level that has not settled after six runs, or whose transient aborts, ends its setting,
+A level that has not settled after twelve runs, or whose transient aborts, ends its setting,
 since the next level would have to start from its levels. The bench then writes an
 ``unsettled_*.cfg`` record in place of the level's record, and ``ruflex.settled`` prints the
 figures of the levels that did settle and fails. An aborted transient must be caught in
@@ -759,9 +760,18 @@ as a run with no movement left.
 The first run, in the table below, was made at sf_cold (VB = 1.08 V) on the netlists
 before VB followed VDDH, when VB was taken from VDD. It ran with every branch at trim code 4,
 before the trim search moved the committed codes; the 0 dB setting does not depend on them.
+It ran the levels -4, +6, +10 and +16 dBm with the plain step described next.
 
-The step leaves out how the rectified current changes with the levels, so at +16 dBm it
-overshoots by about 10 % and the level takes three runs. The limit is 0.5 mV because each
+The first bench started each run from the window's levels plus Z I, a step that leaves
+out how the rectified current changes with the levels. At sf_cold it overshot by about 10 %
+at +16 dBm and the level took three runs. At ss_hot and at ff_hot_low, with VB at 0.9 V,
+the first run of the 0 dB setting at +16 dBm predicted 6.3 V and 9.2 V of movement at the
+ports, and the plain step diverged. There the rectified current falls steeply as the
+levels rise, so each node is far stiffer than the plain step assumes. The bench now
+divides the residual by a stiffness taken from the secant of the last step,
+k = -mean((r - r_last) s_last) / mean(s_last^2) over the four nodes, floored at 1 (which
+is the plain step), and scales the step s = r / k so that no node moves by more than
+0.25 V in one run. The log prints k after each run. The limit is 0.5 mV because each
 run starts the tone afresh, and the start of the tone excites the loop through both board
 capacitors and the 24 dB series arm, which settles with about 300 ns. The accepted run at
 24 dB and +16 dBm still carries 0.66 uA around that loop, and about half of its 0.33 mV
@@ -966,10 +976,11 @@ Power-up
 VDDH alone
    ``make vddh-alone`` holds VDD and every logic input at 0 V while VDDH rises in 100 us
    and stays. Both input devices of every shifter are then off and the latches hold
-   what they powered up in. The bypass shifter's OUT came up at 0.30 VDDH (sf_cold) and
-   0.24 VDDH (ff_hot), no higher than VB, so the bypass stayed off, and the 24 dB series
-   shifter's OUT at 0.29 VDDH at sf_cold but at VDDH at ff_hot. The largest hv gate voltage read 2.79 V (sf_cold) and
-   2.75 V (ff_hot), never above 3.0 V.
+   what they powered up in. On f4860ec, with the 0.3u/30u latch clamps and the 16 pF on
+   VCP, the bypass shifter's OUT came up at 0.31 VDDH (sf_cold) and 0.24 VDDH (ff_hot),
+   about VB, so the bypass stayed off, and the 24 dB series shifter's OUT at 0.30 VDDH at
+   sf_cold but at VDDH at ff_hot. The largest hv gate voltage read 2.79 V (sf_cold) and
+   2.75 V (ff_hot), never above 3.0 V, the same as with the 10u clamps.
 
 CPU with the cascoded shifters
    The 21 shifters grew from 6 to 14 devices each, and they sit in every bench. One twotone
