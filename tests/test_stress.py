@@ -43,6 +43,13 @@ def figures(directory):
     return {key: volts for key, (volts, _, _) in stress.measure_directory(directory).items()}
 
 
+def garble_line(path, index, mark):
+    """Replace the first 'e' of line index (from 0) with mark."""
+    lines = path.read_text().splitlines()
+    lines[index] = lines[index].replace("e", mark, 1)
+    path.write_text("\n".join(lines) + "\n")
+
+
 # Known answers
 
 @pytest.mark.parametrize("sign", [1.0, -1.0])
@@ -163,10 +170,7 @@ def test_no_records(tmp_path):
 
 def test_garbled_value(tmp_path):
     write_record(tmp_path, "att0_p6_f1000", bypass_swing())
-    path = tmp_path / "stress_att0_p6_f1000.txt"
-    lines = path.read_text().splitlines()
-    lines[3] = lines[3].replace("e", "x", 1)
-    path.write_text("\n".join(lines) + "\n")
+    garble_line(tmp_path / "stress_att0_p6_f1000.txt", 3, "x")
     with pytest.raises(MeasureError, match="line 4"):
         stress.measure_directory(tmp_path)
 
@@ -352,10 +356,7 @@ def test_recorded_missing_column(tmp_path):
 
 def test_recorded_garbled_value(tmp_path):
     copy_record("first", tmp_path)
-    path = tmp_path / "hvgate_first.txt"
-    lines = path.read_text().splitlines()
-    lines[5] = lines[5].replace("e", "#", 1)
-    path.write_text("\n".join(lines) + "\n")
+    garble_line(tmp_path / "hvgate_first.txt", 5, "#")
     with pytest.raises(MeasureError, match="line 6"):
         stress.measure_gate(tmp_path)
 
