@@ -83,15 +83,15 @@ Changing the setting
    branch's shunt switches on and turns the old series path off. The second edge turns the old
    shunt switches off and the new series path on. The output therefore never sees less loss than
    the lower of the two settings. Each switch gate sits behind an rhigh resistor, and the slowest
-   gate reaches within 10 % of its level 92 ns after its shifter flips (sf_cold), so the two edges
-   of a change must be at least 210 ns apart.
+   gate settles with a time constant of 58 ns at sf_cold (122 ns to within 10 % of its level), so
+   the two edges of a change must be at least 240 ns apart.
    CLK may stop once a change has completed, and must be stopped for the quiescent current. A STEP
    that changes between the two edges of a change is taken one edge after that change completes.
 
    The routed decoder is timed at a 20 ns clock with STEP and TRIM arriving 1 to 4 ns after the
    rising edge (``make flow``), which gives a worst setup slack of 14.56 ns and a worst hold slack
    of 0.14 ns over the slow and fast corners. The 20 ns clock is a timing constraint of the flow
-   only. While a setting changes, the 210 ns rule above sets the clock.
+   only. While a setting changes, the 240 ns rule above sets the clock.
 
 Trim
    The series switch of each branch is a base of 3/4 of its nominal width plus segments of 1/16,
@@ -127,20 +127,32 @@ Specification
 
 Input P1dB reads +16.0 dBm where a setting does not compress by 1 dB up to +16 dBm, the top of the
 ``compress`` sweep. That bench holds each level for 20 ns, so the port bias has not settled to the
-rectified current. With the bias settled (``make compress-settled``, sf_cold, extracted array, every
-branch at trim code 4), the gain at +16 dBm has fallen by 0.040 dB in the 0 dB setting and 0.035 dB in the 24 dB
-setting, so input P1dB lies above +16 dBm for both. Two stretch rows
-are not met. S21 varies by 1.20 to 1.30 dB over the band in the worst setting against 1 dB. The
-1.2 GHz IIP3 row has no figure, because the reading was refused at ff_hot (IM5 24.0 dB under the
-weaker IM3 product at the lower level, against the 26 dB that the reading needs). The same run's
-``twotone`` logs read +35.0 dBm at tt, +39.6 dBm at sf_cold and +24.3 dBm at ss_hot for the
-24 dB setting at 1.2 GHz. The model rows compare the Verilog-A model of the branch array with the extracted
-array in the 12 dB setting, at the committed code and at the code that the model ranks worst
-(code 0 at every corner). The trim gain is the transistor IIP3 at the committed code less the
-transistor IIP3 at the model's worst code, at tt. Two binding rows are unmet. The trim gain
-reads 5.76 dB against 6 dB, because the array's trim span is only 7.2 dB, and at sf_cold the
-model reads 3.55 dB over the transistors at the committed code, against 3 dB. The design
-notes keep the attempts at both.
+rectified current. Held until the bias has settled (``make compress-settled`` of 6627efe and, at
+ff_hot_low, 81d6a38, schematic blocks with the extracted array and bypass, design notes, Compression
+at settled bias), the 0 dB setting reaches 1 dB of compression at +15.0 dBm at ss_hot, interpolated
+between +14 dBm (0.23 dB) and +16 dBm (1.74 dB). Above about +13 dBm the ports' DC level rises, most
+likely as the negative peaks of the tone open the switches' substrate junctions, and the higher
+level cuts the gate drive of the on switches. At ff_hot_low the 0 dB setting is compressed by 0.93
+dB at +16 dBm, and at ss_cold by 0.063 dB at +14 dBm, its last settled level. The 24 dB setting is
+compressed by 0.144 dB at +12 dBm at ss_hot, and by 0.118 and 0.093 dB at +14 dBm at ff_hot_low and
+ss_cold; its higher levels did not settle within the bench's twelve runs (``settled_compression`` in
+``signoff/pending``). The 6, 12 and 18 dB settings were not run with settled bias. With the bias
+settled, this datasheet therefore gives an input P1dB of +15.0 dBm for the 0 dB setting and of at
+least +12 dBm for the 24 dB setting, the worst figures of these runs. At the specified +6 dBm every
+settled run is compressed by 0.025 dB or less.
+
+IIP3 at 1 GHz is at least +31.9 dBm in every setting at every corner, the least at ss_hot in the 24
+dB setting. Every operating point of the RF benches is found by Newton's method, with gmin stepping
+at most (design notes, Operating point of the RF benches). Two stretch rows are not met. S21 varies
+by 1.06 to 1.11 dB over the band in the worst setting against 1 dB. The 1.2 GHz IIP3 row has no
+figure in the table, because the reading is refused at ff_hot (IM5 lies 25.7 dB under the weaker IM3
+product at the lower level, against 26 dB) and signoff then gives the row none; the ``twotone`` post
+logs of the same run read +37.2 dBm at tt, +39.8 dBm at sf_cold and +31.8 dBm at ss_hot. The model
+rows compare the Verilog-A model of the branch array with the extracted array in the 12 dB setting,
+at the committed code and at the code that the model ranks worst. The trim gain is the transistor
+IIP3 at the committed code less the transistor IIP3 at the model's worst code, at tt. One binding
+row is unmet: the trim gain reads 3.94 dB against 6 dB, because the trim does not straddle the
+cancellation point on the drawn array. The design notes keep the attempts.
 
 Curves
 ------
@@ -148,14 +160,14 @@ Curves
 .. figure:: ruflex_sparam.png
 
    S21 and S11 of every setting at tt, drawn by ``make plot-sparam`` from the ``sparam`` run
-   folder of ``make signoff`` of commit d3f3b8b (extracted array, committed trim codes). The
-   dashed line is the S11 limit.
+   folder of the clean-clone CI run of 81d6a38 (extracted array and bypass, committed trim
+   codes). The dashed line is the S11 limit.
 
 .. figure:: ruflex_iip3.png
 
    IIP3 at 1 GHz of every setting at the four corners, drawn by ``make plot-iip3`` from the
-   values of the same run (``twotone``, extracted array). ss_hot, with VDDH at 3.0 V and VB at
-   1.32 V, gives the least gate drive and the least IIP3.
+   values of the same run (``twotone``, extracted array and bypass). ss_hot, with VDDH at 3.0 V
+   and VB at 0.9 V, gives the least gate drive and the least IIP3.
 
 .. figure:: ruflex_iip3_band.png
 
@@ -271,20 +283,21 @@ specification states its 3.3 V gate-source limit for longer gates only, so the d
 them to the model cards' 3.0 V from gate to channel at +6 dBm. The level shifters and the VDDH
 bias cell use the rated lengths (0.6 um NMOS, 0.5 um PMOS, 1 um in the bias cell).
 
-Three rows of the signoff configuration hold the largest gate-to-source or gate-to-drain voltage
+Four rows of the signoff configuration hold the largest gate-to-source or gate-to-drain voltage
 of any hv device: at 3.0 V with +6 dBm at 1 GHz in every setting at every corner
 (``hv_gate_1g``), at 3.0 V with +6 dBm at 50 MHz at the two VDDH 3.6 V corners
-(``hv_gate_50m``), and at 3.3 V over power-up (``hv_gate_startup``). Their figures are in the
-specification table. Over power-up the largest is 3.25 V at ff_hot, on the VCP decoupling
-capacitor of the bias cell for 2.4 us when the reset setting's shifters flip together
-(``startup``, commit 5a33d03). With VDDH alone and VDD absent the largest was 2.79 V
-(``make vddh-alone``, sf_cold and ff_hot).
+(``hv_gate_50m``), at 3.0 V over the step changes of the ``function`` bench at every corner
+(``hv_gate_step``), and at 3.3 V over power-up (``hv_gate_startup``). Each reads every level
+shifter and every hv device of the VDDH bias cell. Their figures are in the specification table.
+Over power-up the largest is 2.90 V at sf_cold (2.86 V at ff_hot), against 3.3 V.
+With VDDH alone and VDD absent the largest is 2.79 V (``make vddh-alone``, sf_cold and
+ff_hot, commit f4860ec).
 
 ``make hv-stress`` drives one tone at +6 dBm (the specified P1dB level) and at +16 dBm (the top
 of the compression sweep) into every setting, at 1 GHz and at 50 MHz, and takes the largest
 voltage across each device after the tone has ramped up (``stress`` bench at ff_hot with VDDH at
 3.6 V, VDD at 1.08 and 1.32 V, schematic of every block, because the bench probes inner nets of
-the branch array and of two level shifters, commit 5a33d03). Each entry is the worst over the
+the branch array and of every level shifter, commit f4860ec). Each entry is the worst over the
 devices of a group, the settings, both frequencies and both values of VDD. Gate-channel is the
 larger of the gate-source and gate-drain voltages. Junction is the largest reverse bias of a
 drain or source to the bulk, and forward is the most that a junction is forward biased (a
@@ -303,22 +316,22 @@ negative value is the least reverse bias).
      - Forward
    * - Bypass series S1, S3
      - +6 dBm
-     - 2.60 V
+     - 2.57 V
      - 0.59 V
-     - 4.23 V
+     - 4.24 V
      - 1.82 V
      - -0.45 V
    * - 
      - +16 dBm
-     - 2.83 V
+     - 2.74 V
      - 1.89 V
-     - 5.60 V
+     - 5.62 V
      - 3.43 V
      - 0.82 V
    * - Bypass shunt S2
      - +6 dBm
      - 2.49 V
-     - 0.62 V
+     - 0.63 V
      - 3.76 V
      - 1.76 V
      - -0.51 V
@@ -334,7 +347,7 @@ negative value is the least reverse bias).
      - 2.79 V
      - 0.60 V
      - 4.03 V
-     - 1.81 V
+     - 1.82 V
      - -0.45 V
    * - 
      - +16 dBm
@@ -348,7 +361,7 @@ negative value is the least reverse bias).
      - 2.57 V
      - 0.68 V
      - 3.80 V
-     - 1.81 V
+     - 1.82 V
      - -0.45 V
    * - 
      - +16 dBm
@@ -363,56 +376,56 @@ negative value is the least reverse bias).
      - 0.00 V
      - 1.30 V
      - 0.00 V
-     - -0.00 V
+     - 0.00 V
    * - 
      - +16 dBm
      - 1.71 V
      - 0.00 V
      - 1.71 V
      - 0.00 V
-     - -0.00 V
+     - 0.00 V
    * - VB capacitor
      - +6 dBm
      - 1.15 V
      - 0.00 V
      - 1.15 V
      - 0.00 V
-     - -0.00 V
+     - 0.00 V
    * - 
      - +16 dBm
      - 1.23 V
      - 0.00 V
      - 1.23 V
      - 0.00 V
-     - -0.00 V
+     - 0.00 V
    * - Shifter NMOS
      - +6 dBm
      - 1.98 V
-     - 2.11 V
+     - 2.09 V
      - 1.98 V
-     - 3.66 V
+     - 3.65 V
      - 0.00 V
    * - 
      - +16 dBm
-     - 1.99 V
-     - 2.24 V
      - 1.98 V
-     - 3.79 V
+     - 2.19 V
+     - 1.98 V
+     - 3.74 V
      - 0.01 V
    * - Shifter PMOS
      - +6 dBm
-     - 2.76 V
-     - 2.00 V
+     - 2.75 V
+     - 1.99 V
      - 2.70 V
      - 3.60 V
-     - 0.06 V
+     - 0.05 V
    * - 
      - +16 dBm
-     - 2.88 V
-     - 2.04 V
-     - 2.71 V
-     - 3.61 V
-     - 0.19 V
+     - 2.84 V
+     - 2.02 V
+     - 2.70 V
+     - 3.60 V
+     - 0.14 V
    * - Bias cell replica and follower
      - +6 dBm
      - 1.65 V
@@ -432,14 +445,14 @@ negative value is the least reverse bias).
      - 2.70 V
      - 0.00 V
      - 2.70 V
-     - -0.00 V
+     - 0.00 V
      - 0.00 V
    * - 
      - +16 dBm
-     - 2.71 V
+     - 2.70 V
      - 0.00 V
-     - 2.71 V
-     - -0.00 V
+     - 2.70 V
+     - 0.00 V
      - 0.00 V
 
 Without RF an on switch has its gate at VDDH and its bulk on VSS, so it sees VDDH from gate to
@@ -450,7 +463,7 @@ follow their channels, so the gate-bulk voltage grows by the swing while the gat
 stays near VDDH - VB. The worst gate-channel figure of the branch switches comes from the 1.8 um
 trim segment of the 24 dB branch at 50 MHz, whose gate follows least. In the level shifters the
 PMOS cascodes carry the most, VDDH - VCP = 2.7 V plus what the RF couples onto the bypass
-shifter's output (2.76 V at +6 dBm), and the NMOS no more than 2 V from gate to channel.
+shifter's output (2.75 V at +6 dBm), and the NMOS no more than 2 V from gate to channel.
 
 At +6 dBm every hv device stays within 3.0 V from gate to channel and within 3.0 V from drain to
 source. These exceed the kit's limits:
@@ -460,7 +473,7 @@ source. These exceed the kit's limits:
   process specification's 3.3 V.
 - Every on RF switch sees 3.6 V from gate to bulk with no RF and more with it, over the model
   cards' VGB_MAX of 3.0 V. The process specification states no gate-bulk limit.
-- The RF switch junctions and the drains of the shifter devices reach 1.8 V (+6 dBm) to 3.8 V
+- The RF switch junctions and the drains of the shifter devices reach 1.8 V (+6 dBm) to 3.7 V
   of reverse bias, over the model cards' VDB_MAX and VSB_MAX of 1.6 V. These two limits are
   those of the thin-oxide model cards and lie far under the 12 V junction breakdown of the
   process specification. We list them because the kit states them.

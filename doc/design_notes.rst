@@ -159,7 +159,7 @@ IIP3 reading
    The 40 dB IM5 rule refused figures that were third order: a fifth-order term puts
    five times more at the IM3 frequency than at the IM5 frequency, so a 40 dB margin
    bounds the error at 0.25 dB. ``ruflex.twotone`` now reads the worst case of the
-   fifth-order share, IIP3 = Pin + (Pfund - P(|IM3| + 5 |IM5|))/2, from the weaker
+   fifth-order share, ``IIP3 = Pin + (Pfund - P(|IM3| + 5 |IM5|))/2``, from the weaker
    fundamental and the larger products, with IM5 taken at the floor where it lies under
    it. It refuses below 26 dB of IM5 margin (against the weaker IM3 product) or 10 dB of
    IM3 over the floor. Where the margin is under 40 dB it also reads the setting 6 dB
@@ -238,18 +238,18 @@ Trim span
    run settings that had been set while the operating point's plot was current; the deck
    now returns to the constant plot first, and codes 5 to 7 were run again.
 
-   ====  =================  =====================  ====================
-   Code  20 MHz, dBm        Netlist                3.2 MHz
-   ====  =================  =====================  ====================
-   0     +34.6              first-cut schematic    refused (IM5 23.5 dB)
-   1     +35.9              first-cut schematic    refused (IM5 20.9 dB)
-   2     +37.2              first-cut schematic    refused (IM5 18.4 dB)
-   3     +38.5              first-cut schematic    refused (IM5 15.9 dB)
-   4     +39.9              first-cut schematic    refused (IM5 13.1 dB)
-   5     +39.8 (6 dB lower)  extracted, fingers    refused (IM5 10.5 dB)
-   6     +40.7 (6 dB lower)  extracted, fingers    refused (floor)
-   7     +41.2 (6 dB lower)  extracted, fingers    refused (floor)
-   ====  =================  =====================  ====================
+   ====  ==================  ===================  =====================
+   Code  20 MHz, dBm         Netlist              3.2 MHz
+   ====  ==================  ===================  =====================
+   0     +34.6               first-cut schematic  refused (IM5 23.5 dB)
+   1     +35.9               first-cut schematic  refused (IM5 20.9 dB)
+   2     +37.2               first-cut schematic  refused (IM5 18.4 dB)
+   3     +38.5               first-cut schematic  refused (IM5 15.9 dB)
+   4     +39.9               first-cut schematic  refused (IM5 13.1 dB)
+   5     +39.8 (6 dB lower)  extracted, fingers   refused (IM5 10.5 dB)
+   6     +40.7 (6 dB lower)  extracted, fingers   refused (floor)
+   7     +41.2 (6 dB lower)  extracted, fingers   refused (floor)
+   ====  ==================  ===================  =====================
 
    The best and worst codes lay 6.6 dB apart at 20 MHz, short of the 8 dB that the
    trim-gain row needs with 2 dB of margin. Codes 0 to 4 and 5 to 7 came from different
@@ -434,14 +434,14 @@ Centring the steps
    arm, so that the errors are centred over the corners with 0.06 dB allowed for the
    clocked circuit at ss_hot. An ideal Pi predicted the shifts within about 6 %.
 
-   ====  ===========  ===============  =========  ================
-   Step  Unit w/l um  Half of R1       Shunt arm  Ratio, old / new
-   ====  ===========  ===============  =========  ================
-   6     2.5 / 1.69   12 in par.       2 in par.  0.308 / 0.333
-   12    1.2 / 1.58   10 in par.       7 in par.  1.333 / 1.400
-   18    1.0 / 2.32   8 in par.        15 in par. 3.50 / 3.75
-   24    2.7 / 0.97   2 strings of 3   3 in par.  8.0 / 9.0
-   ====  ===========  ===============  =========  ================
+   ====  ===========  ==============  ==========  ================
+   Step  Unit w/l um  Half of R1      Shunt arm   Ratio, old / new
+   ====  ===========  ==============  ==========  ================
+   6     2.5 / 1.69   12 in par.      2 in par.   0.308 / 0.333
+   12    1.2 / 1.58   10 in par.      7 in par.   1.333 / 1.400
+   18    1.0 / 2.32   8 in par.       15 in par.  3.50 / 3.75
+   24    2.7 / 0.97   2 strings of 3  3 in par.   8.0 / 9.0
+   ====  ===========  ==============  ==========  ================
 
    ====  ================  ================  ================  ================
    Step  tt                sf_cold           ss_hot            ff_hot
@@ -813,6 +813,121 @@ but the last ends on the 0.5 ns ramp to the next level, which raises those gains
 compression that it reports at +16 dBm (``compress`` record at sf_cold, read again with
 9 ns windows).
 
+VB has since followed VDDH (0.3 VDDH), so the off-state margin at a given level is least
+where VDDH is 3.0 V. ``make compress-settled`` of 6627efe runs the bench on the extracted
+array and bypass with the committed trim codes at ss_hot (VB = 0.883 V from the operating
+point) and at the two crossings with VDDH 3.0 V in ``sweeps/crossings.toml``: ss_cold (VB
+= 0.848 V) and ff_hot_low (VB = 0.910 V, the lowest thresholds). The levels are -4, +6,
++10, +12, +14 and +16 dBm, each with up to twelve runs. Two earlier tries at the crossings
+were cut short by machine restarts. In the run that the table gives, ss_hot took 57
+minutes and ss_cold 45, and ff_hot_low hit the bench's 60-minute time-out in its last
+level, so its rows come from a rerun of that corner alone with the time-out at 150 minutes
+(81d6a38, 68 minutes). The table gives the settled levels as in the sf_cold table, now for
+SRO as well, and compression from the gain at -4 dBm. A level marked unsettled gives the
+levels that its last run started from.
+
+==========  =======  =====  =========  ======  ======  ======  ======  ======  ====
+Corner      Setting  Level  Gain       Compr.  RFIN    RFOUT   SRI     SRO     Runs
+==========  =======  =====  =========  ======  ======  ======  ======  ======  ====
+ss_hot      0 dB     -4     -1.953             +0.3    -0.2    +0.0    +0.0    1
+ss_hot      0 dB     +6     -1.965     0.013   +2.5    -2.5    +0.0    -0.0    1
+ss_hot      0 dB     +10    -1.987     0.034   +6.5    -6.4    +0.0    -0.0    1
+ss_hot      0 dB     +12    -2.011     0.058   +11.3   -9.7    -1.8    +0.3    2
+ss_hot      0 dB     +14    -2.181     0.228   +160.6  +114.6  +45.4   +92.8   10
+ss_hot      0 dB     +16    -3.691     1.738   +750.3  +434.7  +521.3  +521.5  12
+ss_hot      24 dB    -4     -25.599            +0.2    -0.2    +0.1    -0.2    1
+ss_hot      24 dB    +6     -25.624    0.025   +4.2    -4.9    +3.3    -4.9    2
+ss_hot      24 dB    +10    -25.678    0.079   +12.1   -13.2   +9.5    -13.2   3
+ss_hot      24 dB    +12    -25.743    0.144   +22.3   -21.9   +17.2   -21.8   3
+ss_hot      24 dB    +14    unsettled          +273.5  +133.8  +249.7  +133.9  12
+ss_cold     0 dB     -4     -1.357             +0.1    -0.1    +0.0    +0.0    1
+ss_cold     0 dB     +6     -1.365     0.008   +1.4    -1.4    +0.0    +0.0    1
+ss_cold     0 dB     +10    -1.379     0.022   +3.6    -3.6    +0.0    +0.0    1
+ss_cold     0 dB     +12    -1.394     0.036   +5.8    -5.8    +0.0    +0.0    1
+ss_cold     0 dB     +14    -1.421     0.063   +10.4   -8.6    -2.8    +0.2    2
+ss_cold     0 dB     +16    unsettled          +226.6  +174.0  -539.6  +98.8   12
+ss_cold     24 dB    -4     -25.720            +0.1    -0.1    +0.1    -0.1    1
+ss_cold     24 dB    +6     -25.727    0.007   +1.6    -1.9    +1.4    -1.9    2
+ss_cold     24 dB    +10    -25.743    0.024   +4.3    -5.1    +3.8    -5.1    2
+ss_cold     24 dB    +12    -25.765    0.045   +7.5    -8.9    +6.5    -8.9    2
+ss_cold     24 dB    +14    -25.812    0.093   +14.9   -15.5   +12.8   -15.5   3
+ss_cold     24 dB    +16    unsettled          +306.9  +161.2  +287.9  +161.2  12
+ff_hot_low  0 dB     -4     -1.739             +0.2    -0.2    +0.0    +0.0    1
+ff_hot_low  0 dB     +6     -1.748     0.009   +1.9    -1.8    +0.0    +0.0    1
+ff_hot_low  0 dB     +10    -1.764     0.025   +4.7    -4.7    +0.0    +0.0    1
+ff_hot_low  0 dB     +12    -1.782     0.043   +8.5    -6.7    -7.1    +0.1    2
+ff_hot_low  0 dB     +14    -1.868     0.129   +112.2  +82.9   -181.7  +47.3   10
+ff_hot_low  0 dB     +16    -2.666     0.927   +609.1  +447.6  +453.7  +462.1  11
+ff_hot_low  24 dB    -4     -25.401            +0.2    -0.2    +0.1    -0.2    1
+ff_hot_low  24 dB    +6     -25.416    0.015   +3.1    -3.6    +2.5    -3.6    2
+ff_hot_low  24 dB    +10    -25.447    0.046   +8.4    -9.5    +6.6    -9.5    2
+ff_hot_low  24 dB    +12    -25.482    0.081   +14.4   -16.0   +11.1   -16.0   2
+ff_hot_low  24 dB    +14    -25.519    0.118   +83.8   +19.5   +76.3   +19.5   7
+ff_hot_low  24 dB    +16    unsettled          +784.7  +388.9  +654.3  +389.2  12
+==========  =======  =====  =========  ======  ======  ======  ======  ======  ====
+
+Up to +12 dBm every corner and setting settles within three runs and the levels move by 22
+mV or less. At +6 dBm, the level of the specification's P1dB row, the gain has fallen by
+0.025 dB at most (ss_hot, 24 dB). Between +12 and +14 dBm the 0 dB setting changes its
+behaviour: at ss_hot the ports rise by 115 to 160 mV at +14 dBm and by 435 to 750 mV at
++16 dBm, and the gain falls by 1.74 dB. At ff_hot_low the ports rise by 450 to 610 mV at
++16 dBm and the gain falls by 0.93 dB. With the bias settled, the input P1dB of the 0 dB
+setting at ss_hot is therefore +15.0 dBm, interpolated in dB between +14 dBm (0.228 dB)
+and +16 dBm (1.738 dB), against +16 dBm or more from the 20 ns hold of ``compress`` at the
+same corner. This is the lowest settled P1dB that the runs give. The 24 dB setting at
+ss_hot settled only up to +12 dBm (0.144 dB), so for it the runs give at least +12 dBm.
+The datasheet quotes both. The 6, 12 and 18 dB settings were not run with settled bias. At
+the specification's +6 dBm every settled run is compressed by 0.025 dB or less.
+
+The onset follows the peak of the tone at the port against VB. A matched port carries a
+peak of 1.26 V at +12 dBm, 1.58 V at +14 dBm and 2.0 V at +16 dBm, so with VB at 0.88 V
+its negative peak reaches -0.38, -0.70 and -1.12 V. The n+ junctions of the switches on
+the port, whose anode is the grounded substrate, then conduct on each negative peak, and
+the current that they pass charges the port upward, as a peak detector does. The first run
+of the 24 dB setting at +14 dBm at ss_hot puts 111 uA into the RFIN capacitor, and the
+port then rises until the junction barely conducts. The port's higher level cuts the gate
+drive of the on switches (gate at VDDH), which is where the gain goes. At ss_cold the
+junctions need about 0.3 V more (about 2 mV/K over 165 K), and the 0 dB levels move by
+only 10 mV at +14 dBm. In the 0 dB setting SRI, which the off bypass shunt switch joins to
+MID, falls instead at ff_hot_low and +14 dBm and at ss_cold and +16 dBm; these runs do not
+show why. This reading of the mechanism comes from the signs, sizes and onsets above; no
+run with the junctions removed was made to confirm it. Off switches whose source swings
+more than a threshold below their grounded gate may add to the same current. A higher VB
+would move the onset up, at the cost of the off-state margin and the hv ratings that set
+VB. Since every setting compresses by 0.15 dB or less at +12 dBm at every corner, 6 dB
+above the specification's +6 dBm, VB stays.
+
+The ``compress`` bench itself, run once at ff_hot_low on the same sources (the third call of
+``make compress-settled``), finds no setting compressed by 1 dB up to +16 dBm, so it gives
++16 dBm or more for every setting, and its hv gate reading at +6 dBm is 2.31 V (XM124T2,
+gate to drain, 24 dB setting), within the 3.0 V rating.
+
+Four levels did not settle in twelve runs, and the bench ended those settings there.
+
+- ss_hot, 24 dB, +14 dBm: the first run jumps to RFIN +273 mV, RFOUT +134 mV,
+  SRI +250 mV and SRO +134 mV. The iteration then reaches its fixed point (start and
+  window plus Z I agree within about 0.001 mV), but each run still carries about 1.6 uA
+  around the board loop from the start of its own tone, so the predicted movement stays
+  at +0.47, -0.53, +0.50 and -0.54 mV against the 0.5 mV limit. The limit cannot tell that
+  loop from a drift of the bias. +16 dBm was not run, since it would start from these
+  levels.
+- ss_cold, 24 dB, +16 dBm: the same stall, at RFIN +306.9 mV, RFOUT +161.2 mV,
+  SRI +287.9 mV and SRO +161.2 mV, with 1.7 to 2.0 uA around the loop and a predicted
+  movement of +0.46, -0.54, +0.49 and -0.55 mV.
+- ff_hot_low, 24 dB, +16 dBm: the same stall, larger, at RFIN +784.7 mV, RFOUT +388.9 mV,
+  SRI +654.3 mV and SRO +389.2 mV, with 3.1 uA around the loop and a predicted movement of
+  +0.52, -1.04, +0.55 and -1.07 mV.
+- ss_cold, 0 dB, +16 dBm: the ports held at RFIN +226.6 mV and RFOUT +174.0 mV within
+  0.3 mV and SRO at +98.8 mV, while SRI hunted between -532 and -545 mV over the last six
+  runs. SRI's current is read from the 20 ns slope of a node behind 153 kOhm, and one
+  scalar secant stiffness for all four nodes suits it poorly; the last run predicted
+  0.51 mV of movement at SRI.
+
+These levels have no settled gain, and they stand in ``signoff/pending`` as
+``settled_compression``. Two changes to the method would likely settle them: acceptance on
+the residual with the loop's current taken out of Z I, or one stiffness a node. Neither was
+made.
+
 ``make compress-settled-check`` tests the procedure against literal runs of the same
 circuit at +16 dBm (``compress_settled_check`` at sf_cold, extracted array, one process
 per setting). Each setting first settles as above, then runs 2 us from the accepted run's
@@ -923,7 +1038,7 @@ Clamps on the latch nodes
    that leakage and pulls the node toward VSS, which put 3.14 V across the other latch
    PMOS at sf_cold. A 0.3/10 um NMOS from VDDH with its gate on VCN holds each latch node
    above VCN less a threshold. Stronger clamps, or diodes from VCN, broke the operating
-   point at ff_hot. Each shifter is 14 devices, two of them the thin-oxide input inverter.
+   point at ff_hot. Each shifter is 12 devices, two of them the thin-oxide input inverter.
 
 Slow flip at start-up
    The three shifters that reset turns on (the 24 dB shunt, series base and weight-4
@@ -983,7 +1098,7 @@ VDDH alone
    2.75 V (ff_hot), never above 3.0 V, the same as with the 10u clamps.
 
 CPU with the cascoded shifters
-   The 21 shifters grew from 6 to 14 devices each, and they sit in every bench. One twotone
+   The 21 shifters grew from 6 to 12 devices each, and they sit in every bench. One twotone
    corner at tt went from 303 to 462 CPU-seconds (first sizes), and the function bench at
    sf_cold took 879 CPU-seconds, so the signoff run would have gone far past its
    180 CPU-minutes. The RF benches now drive each shifter input through 1 kOhm from its
@@ -1006,6 +1121,17 @@ CPU with the cascoded shifters
    while Sparse found it and ran the corner in 419 CPU-seconds. The start-up bench keeps
    trtol 1 at second order (see "Slow flip at start-up"), which costs time in its tone
    (790 CPU-seconds for tt and sf_cold together).
+
+   With the clamps at 0.3u/30u and every operating point found by Newton (next note), the
+   clean-clone ``.ci/run`` of 6627efe took 132 CPU-minutes for ``signoff/ruflex.toml``
+   (7822 s user and 92 s system under ``/usr/bin/time``, 8 jobs on 8 cores) and
+   141 CPU-minutes for the whole job, against the 180 CPU-minutes of the signoff run's
+   budget. The clean-clone run of 81d6a38, whose circuits and CI benches are those of
+   6627efe, gave the same figures and took 149 CPU-minutes for ``signoff/ruflex.toml``
+   (8845 s user, 98 s system) and 160 for the whole job. The simulated circuits and decks
+   are the same, so the 17 CPU-minutes between the two runs come from the machine, not from
+   the design; each run had one settled-compression process (one ngspice thread) beside it
+   on the same 8 cores. The README lists the minutes of each bench in the later run.
 
 Operating point of the RF benches
    The first full run with the cascoded shifters (``make signoff`` of 5a33d03) lost the

@@ -153,9 +153,10 @@ missing check stands in ``signoff/pending``.
        18 dB at ff_hot), although a fifth-order term moves the figure by 0.25 dB at most
        at that margin.
      - serious
-     - The reading takes the worst case of the fifth-order share, IIP3 = Pin +
-       (Pfund - P(|IM3| + 5 |IM5|))/2, with IM5 read at the floor where it lies under it,
-       and refuses only below 26 dB of IM5 margin or 10 dB of IM3 over the floor.
+     - The reading takes the worst case of the fifth-order share,
+       ``IIP3 = Pin + (Pfund - P(|IM3| + 5 |IM5|))/2``, with IM5 read at the floor where it
+       lies under it, and refuses only below 26 dB of IM5 margin or 10 dB of IM3 over
+       the floor.
      - ``tests/test_twotone.py`` (known fifth-order share read within 0.05 dB, 20 and
        25 dB margins refused, floor case); ``iip3_att*`` rows, which read every setting
        at every corner on the extracted array
@@ -484,8 +485,17 @@ missing check stands in ``signoff/pending``.
        so the least off-state margin lies at VDDH 3.0 V (ff_hot_low, ss_cold).
      - moderate
      - ``make compress-settled`` runs ss_hot and the two VDDH 3.0 V crossings, and the
-       compress bench at ff_hot_low.
-     - the settled-compression tables in the design notes
+       compress bench at ff_hot_low. The settled 0 dB setting compresses by 1 dB at
+       +15.0 dBm at ss_hot, against +16 dBm or more from ``compress``, and the datasheet
+       quotes that figure with at least +12 dBm for the 24 dB setting. At +6 dBm no
+       settled run compresses by more than 0.025 dB, so the P1dB row keeps its margin
+       and VB stays. Four of the top levels did not settle
+       within twelve runs (the 24 dB setting above +12 dBm at ss_hot and above +14 dBm
+       at the crossings, and 0 dB at +16 dBm at ss_cold). The settling method is not
+       mended.
+     - ``make compress-settled`` (6627efe; ff_hot_low on 81d6a38) and ``compress`` at
+       ff_hot_low; the settled-compression table in the design notes;
+       ``settled_compression`` in ``signoff/pending``
    * - S3
      - The slowest gate at sf_cold, the 24 dB series base, settles with 58 ns, so four
        time constants make 232 ns against the 210 ns between the edges of a step change.

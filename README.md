@@ -19,78 +19,99 @@ and every bench simulates them extracted; the other blocks are schematics.
  SRI, SRO: shunt return nodes, each a return capacitor to VSS
  VB = 0.3 VDDH from an rhigh divider and follower, fed by rhigh to RFIN, RFOUT, MID, SRI and SRO
  CLK RST_N STEP[2:0] TRIMn[2:0] -> decoder (1.2 V) -> 21 cascoded level shifters (VDDH,
-   cascode gates at 0.55 and 0.25 VDDH)
+   cascode gates VCN = 0.55 and VCP = 0.25 VDDH from a decoupled rhigh divider)
    -> one rhigh gate resistor per switch (27) -> gates
 ```
 
 ## Results
 
-The figures below come from one `make signoff` of commit d3f3b8b in the working tree on
-2026-12-23 at the four locked corners (SIGNOFF OPEN, with the trim-gain and model-error
-rows open). Every RF figure simulates the branch array from its extracted layout (Magic,
+The figures below come from one clean-clone run of `.ci/run` (`make test`, so `make
+signoff`) on commit 81d6a38, on 2026-12-25, at the four locked corners. Every RF figure
+simulates the branch array and the bypass from their extracted layouts (Magic,
 capacitance only, the fingers of each switch merged into one device) inside the whole
-core, with the bypass, bias network, return capacitors, level shifters and decoder from
-their schematics (xschem netlists with the kit's junction areas and drawn wire-load
-estimates). signoff's own table says "on the schematic" for these rows because the other
-blocks are not drawn. The model rows compare the Verilog-A model, fitted at each corner
-from that extracted array, with the same array on transistors in the 12 dB setting. The
-decoder rows come from Icarus and the OpenROAD flow. The mismatch, quiescent-current,
-trim-gain and decoder rows run at tt only. The trim codes are 6, 5, 4 and 4 for the 6, 12,
-18 and 24 dB branches.
+core, with the bias network, VDDH bias cell, return capacitors, level shifters and decoder
+from their schematics (xschem netlists with the kit's junction areas). signoff's own table
+says "on the schematic" for these rows because those other blocks are not drawn. The model
+rows compare the Verilog-A model, fitted at each corner from the extracted array, with the
+same array on transistors in the 12 dB setting. The decoder rows come from Icarus and the
+OpenROAD flow. The mismatch, quiescent-current, trim-gain and decoder rows run at tt only,
+and the 50 MHz gate-voltage row at the two VDDH 3.6 V corners. The trim codes are 5, 4, 4
+and 4 for the 6, 12, 18 and 24 dB branches.
 
-| Figure | Limit | tt | sf_cold | ss_hot | ff_hot |
+| Row | Limit | tt | sf_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| S11, 0 dB, 50 MHz to 1.2 GHz | at most -12 dB | -12.7 | -12.4 | -13.3 | -12.8 |
-| S11, 6 dB | at most -12 dB | -16.7 | -16.7 | -16.4 | -16.1 |
-| S11, 12 dB | at most -12 dB | -17.4 | -17.3 | -16.1 | -16.7 |
-| S11, 18 dB | at most -12 dB | -17.4 | -17.3 | -15.1 | -16.8 |
-| S11, 24 dB | at most -12 dB | -16.6 | -16.5 | -14.1 | -16.4 |
-| Step error at 600 MHz, 6 dB | at most 1 dB | 0.12 | 0.26 | 0.33 | 0.10 |
-| Step error, 12 dB | at most 1 dB | 0.07 | 0.30 | 0.46 | 0.00 |
-| Step error, 18 dB | at most 1 dB | 0.05 | 0.34 | 0.47 | 0.06 |
-| Step error, 24 dB | at most 1 dB | 0.27 | 0.63 | 0.37 | 0.12 |
-| Insertion loss at 1.2 GHz, 0 dB | at most 2.5 dB | 1.72 | 1.57 | 2.40 | 1.78 |
-| IIP3 at 1 GHz, 0 dB | at least +20 dBm | +39.1 | +39.8 | +34.4 | +38.4 |
-| IIP3, 6 dB | at least +20 dBm | +41.0 | +41.7 | +33.3 | +40.9 |
-| IIP3, 12 dB | at least +20 dBm | +40.3 | +42.0 | +29.5 | +41.5 |
-| IIP3, 18 dB | at least +20 dBm | +37.0 | +41.1 | +25.9 | +40.2 |
-| IIP3, 24 dB | at least +20 dBm | +35.1 | +40.1 | +24.5 | +37.6 |
-| IIP3, 12 and 24 dB, 8 mismatch samples | at least +20 dBm | +34.9 worst | | | |
-| Input P1dB, 0 dB | at least +6 dBm | +16.0 | +16.0 | +16.0 | +16.0 |
-| Input P1dB, 6 dB | at least +6 dBm | +16.0 | +16.0 | +16.0 | +16.0 |
-| Input P1dB, 12 dB | at least +6 dBm | +16.0 | +16.0 | +16.0 | +16.0 |
-| Input P1dB, 18 dB | at least +6 dBm | +16.0 | +16.0 | +15.9 | +16.0 |
-| Input P1dB, 24 dB | at least +6 dBm | +16.0 | +16.0 | +15.3 | +16.0 |
-| Quiescent current, CLK stopped | at most 10 uA | 0.78 | | | |
-| Settings set by the clocked decoder | 5 of 5 | 5 | | | |
-| Step error of the clocked whole circuit | at most 1 dB | 0.21 | 0.69 | 0.51 | 0.14 |
-| Least loss during a change, less the lower end setting | at least -1 dB | -0.02 | -0.06 | -0.02 | -0.03 |
-| Step error of the reset setting after power-up | at most 1 dB | 0.27 | 0.63 | 0.37 | 0.12 |
-| Decoder testbench mismatches, unknown outputs | 0, 0 | 0, 0 | | | |
-| Model IIP3 against transistors, 12 dB, committed code (unmet) | at most 3 dB | 0.40 | 3.55 | 0.13 | 2.28 |
-| Model IIP3 against transistors, 12 dB, model's worst code | at most 3 dB | 0.48 | 1.04 | 0.78 | 1.19 |
-| Trim gain, 12 dB (unmet) | at least 6 dB | 5.76 | | | |
-| Flatness of S21 (stretch) | at most 1 dB | 1.21 | 1.20 | 1.30 | 1.28 |
-| IIP3 at 1.2 GHz, 24 dB (stretch) | at least +26 dBm | +35.0 | +39.6 | +24.3 | - (1) |
+| S11, 50 MHz to 1.2 GHz, 0 dB setting | at most -12 dB | -12.99 | -12.86 | -12.85 | -13.23 |
+| S11, 50 MHz to 1.2 GHz, 6 dB setting | at most -12 dB | -17.38 | -17.71 | -17.57 | -17.13 |
+| S11, 50 MHz to 1.2 GHz, 12 dB setting | at most -12 dB | -17.93 | -18.26 | -18.10 | -17.65 |
+| S11, 50 MHz to 1.2 GHz, 18 dB setting | at most -12 dB | -17.59 | -17.79 | -16.97 | -17.64 |
+| S11, 50 MHz to 1.2 GHz, 24 dB setting | at most -12 dB | -16.37 | -16.50 | -15.69 | -16.52 |
+| 6 dB step error at 600 MHz, absolute | at most 1 dB | 0.08 | 0.24 | 0.33 | 0.05 |
+| 12 dB step error at 600 MHz, absolute | at most 1 dB | 0.07 | 0.30 | 0.37 | 0.12 |
+| 18 dB step error at 600 MHz, absolute | at most 1 dB | 0.00 | 0.29 | 0.45 | 0.25 |
+| 24 dB step error at 600 MHz, absolute | at most 1 dB | 0.24 | 0.59 | 0.28 | 0.08 |
+| Insertion loss at 1.2 GHz, 0 dB setting | at most 2.5 dB | 1.59 | 1.39 | 2.16 | 1.74 |
+| S21 flatness, 50 MHz to 1.2 GHz, worst setting (stretch, unmet) | at most 1 dB | 1.11 | 1.06 | 1.09 | 1.11 |
+| IIP3 at 1 GHz, 0 dB setting | at least +20 dBm | +36.4 | +37.6 | +33.8 | +36.4 |
+| IIP3 at 1 GHz, 6 dB setting | at least +20 dBm | +40.9 | +41.8 | +37.6 | +41.3 |
+| IIP3 at 1 GHz, 12 dB setting | at least +20 dBm | +40.8 | +41.9 | +36.0 | +41.8 |
+| IIP3 at 1 GHz, 18 dB setting | at least +20 dBm | +39.1 | +41.1 | +33.6 | +39.8 |
+| IIP3 at 1 GHz, 24 dB setting | at least +20 dBm | +37.4 | +40.2 | +31.9 | +37.1 |
+| IIP3 at 1.2 GHz, worst setting (stretch) | at least +26 dBm | +37.2 (1) | +39.8 (1) | +31.8 (1) | refused (1) |
+| IIP3 at 1 GHz, worst lossy setting, every mismatch sample | at least +20 dBm | +37.0 | n/a | n/a | n/a |
+| Input P1dB, 0 dB setting | at least +6 dBm | +16.0 | +16.0 | +16.0 (2) | +16.0 |
+| Input P1dB, 6 dB setting | at least +6 dBm | +16.0 | +16.0 | +16.0 | +16.0 |
+| Input P1dB, 12 dB setting | at least +6 dBm | +16.0 | +16.0 | +16.0 | +16.0 |
+| Input P1dB, 18 dB setting | at least +6 dBm | +16.0 | +16.0 | +16.0 | +16.0 |
+| Input P1dB, 24 dB setting | at least +6 dBm | +16.0 | +16.0 | +16.0 | +16.0 |
+| Quiescent current from VDDH and VDD together, worst setting | at most 10 uA | 7.70 | n/a | n/a | n/a |
+| Settings that the clocked decoder sets within 1 dB, of 5 | at least 5 | 5 | n/a | n/a | n/a |
+| Worst step error of the clocked whole circuit at 600 MHz | at most 1 dB | 0.23 | 0.58 | 0.42 | 0.27 |
+| Step error of the reset setting after VDDH and then VDD ramp up | at most 1 dB | 0.19 | 0.53 | 0.28 | 0.13 |
+| Trimmed IIP3 above the model's worst code, 12 dB setting (unmet) | at least 6 dB | 3.94 | n/a | n/a | n/a |
+| Model IIP3 against transistors, trimmed code, 12 dB setting, absolute | at most 3 dB | 1.60 | 2.72 | 1.19 | 1.03 |
+| Model IIP3 against transistors, worst code, 12 dB setting, absolute | at most 3 dB | 0.79 | 0.99 | 0.72 | 0.84 |
+| Mismatches of the self-checking decoder bench | at most 0 | 0 | n/a | n/a | n/a |
+| Unknown decoder outputs after reset | at most 0 | 0 | n/a | n/a | n/a |
+| Worst setup slack of the routed decoder, slow and fast | at least 0 ns | 14.56 | n/a | n/a | n/a |
+| Worst hold slack of the routed decoder, slow and fast | at least 0 ns | 0.14 | n/a | n/a | n/a |
+| Routing violations of the decoder | at most 0 | 0 | n/a | n/a | n/a |
+| Largest hv gate-to-source or gate-to-drain voltage, +6 dBm at 1 GHz, every setting | at most 3 V | 2.51 | 2.71 | 2.36 | 2.73 |
+| Largest hv gate-to-source or gate-to-drain voltage, +6 dBm at 50 MHz, every setting | at most 3 V | n/a | 2.75 | n/a | 2.77 |
+| Least loss during each change of step, less the loss of its lower end setting | at least -1 dB | -0.02 | -0.02 | -0.02 | -0.02 |
+| Largest hv gate-to-source or gate-to-drain voltage while the clocked decoder changes step | at most 3 V | 2.51 | 2.74 | 2.29 | 2.74 |
+| Largest hv gate-to-source or gate-to-drain voltage during power-up, VDDH then VDD | at most 3.3 V | 2.66 | 2.90 | 2.49 | 2.86 |
 
-(1) The reading refused it: at the lower of the two levels IM5 lies 24.0 dB under the
-weaker IM3 product, against the 26 dB that the reading needs.
+(1) signoff gives this row no figure, because the reading is refused at ff_hot: at the
+lower of the two levels IM5 lies 25.7 dB under the weaker IM3 product, against the 26 dB
+that the reading needs. The other three figures are read from each corner's `twotone`
+post log of the same run.
 
-Input P1dB is +16.0 dBm where no setting compresses by 1 dB up to +16 dBm, the top of the
-sweep. With the bias network settled (`make compress-settled`, sf_cold, 0 and 24 dB, every
-branch at trim code 4) the gain at +16 dBm has fallen by 0.040 and 0.035 dB, so input
-P1dB lies above +16 dBm. The decoder, routed by the stock OpenROAD flow (`make flow`) and timed with a 5 %
-derate on the flow's extracted parasitics, has a worst setup slack of 14.56 ns and a worst
-hold slack of 0.14 ns over the slow and fast corners at a 20 ns clock, and no routing
-violation.
+(2) Input P1dB is +16.0 dBm where a setting does not compress by 1 dB up to +16 dBm, the
+top of the `compress` sweep, which holds each level for 20 ns, before the port bias
+settles to the rectified current. With each level held until the bias has settled (`make
+compress-settled` of 6627efe and, at ff_hot_low, 81d6a38, a design sweep outside CI,
+schematic blocks with the extracted array and bypass, 0 and 24 dB settings at ss_hot and
+at the two VDDH 3.0 V crossings ss_cold and ff_hot_low), the worst input P1dB measured is
++15.0 dBm, in the 0 dB setting at ss_hot, interpolated between +14 and +16 dBm: there the
+ports' DC level rises by up to 0.75 V at +16 dBm and cuts the on switches' gate drive. The
+24 dB setting settled at ss_hot only up to +12 dBm, where it is compressed by 0.144 dB, so
+its settled P1dB there is known only to be at least +12 dBm. At ff_hot_low the 0 dB
+setting is compressed by 0.93 dB at +16 dBm. The 6, 12 and 18 dB settings were not run
+with settled bias. At +6 dBm every settled run is compressed by 0.025 dB or less. The
+levels that did not settle within the bench's twelve runs stand in `signoff/pending`
+(`settled_compression`).
 
-Two rows are unmet and stand in `signoff/pending` with their attempts. The trim gain
-reads 5.76 dB against 6 dB, because the array's trim span is 7.2 dB on transistors and the
-trim search, held to the trim code's 0.1 dB share of the step budget, picks code 5 (code
-7 gives 7.2 dB but leaves the 18 and 24 dB IIP3 readings refused). At sf_cold the model
-reads 3.55 dB over the transistors at the committed code, against 3 dB, while its worst
-code agrees within 1.2 dB at every corner. The design notes keep the three trim rules
-and four model attempts.
+The decoder, routed by the stock OpenROAD flow (`make
+flow`) and timed with a 5 % derate on the flow's extracted parasitics, has a worst setup
+slack of 14.56 ns and a worst hold slack of 0.14 ns over the slow and fast corners at a
+20 ns clock, and no routing violation.
+
+One binding row is unmet and stands in `signoff/pending` with its attempts: the trim gain
+reads 3.94 dB against 6 dB, because the trim does not straddle the cancellation point on
+the drawn array (`trim_span` in `signoff/pending`). Two stretch rows are unmet: S21
+flatness (1.06 to 1.11 dB against 1 dB) and the 1.2 GHz IIP3, which has no figure at
+ff_hot. Every other row is met at every corner. No operating point of this run came from
+ngspice's transient fallback.
 
 `signoff run signoff/ruflex.toml` also plants three faults. A decoder that completes a
 change on one edge fails `logic_bench`, the bypass shunt's gate resistor moved to the
@@ -101,9 +122,10 @@ segment's gate resistor fed from the series base driver fails `model_error_worst
 kit's deck, LVS against the schematic, the 24 dB branch's loss at 600 MHz between 50 Ohm
 ports (25.0 to 26.1 dB) and the planted missing-unit fault. `signoff run
 signoff/ruflex_bypass.toml` does the same for the drawn bypass, whose row is its on-state
-loss at 1.2 GHz between 50 Ohm ports (0.4 to 1.2 dB). The datasheet is
-`doc/datasheet.rst`. The layouts are in `doc/ruflex_branches_layout.png` and
-`doc/ruflex_bypass_layout.png`, rendered by `make layout-png`.
+loss at 1.2 GHz between 50 Ohm ports with its gates driven through their resistors (0.45
+to 1.5 dB). The datasheet is `doc/datasheet.rst`. The layouts are in
+`doc/ruflex_branches_layout.png` and `doc/ruflex_bypass_layout.png`, rendered by
+`make layout-png`.
 
 ## Ports
 
@@ -124,9 +146,10 @@ A change of step takes two consecutive rising edges of CLK. The first edge takes
 turns the new branch's shunt switches on and the old series path off. The second edge
 turns the old shunt switches off and the new series path on, so the output never passes
 through less loss than both end settings. Each gate sits behind an rhigh resistor sized for
-about 21 ns at ff_hot, and the slowest gate reaches within 10 % of its level 92 ns after
-its shifter flips at sf_cold, so the two edges of a change must be at least 210 ns apart. CLK may stop once a change has completed,
-and must be stopped for the quiescent current figure. A STEP that changes between the two
+at least 20 ns at ff_hot. The slowest gate, the 24 dB series base, settles with a time
+constant of 58 ns at sf_cold (122 ns to within 10 % of its level), so the two edges of a
+change must be at least 240 ns apart. CLK may stop once a change has completed, and must be
+stopped for the quiescent current figure. A STEP that changes between the two
 edges is taken after the change in progress.
 
 VDD must rise before or with VDDH, and VDDH must take 100 us or longer to rise. VB
@@ -179,26 +202,33 @@ The datasheet, with the specification table of one signoff run, the main curves,
 figure and the voltages across the hv devices, is `doc/datasheet.rst`; `make datasheet`
 regenerates its table and plots.
 
-`make signoff` above took 133 CPU-minutes in all (7999 s of user time, 1789 s of wall time
-with 7 jobs on 8 cores): the trim search at tt ahead of signoff, 13 s for
-`signoff/ruflex_branches.toml` and 128 CPU-minutes (7700 s) for `signoff/ruflex.toml`,
-within the 180 CPU-minutes that a 2-core CI machine allows. `make signoff` prints the CPU
-of each configuration with `/usr/bin/time`. Each bench's ngspice runs, timed from their
-log files and summed over corners and samples, took the minutes below; each run holds one
-core, so these are close to its CPU.
+The clean-clone `.ci/run` above took 38 min 8 s of wall time and 160 CPU-minutes in all
+(9478 s of user and 135 s of system time under `/usr/bin/time -v`, 8 jobs on 8 cores): the
+tests, the build, the trim search at tt ahead of signoff, 48 CPU-seconds for
+`signoff/ruflex_branches.toml`, 24 for `signoff/ruflex_bypass.toml` and 149 CPU-minutes
+(8845 s user, 98 s system, 1666 s wall) for `signoff/ruflex.toml`, within the 180
+CPU-minutes that a 2-core CI machine allows. A clean-clone run of 6627efe, with the same
+circuits and decks and the same figures, took 132 CPU-minutes for `signoff/ruflex.toml`.
+`make signoff` prints the CPU of each configuration with `/usr/bin/time`. Each bench's
+ngspice runs, timed from their log files and summed over corners and samples, took the
+minutes below. One design sweep (one ngspice process) ran beside the CI on the same
+8 cores, so these wall minutes, 171 in all, run above the CPU that they used.
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| function | 4 corners | 35.2 |
-| startup | 4 corners | 29.1 |
-| twotone | 4 corners | 16.0 |
-| compress | 4 corners | 15.8 |
-| mismatch | 8 samples at tt | 10.8 |
-| model | 4 corners | 9.1 |
-| model, under the segment-gate fault | 4 corners | 9.0 |
-| trim search (`make trim-codes`) | tt | 4.6 |
-| quiescent | tt | 1.7 |
-| sparam | 4 corners | 0.5 |
+| function | 4 corners | 28.7 |
+| twotone | 4 corners | 28.7 |
+| startup | 4 corners | 26.3 |
+| compress | 4 corners | 18.8 |
+| mismatch | 8 samples at tt | 18.6 |
+| model, under the segment-gate fault | 4 corners | 14.8 |
+| model | 4 corners | 14.3 |
+| trim search (`make trim-codes`) | tt | 8.0 |
+| sparam | 4 corners | 3.7 |
+| quiescent | tt | 3.2 |
+| sparam, under the bypass-gate fault | 4 corners | 3.1 |
+| hvgate | sf_cold, ff_hot | 1.4 |
+| flow (OpenROAD) | one run | 1.3 |
 
 The decoder on transistors sets the cost of the function and startup benches. Every bench
 uses KLU, because Sparse 1.3 factored the matrix five times slower at sf_cold.
