@@ -246,7 +246,7 @@ uses KLU, because Sparse 1.3 factored the matrix five times slower at sf_cold.
 | `ruflex/` | Python measurements (S-parameters, two-tone IIP3, compression), the model bench and its fits, the trim search, the datasheet table and plots |
 | `trim/` | the trim codes, written by the trim search |
 | `tests/` | pytest cases of the measurements and the finger merge; `tests/cases/` holds the inputs they read, `tests/faults/` the planted faults |
-| `signoff/` | configurations of the whole circuit and the drawn array, the locked limits and the pending list |
+| `signoff/` | configurations of the whole circuit and the drawn array, the cells and benches that `sweeps/crossings.toml` shares with the main configuration (`ruflex.common.toml`), the locked limits and the pending list |
 | `sweeps/` | configuration of the corner crossings, kept out of CI |
 | `doc/` | design review table, design notes, datasheet and its plots |
 
