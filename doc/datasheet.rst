@@ -160,7 +160,7 @@ Curves
 .. figure:: ruflex_sparam.png
 
    S21 and S11 of every setting at tt, drawn by ``make plot-sparam`` from the ``sparam`` run
-   folder of the clean-clone CI run of 81d6a38 (extracted array and bypass, committed trim
+   folder of the clean-clone CI run of 88b5a04 (extracted array and bypass, committed trim
    codes). The dashed line is the S11 limit.
 
 .. figure:: ruflex_iip3.png

@@ -1131,7 +1131,10 @@ CPU with the cascoded shifters
    (8845 s user, 98 s system) and 160 for the whole job. The simulated circuits and decks
    are the same, so the 17 CPU-minutes between the two runs come from the machine, not from
    the design; each run had one settled-compression process (one ngspice thread) beside it
-   on the same 8 cores. The README lists the minutes of each bench in the later run.
+   on the same 8 cores. Later clean-clone runs with nothing else running took 145
+   (f772624) and 156 CPU-minutes (88b5a04), with the same figures again, so the same work
+   varies by up to 18 % from run to run on this machine. The README lists the minutes of
+   each bench in the run of 88b5a04.
 
 Operating point of the RF benches
    The first full run with the cascoded shifters (``make signoff`` of 5a33d03) lost the

@@ -26,7 +26,7 @@ and every bench simulates them extracted; the other blocks are schematics.
 ## Results
 
 The figures below come from one clean-clone run of `.ci/run` (`make test`, so `make
-signoff`) on commit 81d6a38, on 2026-12-25, at the four locked corners. Every RF figure
+signoff`) on commit 88b5a04, on 2026-12-25, at the four locked corners. Every RF figure
 simulates the branch array and the bypass from their extracted layouts (Magic,
 capacitance only, the fingers of each switch merged into one device) inside the whole
 core, with the bias network, VDDH bias cell, return capacitors, level shifters and decoder
@@ -202,32 +202,32 @@ The datasheet, with the specification table of one signoff run, the main curves,
 figure and the voltages across the hv devices, is `doc/datasheet.rst`; `make datasheet`
 regenerates its table and plots.
 
-The clean-clone `.ci/run` above took 38 min 8 s of wall time and 160 CPU-minutes in all
-(9478 s of user and 135 s of system time under `/usr/bin/time -v`, 8 jobs on 8 cores): the
-tests, the build, the trim search at tt ahead of signoff, 48 CPU-seconds for
-`signoff/ruflex_branches.toml`, 24 for `signoff/ruflex_bypass.toml` and 149 CPU-minutes
-(8845 s user, 98 s system, 1666 s wall) for `signoff/ruflex.toml`, within the 180
-CPU-minutes that a 2-core CI machine allows. A clean-clone run of 6627efe, with the same
-circuits and decks and the same figures, took 132 CPU-minutes for `signoff/ruflex.toml`.
-`make signoff` prints the CPU of each configuration with `/usr/bin/time`. Each bench's
-ngspice runs, timed from their log files and summed over corners and samples, took the
-minutes below. One design sweep (one ngspice process) ran beside the CI on the same
-8 cores, so these wall minutes, 171 in all, run above the CPU that they used.
+The clean-clone `.ci/run` above took 35 min 41 s of wall time and 166 CPU-minutes in all
+(9840 s of user and 136 s of system time under `/usr/bin/time -v`, 8 jobs on 8 cores,
+nothing else running): the tests, the build, the trim search at tt ahead of signoff,
+46 CPU-seconds for `signoff/ruflex_branches.toml`, 18 for `signoff/ruflex_bypass.toml` and
+156 CPU-minutes (9249 s user, 99 s system, 1558 s wall) for `signoff/ruflex.toml`, within
+the 180 CPU-minutes that a 2-core CI machine allows. Clean-clone runs of 6627efe, 81d6a38
+and f772624, with the same circuits and decks and the same figures, took 132, 149 and
+145 CPU-minutes for `signoff/ruflex.toml`, so the same work varies by up to 18 % from run
+to run on this machine. `make signoff` prints the CPU of each configuration with
+`/usr/bin/time`. Each bench's ngspice runs, timed from their log files and summed over
+corners and samples, took the minutes below, 162 in all.
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| function | 4 corners | 28.7 |
-| twotone | 4 corners | 28.7 |
-| startup | 4 corners | 26.3 |
-| compress | 4 corners | 18.8 |
-| mismatch | 8 samples at tt | 18.6 |
-| model, under the segment-gate fault | 4 corners | 14.8 |
-| model | 4 corners | 14.3 |
-| trim search (`make trim-codes`) | tt | 8.0 |
+| function | 4 corners | 27.5 |
+| twotone | 4 corners | 26.9 |
+| startup | 4 corners | 25.1 |
+| compress | 4 corners | 18.0 |
+| mismatch | 8 samples at tt | 16.5 |
+| model | 4 corners | 14.6 |
+| model, under the segment-gate fault | 4 corners | 13.4 |
+| trim search (`make trim-codes`) | tt | 7.6 |
 | sparam | 4 corners | 3.7 |
-| quiescent | tt | 3.2 |
-| sparam, under the bypass-gate fault | 4 corners | 3.1 |
-| hvgate | sf_cold, ff_hot | 1.4 |
+| quiescent | tt | 3.1 |
+| sparam, under the bypass-gate fault | 4 corners | 3.0 |
+| hvgate | sf_cold, ff_hot | 1.5 |
 | flow (OpenROAD) | one run | 1.3 |
 
 The decoder on transistors sets the cost of the function and startup benches. Every bench
