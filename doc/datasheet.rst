@@ -34,7 +34,11 @@ Ports and supplies
      - Function
    * - RFIN, RFOUT
      - analog
-     - 50 Ohm ports, biased at VB inside. Each must be AC-coupled on the board (1 nF).
+     - 50 Ohm ports, biased at VB inside. Each must be AC-coupled on the board by 1 nF. The
+       macro's figures assume 0.2 Ohm of ESR and 0.5 nH of ESL in each coupling path
+       (``benches/board.spice``), and the 0 dB setting's S11 at 1.2 GHz relies on that
+       inductance: without the board parts it is about 1.8 dB worse (``make breakdown``,
+       design notes).
    * - VDDH
      - supply
      - switch drive, level shifters and RF bias, 3.0 to 3.6 V, rising in 100 us or longer
@@ -49,7 +53,9 @@ Ports and supplies
      - STEP and TRIM are taken on the rising edge
    * - RST_N
      - input
-     - asynchronous reset, active low
+     - asynchronous reset, active low. Hold it low while VDD rises, and again after any
+       loss of VDD: the decoder's registers come up unknown, and without a reset a wrong
+       switch pattern can stand until STEP changes.
    * - STEP[2:0]
      - input
      - setting, see below
@@ -107,7 +113,9 @@ Trim
    bypass).
 
 Reset
-   RST_N low sets 24 dB and trim code 4 at once, without CLK.
+   RST_N low sets 24 dB and trim code 4 at once, without CLK. Hold RST_N low while VDD rises,
+   and again after any loss of VDD. The decoder's registers come up unknown, and without a
+   reset a wrong switch pattern can stand until STEP changes.
 
 Power-up
    VDD must rise before or with VDDH, and VDDH must take 100 us or longer to rise. VB and the
@@ -115,10 +123,10 @@ Power-up
    bias feeds and the 1 nF board capacitors, with a time constant of about 20 us, so a faster
    VDDH would leave every switch that is on with up to VDDH across its oxide (3.59 V for 40 us
    above 3.0 V with a 1 us ramp at sf_cold). With VDDH alone both inputs of every level shifter
-   are low, the shifters hold the state they powered up in, and reset takes effect when VDD
-   arrives. The RF nodes settle to VB within about 150 us of the end of the VDDH ramp, and RF
-   figures hold only after that. The ``startup`` bench ramps VDDH in 100 us and then VDD with
-   RST_N low, and reads the 24 dB setting after the core has settled.
+   are low, the shifters hold the state they powered up in, and a reset held low takes effect
+   when VDD arrives. The RF nodes settle to VB within about 150 us of the end of the VDDH
+   ramp, and RF figures hold only after that. The ``startup`` bench ramps VDDH in 100 us and
+   then VDD with RST_N low, and reads the 24 dB setting after the core has settled.
 
 Specification
 -------------

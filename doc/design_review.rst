@@ -9,9 +9,10 @@ drawn array added L13 to L25, of which L17 to L19, L21, L22, L24 and L25 are clo
 the cascoded level shifter, VB from VDDH and the drawn bypass. The full runs with those
 changes added S1 and S2. A review of the drawn bypass and the cascoded shifter added L26 to
 L36, of which this page holds the repairs (L26 to L30, L32, L33 and L36), and the repairs
-added S3. Each row below is a failing case that was found, how serious it is, what the design does about
-it, and where it is checked. Rows whose check is not built yet say so, and the
-missing check stands in ``signoff/pending``.
+added S3. A later reading of the datasheet added H2. Each row below is a failing case that
+was found, how serious it is, what the design does about it, and where it is checked.
+Rows whose check is not built yet say so, and the missing check stands in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -322,6 +323,12 @@ missing check stands in ``signoff/pending``.
      - None chosen yet. A shifter that splits VDDH over two devices, or an on-gate level
        under VDDH, would bring the shifters under 3.3 V.
      - superseded by L17
+   * - H2
+     - The datasheet named neither the board ESL that the 0 dB S11 relies on nor holding
+       RST_N low while VDD rises.
+     - moderate
+     - Both Ports tables and the Reset section name them.
+     - ``s11_att0``; ``startup``
    * - L17
      - The level shifters are plain cross-coupled latches on VDDH, and at VDDH 3.6 V their
        devices carry 3.6 V from gate to source, over the 3.3 V of the process

@@ -131,12 +131,12 @@ to 1.5 dB). The datasheet is `doc/datasheet.rst`. The layouts are in
 
 | Port | Direction | Function |
 |---|---|---|
-| RFIN, RFOUT | analog | 50 Ohm ports, AC-coupled on the board (1 nF), biased at VB inside |
+| RFIN, RFOUT | analog | 50 Ohm ports, biased at VB inside. Each must be AC-coupled on the board by 1 nF. The macro's figures assume 0.2 Ohm of ESR and 0.5 nH of ESL in each coupling path (`benches/board.spice`), and the 0 dB setting's S11 at 1.2 GHz relies on that inductance: without the board parts it is about 1.8 dB worse (`make breakdown`, design notes) |
 | VDDH | supply | switch drive and RF bias, 3.0 to 3.6 V, rising in 100 us or longer |
 | VDD | supply | logic, 1.08 to 1.32 V |
 | VSS | supply | ground and substrate |
 | CLK | input | STEP and TRIM are taken on the rising edge |
-| RST_N | input | asynchronous, active low: 24 dB with every trim code at 4 |
+| RST_N | input | asynchronous, active low: 24 dB with every trim code at 4. Hold it low while VDD rises, and again after any loss of VDD: the decoder's registers come up unknown, and without a reset a wrong switch pattern can stand until STEP changes |
 | STEP[2:0] | input | 0 to 4 select 0, 6, 12, 18, 24 dB; 5 to 7 select 24 dB |
 | TRIM6[2:0] to TRIM24[2:0] | input | trim segments of each branch's series switch, code 4 is nominal |
 
@@ -157,8 +157,8 @@ VDD must rise before or with VDDH, and VDDH must take 100 us or longer to rise. 
 VB only through the bias feeds and the 1 nF board capacitors, with a time constant of about
 20 us. A faster VDDH would leave an on switch with up to VDDH across its oxide. With VDDH
 alone both inputs of every shifter are low, the shifters hold the state they powered up in,
-and reset takes effect when VDD arrives. The RF nodes settle to VB within about 150 us of
-the end of the VDDH ramp.
+and a reset held low takes effect when VDD arrives. The RF nodes settle to VB within about
+150 us of the end of the VDDH ramp.
 
 The series switch of each branch is a fixed base of 3/4 of its nominal width plus three
 segments of 1/16, 2/16 and 4/16, set by the TRIM pins. Reset sets code 4. The trim codes
