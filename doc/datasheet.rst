@@ -37,8 +37,9 @@ Ports and supplies
      - 50 Ohm ports, biased at VB inside. Each must be AC-coupled on the board by 1 nF. The
        macro's figures assume 0.2 Ohm of ESR and 0.5 nH of ESL in each coupling path
        (``benches/board.spice``), and the 0 dB setting's S11 at 1.2 GHz relies on that
-       inductance: without the board parts it is about 1.8 dB worse (``make breakdown``,
-       design notes).
+       inductance: without the board parts it is about 1.8 dB worse (``make breakdown``
+       on the extracted array and the schematic bypass, before the cascoded level
+       shifters; design notes).
    * - VDDH
      - supply
      - switch drive, level shifters and RF bias, 3.0 to 3.6 V, rising in 100 us or longer
@@ -54,8 +55,7 @@ Ports and supplies
    * - RST_N
      - input
      - asynchronous reset, active low. Hold it low while VDD rises, and again after any
-       loss of VDD: the decoder's registers come up unknown, and without a reset a wrong
-       switch pattern can stand until STEP changes.
+       loss of VDD (see Reset).
    * - STEP[2:0]
      - input
      - setting, see below

@@ -131,7 +131,7 @@ to 1.5 dB). The datasheet is `doc/datasheet.rst`. The layouts are in
 
 | Port | Direction | Function |
 |---|---|---|
-| RFIN, RFOUT | analog | 50 Ohm ports, biased at VB inside. Each must be AC-coupled on the board by 1 nF. The macro's figures assume 0.2 Ohm of ESR and 0.5 nH of ESL in each coupling path (`benches/board.spice`), and the 0 dB setting's S11 at 1.2 GHz relies on that inductance: without the board parts it is about 1.8 dB worse (`make breakdown`, design notes) |
+| RFIN, RFOUT | analog | 50 Ohm ports, biased at VB inside. Each must be AC-coupled on the board by 1 nF. The macro's figures assume 0.2 Ohm of ESR and 0.5 nH of ESL in each coupling path (`benches/board.spice`), and the 0 dB setting's S11 at 1.2 GHz relies on that inductance: without the board parts it is about 1.8 dB worse (`make breakdown` on the extracted array and the schematic bypass, before the cascoded level shifters; design notes) |
 | VDDH | supply | switch drive and RF bias, 3.0 to 3.6 V, rising in 100 us or longer |
 | VDD | supply | logic, 1.08 to 1.32 V |
 | VSS | supply | ground and substrate |
