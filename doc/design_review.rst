@@ -9,10 +9,10 @@ drawn array added L13 to L25, of which L17 to L19, L21, L22, L24 and L25 are clo
 the cascoded level shifter, VB from VDDH and the drawn bypass. The full runs with those
 changes added S1 and S2. A review of the drawn bypass and the cascoded shifter added L26 to
 L36, of which this page holds the repairs (L26 to L30, L32, L33 and L36), and the repairs
-added S3. A later reading of the datasheet added H2. Each row below is a failing case that
-was found, how serious it is, what the design does about it, and where it is checked.
-Rows whose check is not built yet say so, and the missing check stands in
-``signoff/pending``.
+added S3. A later reading of the datasheet added H2, and a later CI run S4. Each row
+below is a failing case that was found, how serious it is, what the design does about
+it, and where it is checked. Rows whose check is not built yet say so, and the missing
+check stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -510,3 +510,10 @@ Rows whose check is not built yet say so, and the missing check stands in
      - The edges of a change lie 240 ns apart in the README and in the function,
        startup, quiescent and decoder benches.
      - ``function_corners``, ``step_sequence`` and ``startup`` at every corner
+   * - S4
+     - On the machine of 2026-12-25 the unchanged signoff run took 215 CPU-minutes with 8
+       jobs and 234 held to 2 cores, where ``.ci/run`` took 2 h 16 min, against 180
+       CPU-minutes and 120 minutes.
+     - serious
+     - None yet: the cause was not found, and no bench has been made cheaper.
+     - the README's CPU paragraph; ``ci_cpu_budget`` in ``signoff/pending``

@@ -209,13 +209,16 @@ nothing else running): the tests, the build, the trim search at tt ahead of sign
 156 CPU-minutes (9249 s user, 99 s system, 1558 s wall) for `signoff/ruflex.toml`, within
 the 180 CPU-minutes that a 2-core CI machine allows. Clean-clone runs of 6627efe, 81d6a38
 and f772624, with the same circuits and decks and the same figures, took 132, 149 and
-145 CPU-minutes for `signoff/ruflex.toml`. A clean-clone run of 047a0e7 on 2026-12-25, which
-changed only documents, gave the same results table but took 215 CPU-minutes for
-`signoff/ruflex.toml` (12759 s user, 128 s system, 2050 s wall), over the 180 allowed:
-the benches took 8 to 72 % longer than in the table below (twotone 43.2 minutes,
-mismatch 28.4, compress 26.6), while the trim search, which runs alone ahead of signoff,
-took 7.4 minutes as before. The cause was not found, so the same work has taken 132 to
-215 CPU-minutes on this machine.
+145 CPU-minutes for `signoff/ruflex.toml`. On the machine of 2026-12-25 (Debian 13) the
+same circuits and decks, with the same results table, took longer: 215 CPU-minutes for
+`signoff/ruflex.toml` in a clean-clone run of 047a0e7 with 8 jobs (12759 s user, 128 s
+system, 2050 s wall), and 234 CPU-minutes in a clean-clone run of 08fd683 held to 2 cores
+by `taskset` (13875 s user, 145 s system, 7523 s wall), where the whole `.ci/run` took
+2 h 16 min. Both are over the budget of 180 CPU-minutes and 120 minutes on 2 cores
+(`ci_cpu_budget` in `signoff/pending`). In the 8-job run the benches took 8 to 72 %
+longer than in the table below (twotone 43.2 minutes, mismatch 28.4, compress 26.6),
+while the trim search, which runs alone ahead of signoff, took 7.4 minutes as before.
+The cause was not found.
 `make signoff` prints the CPU of each configuration with
 `/usr/bin/time`. Each bench's ngspice runs, timed from their log files and summed over
 corners and samples, took the minutes below, 162 in all.
