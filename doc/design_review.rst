@@ -513,7 +513,7 @@ check stands in ``signoff/pending``.
    * - S4
      - On the machine of 2026-12-25 the unchanged signoff run took 215 CPU-minutes with 8
        jobs and 234 held to 2 cores, where ``.ci/run`` took 2 h 16 min, against 180
-       CPU-minutes and 120 minutes.
+       CPU-minutes and 120 minutes. A third run that day took 159.
      - serious
      - None yet: the cause was not found, and no bench has been made cheaper.
      - the README's CPU paragraph; ``ci_cpu_budget`` in ``signoff/pending``

@@ -215,7 +215,9 @@ same circuits and decks, with the same results table, took longer: 215 CPU-minut
 system, 2050 s wall), and 234 CPU-minutes in a clean-clone run of 08fd683 held to 2 cores
 by `taskset` (13875 s user, 145 s system, 7523 s wall), where the whole `.ci/run` took
 2 h 16 min. Both are over the budget of 180 CPU-minutes and 120 minutes on 2 cores
-(`ci_cpu_budget` in `signoff/pending`). In the 8-job run the benches took 8 to 72 %
+(`ci_cpu_budget` in `signoff/pending`). A third clean-clone run that day, of 794cb39 with
+8 jobs, took 159 CPU-minutes (9406 s user, 109 s system, 1612 s wall) and 37 min 52 s in
+all, so the same work has taken 132 to 234 CPU-minutes on this machine. In the 8-job run the benches took 8 to 72 %
 longer than in the table below (twotone 43.2 minutes, mismatch 28.4, compress 26.6),
 while the trim search, which runs alone ahead of signoff, took 7.4 minutes as before.
 The cause was not found.
